@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile               Builds and benches of duct-fanout
+# ============================================================================
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+BUILD    := build
+
+.PHONY: all cosim soa ctrl unit test waves
+
+all: cosim soa
+
+# ---------------------------------------------------------------- logic
+
+# Image of the sequencer that d_cosim loads through ivlng (ip/dfo_ctrl.sp)
+cosim: $(BUILD)/dfo_ctrl.vvp
+
+$(BUILD)/dfo_ctrl.vvp: rtl/dfo_ctrl.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s dfo_ctrl_cosim -o $@ $<
+
+# Self-checking testbench of the sequencer, after the tests of its log reader
+ctrl:
+	@$(PYTHON) -m unittest -q tests/ctrl/test_run_ctrl.py
+	@$(PYTHON) tests/ctrl/run_ctrl.py
+
+# ---------------------------------------------------------------- benches
+
+# Stress measures for every npn13G2 and hv MOS of dfo_top (stress, main5)
+soa: $(BUILD)/soa_top.inc
+
+$(BUILD)/soa_top.inc: benches/soa.py benches/top_fixture.inc $(wildcard ip/*.sp) | $(BUILD)
+	$(PYTHON) benches/soa.py --top dfo_top --deck benches/top_fixture.inc --instance xtop ip/*.sp > $@.tmp
+	mv $@.tmp $@
+
+# Tests of the measurement scripts and the sequencer's log reader
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Everything CI runs: the tests, then sign-off on every configuration
+test: all unit
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done
+
+# The whole circuit at typical, five-way, and its waveforms
+waves: all
+	signoff sim signoff/dfo.toml main5 --corner tt
+	$(PYTHON) benches/plot_waves.py build/signoff/dfo.sim.main5/spec/main5/tt/edges.txt \
+	  $(BUILD)/main5_tt.png --start 780 --title "main5, tt: 1.5 pe and 11 pe pulses, five-way"
+	@echo wrote $(BUILD)/main5_tt.png
+
+$(BUILD):
+	mkdir -p $@

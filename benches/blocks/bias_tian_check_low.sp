@@ -1,0 +1,27 @@
+tian check: loop gain under 1, must print no pm_deg
+* ==========================================================================
+* bias_tian_check_low.sp   test of bias_tian.sp on a known loop
+* ==========================================================================
+*
+* The known loop of bias_tian_check.sp with 0.05 of loop gain: |T| never
+* falls through 1, so no phase margin exists and none may be printed.
+
+* --------------------------------------------------------------------------
+* Known loop: two gain stages, an inverting driver with output resistance
+* --------------------------------------------------------------------------
+g1     n1    0     load  0  1m
+r1     n1    0     10k
+c1     n1    0     1.5915n
+g2     n2    0     n1    0  1m
+r2     n2    0     10k
+c2     n2    0     1.5915p
+e1     x     0     n2    0  -0.001
+ro     x     drive 1k
+rl     load  0     1k
+cl     load  0     10p
+
+vprobe drive  load  dc 0  ac 1
+iprobe 0      load  dc 0  ac 0
+
+.include benches/blocks/bias_tian.sp
+.end

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+# ============================================================================
+# edges.py : edge errors of the discriminator outputs
+# ============================================================================
+"""Count missed and extra edges on out0..out4 against the source EMF.
+
+The deck writes `edges.txt` with wrdata: time, the source EMF, vddl, then for
+each channel k the threshold source voltage and out_k (columns in pairs, as
+wrdata writes them).  A pulse is where the EMF lies more than 1 mV below its
+baseline; its window runs 40 ns past its end.  A channel expects one rising
+and one falling edge in a window when the pulse passes its threshold by at
+least 5 mV, none when the pulse stays short of the threshold, and is not
+judged in between.  Any edge outside every window is an error.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+CHANNELS = 5
+MARGIN = 5e-3
+DETECT = 1e-3
+TAIL = 40e-9
+
+
+def read(path):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise SystemExit(f"edges: {path}:{number}: not a number in {line.strip()!r}")
+            if any(math.isnan(value) for value in values):
+                raise SystemExit(f"edges: {path}:{number}: nan")
+            rows.append(values)
+    width = 2 * (2 + 2 * CHANNELS)
+    if not rows or any(len(row) != width for row in rows):
+        raise SystemExit(f"edges: {path} must hold {width} columns in every row, and at least one row")
+    # wrdata repeats the time before every vector
+    return [[row[0]] + row[1::2] for row in rows]
+
+
+def crossings(times, values, level):
+    """Times of upward and downward crossings of level."""
+    rises, falls = [], []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0):
+            time = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+            (rises if after >= 0 else falls).append(time)
+    return rises, falls
+
+
+def windows(times, emf):
+    baseline = emf[0]
+    found, start = [], None
+    for time, value in zip(times, emf):
+        low = baseline - value > DETECT
+        if low and start is None:
+            start, peak = time, value
+        if start is not None:
+            peak = min(peak, value)
+            if not low:
+                found.append((start, time + TAIL, baseline - peak, time))
+                start = None
+    if start is not None:
+        found.append((start, times[-1], baseline - peak, times[-1]))
+    return baseline, found
+
+
+def count(rows, active):
+    times = [row[0] for row in rows]
+    emf = [row[1] for row in rows]
+    vddl = rows[0][2]
+    baseline, pulses = windows(times, emf)
+    errors, report = 0, []
+    for channel in range(CHANNELS):
+        threshold = [row[3 + 2 * channel] for row in rows]
+        out = [row[4 + 2 * channel] for row in rows]
+        rises, falls = crossings(times, out, vddl / 2)
+        used = set()
+        for start, end, depth, stop in pulses:
+            level = threshold[min(range(len(times)), key=lambda i: abs(times[i] - (start + stop) / 2))]
+            needed = baseline - level
+            inside_r = [t for t in rises if start <= t <= end]
+            inside_f = [t for t in falls if start <= t <= end]
+            used.update(inside_r + inside_f)
+            if channel not in active or depth < needed:
+                want = 0
+            elif depth >= needed + MARGIN:
+                want = 1
+            else:
+                continue
+            missed = abs(len(inside_r) - want) + abs(len(inside_f) - want)
+            errors += missed
+            report.append(f"ch{channel} pulse {depth * 1e3:.1f} mV at {start * 1e9:.1f} ns, threshold {needed * 1e3:.1f} mV: "
+                          f"{len(inside_r)} rising, {len(inside_f)} falling, {want} of each expected")
+        stray = [t for t in rises + falls if t not in used]
+        errors += len(stray)
+        if stray:
+            report.append(f"ch{channel}: {len(stray)} edges outside every pulse, first at {stray[0] * 1e9:.2f} ns")
+    return errors, report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.txt"))
+    parser.add_argument("--channels", default="0,1,2,3,4", help="channels whose range is on")
+    parser.add_argument("--name", default="edge_errors")
+    args = parser.parse_args(argv)
+    if not os.path.exists(args.file):
+        raise SystemExit(f"edges: {args.file} is missing")
+    active = {int(word) for word in args.channels.split(",")}
+    errors, report = count(read(args.file), active)
+    for line in report:
+        print(f"* {line}")
+    print(f"{args.name} = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

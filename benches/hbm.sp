@@ -1,0 +1,84 @@
+hbm: 1 kV human-body model on the pad, chip unpowered
+* ==========================================================================
+* hbm.sp   1 kV HBM into dfo_pad with dfo_clamp, unpowered
+* ==========================================================================
+*
+* The tester is 100 pF charged to +-1 kV, discharged through 5 uH and
+* 1.5 kohm (10-90 % rise about 7 ns, 0.67 A peak).  Four copies of the pad
+* and the rail clamp take the four zaps at once: pad to vss, positive and
+* negative, with vdda floating, and pad to vdda, positive and negative,
+* with vss floating.  Every node starts at 0 V (uic), as in handling; the
+* floating rail carries 10 pF for the rest of the chip, and fan the five
+* routes' 0.4 pF.
+*
+* Behind the secondary clamp, fan reaches hv gates (transmission gates,
+* their gates held at vss or vdda by unpowered drivers) and, through a
+* route, npn13G2 bases whose emitters sit at vss.  stress_ratio is the
+* worst over the run and the four zaps of |fan - vss| / 3.6 V,
+* |fan - vdda| / 3.6 V and (vss - fan) / 1.0 V (reverse Vbe).
+
+* --------------------------------------------------------------------------
+* Tester and device under test, one copy per zap
+* --------------------------------------------------------------------------
+.subckt zap pad vdda vss polarity=1
+chbm  src   0     100p  ic={polarity*1000}
+lhbm  src   ser   5u
+rhbm  ser   pad   1.5k
+xpad  pad   fan   vdda  vss  dfo_pad
+xcl   vdda  vss   dfo_clamp
+xcv   vdda  vss   cparasitic  c=10p
+xcf   fan   vss   cparasitic  c=400f
+.ends zap
+
+* pad to vss, vdda floating
+xz1    p1  d1  0   zap  polarity=1
+xz2    p2  d2  0   zap  polarity=-1
+* pad to vdda, vss floating
+xz3    p3  0   s3  zap  polarity=1
+xz4    p4  0   s4  zap  polarity=-1
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+tran 0.1n 1u 0 0.5n uic
+
+* worst over each zap of the three stresses
+let worst = 0
+let gate1 = abs(v(xz1.fan))/3.6
+let gate2 = abs(v(xz1.fan) - v(d1))/3.6
+let vbe1  = -v(xz1.fan)/1.0
+let gate3 = abs(v(xz2.fan))/3.6
+let gate4 = abs(v(xz2.fan) - v(d2))/3.6
+let vbe2  = -v(xz2.fan)/1.0
+let gate5 = abs(v(xz3.fan) - v(s3))/3.6
+let gate6 = abs(v(xz3.fan))/3.6
+let vbe3  = (v(s3) - v(xz3.fan))/1.0
+let gate7 = abs(v(xz4.fan) - v(s4))/3.6
+let gate8 = abs(v(xz4.fan))/3.6
+let vbe4  = (v(s4) - v(xz4.fan))/1.0
+foreach s gate1 gate2 vbe1 gate3 gate4 vbe2 gate5 gate6 vbe3 gate7 gate8 vbe4
+  let m = vecmax($s)
+  echo "ratio_$s = $&m"
+  if m gt worst
+    let worst = m
+  end
+end
+
+* the secondary clamp's own junction and the zap currents, for the datasheet
+let clamp_vbe_rev = vecmax(v(xz1.fan) - v(xz1.xpad.vb))
+let clamp_vbe_rev3 = vecmax(v(xz3.fan) - v(xz3.xpad.vb))
+if clamp_vbe_rev3 gt clamp_vbe_rev
+  let clamp_vbe_rev = clamp_vbe_rev3
+end
+let pad_peak_pos = vecmax(v(p1))
+let pad_peak_neg = vecmin(v(p2))
+let vdda_peak = vecmax(v(d1))
+let ipk = vecmax(abs(i(l.xz1.lhbm)))
+echo "clamp_vbe_rev_v = $&clamp_vbe_rev"
+echo "pad_peak_pos_v = $&pad_peak_pos"
+echo "pad_peak_neg_v = $&pad_peak_neg"
+echo "vdda_peak_v = $&vdda_peak"
+echo "zap_peak_a = $&ipk"
+echo "stress_ratio = $&worst"
+.endc
+.end

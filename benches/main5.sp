@@ -1,0 +1,34 @@
+main5: five-way range, 1.5 pe and 11 pe pulses after reset and wake
+* ----------------------------------------------------------------------------
+* 1 pe is 40 mV of EMF at the peak of a(t) = -A (t-t0)^2 exp(-(t-t0)/2 ns)
+* ----------------------------------------------------------------------------
+.param trst=30n tp1=800n tp2=860n tstop=920n
+.include top_fixture.inc
+.include pulse.inc
+
+vrng   rng   0 {vddl}
+vpd    pd    0 0
+
+bemf   emf   0 v = 1.8 - (1.5*pmt(time-{tp1})
++                              + 11*pmt(time-{tp2}))
+
+* thresholds 1/3, 2/3, 1, 3 and 8 pe
+vt0    t0    0 {1.8-0.04/3}
+vt1    t1    0 {1.8-0.08/3}
+vt2    t2    0 {1.8-0.04}
+vt3    t3    0 {1.8-0.12}
+vt4    t4    0 {1.8-0.32}
+
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+.tran 50p {tstop} 0 100p
+
+.meas tran ready_s   when v(ready)={vddl/2} rise=1
+.meas tran power_mw  avg par('-1e3*(v(vdda)*i(vdda) + v(vddl)*i(vddl))') from=760n to=795n
+
+.control
+run
+* stress measures of every npn13G2 and hv MOS, written by benches/soa.py
+.include ../build/soa_top.inc
+wrdata edges.txt v(emf) v(vddl) v(t0) v(out0) v(t1) v(out1) v(t2) v(out2) v(t3) v(out3) v(t4) v(out4)
+.endc
+.end

@@ -1,0 +1,53 @@
+noise: input-referred noise, five-way, 50 ohm source, 1 kHz to 1 GHz
+* ----------------------------------------------------------------------------
+* Each discriminator is set at its own trip point (the source EMF at which
+* the second gain stage's outputs cross) plus 0.5 mV, enough to settle the
+* hysteresis stage on one side (an operating point in its metastable middle
+* does not converge from scratch, so a short sweep ends there first and
+* leaves its solution as the starting guess) while costing the gain stages
+* under 6 % of their gain, in output noise and gain alike.  Then the output noise of that
+* stage is integrated from 1 kHz to 1 GHz and divided by its gain at 1 MHz
+* from the source EMF.  A .noise estimate: every device's noise, the
+* source's 50 ohm and the thresholds' 1 kohm included.
+* ----------------------------------------------------------------------------
+.include analog_fixture.inc
+
+vdda   vdda  0 {vdd}
+vddl   vddl  0 {vddl}
+vemf   emf   0 dc 1.6 ac 1
+rsrc   emf   pad 50
+vthr   thr   0 1.6
+rt0    thr   t0  1k
+rt1    thr   t1  1k
+rt2    thr   t2  1k
+rt3    thr   t3  1k
+rt4    thr   t4  1k
+xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
+
+.options method=gear reltol=1e-4 rshunt=1e10
+
+.control
+let worst = 0
+set worst = 0
+foreach k 0 4
+  dc vemf 1.597 1.603 0.25m
+  meas dc trip when v(xa.xana.xd$k.g2p)=v(xa.xana.xd$k.g2n) cross=1
+  let bias = trip + 0.5m
+  let lo_v = bias - 0.5m
+  let hi_v = bias
+  dc vemf $&lo_v $&hi_v 0.05m
+  alter vemf dc = $&bias
+  ac lin 1 1meg 1meg
+  let gain = abs(v(xa.xana.xd$k.g2p) - v(xa.xana.xd$k.g2n))
+  set gain = $&gain
+  noise v(xa.xana.xd$k.g2p, xa.xana.xd$k.g2n) vemf dec 20 1k 1g
+  print onoise_total
+  let in_uv = 1e6*onoise_total/$gain
+  echo "noise_ch$k = $&in_uv"
+  if in_uv > $worst
+    set worst = $&in_uv
+  end
+end
+echo "noise_uv = $worst"
+.endc
+.end

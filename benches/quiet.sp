@@ -1,0 +1,28 @@
+quiet: 11 pe pulse, four discriminators toggle, the fifth stays quiet
+* ----------------------------------------------------------------------------
+* thr4 at 1.358 V lies 2 mV beyond the 1.36 V peak of the pulse's EMF
+* ----------------------------------------------------------------------------
+.param trst=30n tp1=800n tstop=860n
+.include top_fixture.inc
+.include pulse.inc
+
+vrng   rng   0 {vddl}
+vpd    pd    0 0
+
+bemf   emf   0 v = 1.8 - 11*pmt(time-{tp1})
+
+* thresholds 1/3, 2/3, 1, 3 pe and 2 mV beyond the peak
+vt0    t0    0 {1.8-0.04/3}
+vt1    t1    0 {1.8-0.08/3}
+vt2    t2    0 {1.8-0.04}
+vt3    t3    0 {1.8-0.12}
+vt4    t4    0 1.358
+
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+.tran 50p {tstop} 0 100p
+
+.control
+run
+wrdata edges.txt v(emf) v(vddl) v(t0) v(out0) v(t1) v(out1) v(t2) v(out2) v(t3) v(out3) v(t4) v(out4)
+.endc
+.end

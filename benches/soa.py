@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ============================================================================
+# soa.py : device-stress measures for a flattened hierarchy
+# ============================================================================
+"""Write .meas lines for the stress of every npn13G2 and sg13_hv device.
+
+Reads the SPICE files given, flattens the subcircuit TOP where the deck
+instantiates it, and writes control-section lines (the deck includes them
+inside .control, after the run) with one measure per device and quantity:
+  sv_vbe_N   largest reverse base-emitter voltage, v(e) - v(b)
+  sv_vce_N   largest collector-emitter voltage, v(c) - v(e)
+  sv_gsx_N   largest v(g) - v(s) of an hv MOS (sv_gsn_N the smallest)
+  sv_gdx_N   largest v(g) - v(d) of an hv MOS (sv_gdn_N the smallest)
+soa_max.py reads them back from the run's log.  The output is generated and
+goes to build/; it is never committed.
+"""
+
+import argparse
+import re
+import sys
+
+NPN = re.compile(r"npn13g2\w*$", re.I)
+HV = re.compile(r"sg13_hv_[np]mos$", re.I)
+GROUNDS = {"0", "gnd"}
+
+
+def logical_lines(path):
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$ ")[0].split(";")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line.strip())
+    return lines
+
+
+def read(paths):
+    """{subcircuit name: (ports, [instance words])}"""
+    found, inside = {}, None
+    for path in paths:
+        for line in logical_lines(path):
+            words = line.split()
+            first = words[0].lower()
+            if first == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                inside = words[1].lower()
+                if inside in found and found[inside][0] != ports:
+                    raise SystemExit(f"soa: {words[1]} is defined twice with different ports")
+                found[inside] = (ports, [])
+            elif first.startswith(".ends"):
+                inside = None
+            elif inside and first[0] == "x":
+                found[inside][1].append([word for word in words if "=" not in word])
+    return found
+
+
+def flatten(circuits, name, path, nets, devices):
+    if name not in circuits:
+        raise SystemExit(f"soa: no subcircuit {name}")
+    ports, instances = circuits[name]
+    if len(ports) != len(nets):
+        raise SystemExit(f"soa: {path} gives {name} {len(nets)} nets for {len(ports)} ports")
+    mapping = dict(zip((port.lower() for port in ports), nets))
+
+    def net(word):
+        word = word.lower()
+        if word in GROUNDS:
+            return "0"
+        return mapping.get(word, f"{path}.{word}")
+
+    for words in instances:
+        master, nodes = words[-1], [net(word) for word in words[1:-1]]
+        here = f"{path}.{words[0].lower()}"
+        if NPN.match(master):
+            devices.append(("npn", here, nodes[:3]))
+        elif HV.match(master):
+            devices.append(("hv", here, nodes[:4]))
+        elif master.lower() in circuits:
+            flatten(circuits, master.lower(), here, nodes, devices)
+    return devices
+
+
+def measure(name, kind, plus, minus):
+    """Control lines for the largest (max) or smallest (min) v(plus) - v(minus).
+
+    A .meas card takes neither v(a,b) of inner nodes nor more than 99 par()
+    calls in a deck, so the difference is formed as a vector first.  Ground
+    has no vector; a device with both terminals grounded has no measure."""
+    if plus == "0" and minus == "0":
+        return []
+    if minus == "0":
+        difference = f"v({plus})"
+    elif plus == "0":
+        difference = f"-v({minus})"
+    else:
+        difference = f"v({plus})-v({minus})"
+    return [f"let sv = {difference}", f"meas tran {name} {kind} sv"]
+
+
+def measures(devices):
+    lines, count = [], 0
+    for kind, where, nodes in devices:
+        count += 1
+        if kind == "npn":
+            collector, base, emitter = nodes[:3]
+            lines += measure(f"sv_vbe_{count}", "max", emitter, base)
+            lines += measure(f"sv_vce_{count}", "max", collector, emitter)
+        else:
+            drain, gate, source = nodes[:3]
+            lines += measure(f"sv_gsx_{count}", "max", gate, source)
+            lines += measure(f"sv_gsn_{count}", "min", gate, source)
+            lines += measure(f"sv_gdx_{count}", "max", gate, drain)
+            lines += measure(f"sv_gdn_{count}", "min", gate, drain)
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--deck", required=True, help="the file that instantiates TOP")
+    parser.add_argument("--instance", required=True, help="TOP's instance name in the deck")
+    parser.add_argument("files", nargs="+")
+    args = parser.parse_args(argv)
+    circuits = read(args.files)
+    lines = [line.split() for line in logical_lines(args.deck) if line.split()[0].lower() == args.instance.lower()]
+    if len(lines) != 1 or lines[0][-1].lower() != args.top.lower():
+        raise SystemExit(f"soa: {args.deck} must instantiate {args.top} once as {args.instance}")
+    nets = [word.lower() for word in lines[0][1:-1]]
+    devices = flatten(circuits, args.top.lower(), args.instance.lower(), nets, [])
+    npn = sum(kind == "npn" for kind, _, _ in devices)
+    if not npn or npn == len(devices):
+        raise SystemExit(f"soa: {args.top} holds {npn} npn13G2 of {len(devices)} devices; expected both kinds")
+    print(f"* Generated by benches/soa.py for {args.top} as {args.instance}: {npn} npn13G2, {len(devices) - npn} hv MOS")
+    print(f"* soa_devices = {len(devices)}")
+    print("\n".join(measures(devices)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

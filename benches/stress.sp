@@ -1,0 +1,40 @@
+stress: device stress under 10, 30 and 100 pe pulses, range change and power-down
+* ----------------------------------------------------------------------------
+* Five-way from reset: 10, 30 and 100 pe pulses.  At 1000 ns the range
+* turns to one-to-one while a 30 pe pulse arrives; at 1300 ns a 100 pe pulse
+* meets the parked routes; at 1400 ns power-down, and a 100 pe pulse after.
+* The worst reverse Vbe and Vce of every npn13G2 and |Vgs| of every hv MOS
+* come from the measures that benches/soa.py writes.
+* ----------------------------------------------------------------------------
+.param trst=30n tstop=1520n
+.include top_fixture.inc
+.include pulse.inc
+
+vrng   rng   0 pwl(0 {vddl} 1000n {vddl} 1000.1n 0)
+vpd    pd    0 pwl(0 0 1400n 0 1400.1n {vddl})
+
+bemf   emf   0 v = 1.8 - (10*pmt(time-800n)
++ + 30*pmt(time-870n)
++ + 100*pmt(time-940n)
++ + 30*pmt(time-1010n)
++ + 100*pmt(time-1300n)
++ + 100*pmt(time-1440n))
+
+* thresholds 1/3, 2/3, 1, 3 and 8 pe
+vt0    t0    0 {1.8-0.04/3}
+vt1    t1    0 {1.8-0.08/3}
+vt2    t2    0 {1.8-0.04}
+vt3    t3    0 {1.8-0.12}
+vt4    t4    0 {1.8-0.32}
+
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+.tran 50p {tstop} 0 100p
+
+.meas tran fan_min_v min v(xtop.xana.fan)
+
+.control
+run
+* stress measures of every npn13G2 and hv MOS, written by benches/soa.py
+.include ../build/soa_top.inc
+.endc
+.end

@@ -1,0 +1,52 @@
+trip: offset and hysteresis at source levels, five-way
+* ----------------------------------------------------------------------------
+* A triangle of the source EMF, 15 mV either side of a common 1.6 V
+* threshold, slow (0.025 mV/ns) within 5 mV of it and fast outside: the
+* output delay moves each trip level by about 20 uV, which adds about 40 uV
+* to the hysteresis.  A trip beyond 5 mV (3 sigma of offset) is read on a
+* fast segment and is less exact.  Offset
+* from route 0, whose DC source resistance is the same in both ranges;
+* hysteresis on every route, T-switch routes included, the largest reported.
+* ----------------------------------------------------------------------------
+.include analog_fixture.inc
+
+vdda   vdda  0 {vdd}
+vddl   vddl  0 {vddl}
+vemf   emf   0 pwl(0 1.615 20n 1.615 40n 1.605 440n 1.595 460n 1.585 480n 1.585
++                  500n 1.595 900n 1.605 920n 1.615)
+rsrc   emf   pad 50
+vthr   thr   0 1.6
+rt0    thr   t0  1k
+rt1    thr   t1  1k
+rt2    thr   t2  1k
+rt3    thr   t3  1k
+rt4    thr   t4  1k
+xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
+
+.options method=gear reltol=1e-4 trtol=1 gmin=1e-10
+.tran 1n 920n 0 100p
+
+.control
+run
+let half = v(vddl)[0]/2
+let worst = 0
+foreach k 0 1 2 3 4
+  meas tran tdn$k when v(o$k)=$&half rise=1
+  meas tran tup$k when v(o$k)=$&half fall=1
+  let at_dn = tdn$k
+  let at_up = tup$k
+  meas tran vdn$k find v(emf) at=$&at_dn
+  meas tran vup$k find v(emf) at=$&at_up
+  let h = (vup$k - vdn$k)*1e3
+  let o = ((vup$k + vdn$k)/2 - 1.6)*1e3
+  echo "hyst_ch$k = $&h"
+  echo "offset_ch$k = $&o"
+  if h > worst
+    let worst = h
+  end
+end
+let offset = ((vup0 + vdn0)/2 - 1.6)*1e3
+echo "offset_mv = $&offset"
+echo "hyst_mv = $&worst"
+.endc
+.end

@@ -1,0 +1,105 @@
+=====================================
+duct-fanout design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work, by reviewers who had only the
+requirements and the plan, working concrete cases by hand.  A second reading
+of the plan added two cases (R2-1 and R2-2).  Each finding below has its
+failing case, its severity, the fix now in the design, and the bench or test
+that covers it.  The figures in the last column come from the runs named in
+section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A replica tail steered by a step moves a full base current between
+       input and threshold at each decision: 0.7 to 0.86 mV of hysteresis at
+       ss_hot, and 155 to 200 nA of input current change at +-50 mV.
+     - blocks
+     - The replica tail is steered by a wide NMOS pair driven, through
+       followers, from the first stage's own outputs, so it follows the
+       main pair's split with no step.  The change is measured fully
+       switched (+-200 mV); +-50 mV and quiescent figures are printed too.
+     - iin (delta_na), trip (hyst_mv), fault ``replica_polarity``
+   * - DR-2
+     - Transmission-gate terminals cost 21 to 31 ps per R_on at ss_hot; the
+       five-way route fell to 260 to 385 MHz.
+     - blocks
+     - Gates sized near 400 ohm (NMOS 6 um, PMOS 18 um); route 0 is one
+       gate; rppd 50 ohm or less.
+     - bw (bw_5way_mhz, bw_1to1_mhz); disp
+   * - DR-3
+     - A 100 pe pulse pulls every in_k to about -0.85 V: reverse Vbe 1.9 V
+       and TG |Vgs| 4.45 V.
+     - damages devices
+     - Secondary clamp after the rppd holds the fan-out node at 0.3 V or
+       more.
+     - stress (vbe_rev_max_v, hv_vgs_max_v, every corner)
+   * - DR-4
+     - An open route's in_k leaks to 0 V while thr_k stays high: 1.1 to
+       1.5 V of reverse Vbe for as long as the range is held.
+     - damages devices
+     - A parking switch per channel ties in_k to thr_k while iso_k is high.
+     - stress (one-to-one and power-down phases); main1
+   * - DR-5
+     - Closing four routes dumps charge into the fan-out node (110 mV dip);
+       biased pairs on floating inputs drift.
+     - degrades
+     - Every range change blanks all outputs; a route closes before its
+       pair is biased.
+     - ctrl bench sequence checks; stress (range change under pulses)
+   * - DR-6
+     - The RC rail clamp lags a 1 us supply ramp and conducts hundreds of
+       mA.
+     - degrades
+     - Supply ramps of 20 us or slower; startup ramps vdda in 20 us with
+       the pad and clamp attached and prints the clamp's peak current.
+     - startup (settle_ns, clamp_peak_ma)
+   * - DR-7
+     - Asynchronous reset set ser = 0 and the shunt on at once.
+     - cosmetic
+     - Reset clears both; iso rises on the first clock after release.
+     - ctrl bench (reset and break-before-make checks)
+   * - DR-8
+     - The 1 pe threshold sits at the peak of a 1 pe pulse, so the peak-time
+       estimate at 1 pe depends on sub-mV offsets.
+     - can block
+     - The estimate uses the highest threshold passed by 5 mV or more.
+     - model bench (not built yet, listed in signoff/pending)
+   * - DR-9
+     - About 59 whole-circuit runs of a 50-cycle wake would not fit CI.
+     - degrades (CI)
+     - Measurement benches use dfo_analog with a steady control word; the
+       wake is 20 + 8 cycles.
+     - CI run time, printed by .ci/run
+   * - DR-10
+     - The quiet case put thr4 at 1.358 V, below the stated threshold range.
+     - cosmetic
+     - Threshold range 1.3 to 1.8 V.
+     - quiet
+   * - R2-1
+     - At 100 pe the replica device on the input (Q4) loses its current and
+       its collector rises past a fixed cascode: Vce over 1.5 V, while the
+       vce_max row came only from main5's 11 pe pulse.
+     - damages devices
+     - Every collector follows its own base (PMOS follower and NMOS
+       cascode), so Vce stays near Vbe whatever the input does; stress
+       prints vce_max_v and a project row holds it to 1.5 V.
+     - stress (vce_max_v, every corner); main5 (vce_max_v)
+   * - R2-2
+     - Hysteresis was measured on route 0 alone, whose source resistance is
+       the lowest; routes 1-4 add a second gate.
+     - blocks
+     - trip measures hysteresis on every channel of the five-way range as
+       well as route 0 one-to-one, and reports the largest.
+     - trip (hyst_mv)

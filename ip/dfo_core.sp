@@ -1,0 +1,164 @@
+* ============================================================================
+* dfo_core.sp : fan-out routes and compensated input pairs
+* ============================================================================
+*
+* Ports
+*   fan              fan-out node, after the pad's rppd and secondary clamp
+*   thr0 .. thr4     thresholds, 1.3 to 1.8 V, from outside through 1 kohm
+*   ser0 .. ser4     close route k (0/vdda), serb_k its complement
+*   iso0 .. iso4     open route k: shunt its middle node, park in_k on thr_k
+*   nb0 .. nb4       channel bias, hv NMOS unit w=2u l=1u = 10 uA PTAT
+*   pb               hv PMOS unit w=4u l=1u = 10 uA PTAT from vdda
+*   a1p0 .. a1p4     first-stage output, in_k side (high while in_k < thr_k)
+*   a1n0 .. a1n4     first-stage output, thr_k side
+*   vdda vss         supplies
+*
+* Route 0 is one transmission gate; routes 1-4 are T-switches.  Each channel
+* holds the npn pair, a replica pair whose tail follows the decision, the
+* cascodes and the first-stage loads.
+
+* ----------------------------------------------------------------------------
+* hv transmission gate, about 400 ohm at 1.8 V
+* ----------------------------------------------------------------------------
+.subckt dfo_core_tg a b on onb vdda vss
+xn  a on  b vss  sg13_hv_nmos w=6u  l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ Ron x C optimum
+xp  a onb b vdda sg13_hv_pmos w=18u l=0.4u  ng=3 as=6.12p ad=6.12p ps=38u   pd=38u    $ |Vth| 1.0 V at 1.8 V
+.ends dfo_core_tg
+
+* ----------------------------------------------------------------------------
+* one channel: steered-replica compensated pair with cascodes and loads
+* ----------------------------------------------------------------------------
+* The kit's npn13G2 shows weak avalanche from Vcb of about 0.2 V up: its base
+* current falls by 100 to 400 nA/V at 27 uA.  Every collector therefore
+* follows its own base through a PMOS follower and an NMOS cascode, so Vcb
+* stays near zero and equal in both output states.  Self-heating is off
+* (selft=0): each unit dissipates under 40 uW, and the model's thermal node
+* stops the operating point at zero current.
+.subckt dfo_core_pair in thr a1p a1n nb pb vdda vss
+
+* main pair, six units a side
+xq1a  c1  in  e   vss npn13G2 Nx=1 selft=0                                          $ six units: 1.4 mV sigma
+xq1b  c1  in  e   vss npn13G2 Nx=1 selft=0
+xq1c  c1  in  e   vss npn13G2 Nx=1 selft=0
+xq1d  c1  in  e   vss npn13G2 Nx=1 selft=0
+xq1e  c1  in  e   vss npn13G2 Nx=1 selft=0
+xq1f  c1  in  e   vss npn13G2 Nx=1 selft=0
+xq2a  c2  thr e   vss npn13G2 Nx=1 selft=0
+xq2b  c2  thr e   vss npn13G2 Nx=1 selft=0
+xq2c  c2  thr e   vss npn13G2 Nx=1 selft=0
+xq2d  c2  thr e   vss npn13G2 Nx=1 selft=0
+xq2e  c2  thr e   vss npn13G2 Nx=1 selft=0
+xq2f  c2  thr e   vss npn13G2 Nx=1 selft=0
+
+* main tail, 160 uA
+xmt   e   nb  vss vss sg13_hv_nmos w=32u l=1u ng=4 as=10.9p ad=10.9p ps=66u pd=66u  $ 16 units, Vdsat 0.2 V
+
+* base followers: gate levels one Vgs above each base
+xfi   vss in  bi  vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ Vsg matches the cascode's Vgs
+xfis  bi  pb  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u  $ 10 uA
+xft   vss thr bt  vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xfts  bt  pb  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+
+* cascodes: collectors sit at their bases
+xmc1  a1p bi  c1  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ Vgs close to the follower's Vsg
+xmc2  a1n bt  c2  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u
+
+* loads, 300 mV swing
+xrl1  vdda a1p vss rppd w=2u l=15u                                          $ 1.9 kohm
+xrl2  vdda a1n vss rppd w=2u l=15u
+
+* replica pair, bases crossed, emitters apart
+xq3a  c3  thr e3  vss npn13G2 Nx=1 selft=0                                          $ matches Q2
+xq3b  c3  thr e3  vss npn13G2 Nx=1 selft=0
+xq3c  c3  thr e3  vss npn13G2 Nx=1 selft=0
+xq3d  c3  thr e3  vss npn13G2 Nx=1 selft=0
+xq3e  c3  thr e3  vss npn13G2 Nx=1 selft=0
+xq3f  c3  thr e3  vss npn13G2 Nx=1 selft=0
+xq4a  c4  in  e4  vss npn13G2 Nx=1 selft=0                                          $ matches Q1
+xq4b  c4  in  e4  vss npn13G2 Nx=1 selft=0
+xq4c  c4  in  e4  vss npn13G2 Nx=1 selft=0
+xq4d  c4  in  e4  vss npn13G2 Nx=1 selft=0
+xq4e  c4  in  e4  vss npn13G2 Nx=1 selft=0
+xq4f  c4  in  e4  vss npn13G2 Nx=1 selft=0
+
+* replica cascodes, same gates as the main ones
+xmc3  vdda bt c3  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc2
+xmc4  vdda bi c4  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc1
+
+* steering: the replica tail follows the first stage's split
+* Q1 on (a1p low, a1n high) sends it to Q3; Q2 on sends it to Q4
+xms3  e3  s3  vs  vss sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=84u pd=84u  $ wide: steers in 150 mV
+xms4  e4  s4  vs  vss sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
+xmst  vs  nb  vss vss sg13_hv_nmos w=32u l=1u ng=4 as=10.9p ad=10.9p ps=66u pd=66u   $ equal tail, 160 uA
+
+* level shift of the first stage's outputs to the steering gates
+* no divider: the pair needs the whole 280 mV to steer past 99.9 %
+xmf3  vdda a1n f3  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ follower
+xmf4  vdda a1p f4  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xrs3  f3  s3  vss rhigh w=0.5u l=26u                                        $ 70 kohm x 10 uA: gates near 1.15 V
+xrs4  f4  s4  vss rhigh w=0.5u l=26u
+xmk3  s3  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u  $ one unit
+xmk4  s4  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u
+
+.ends dfo_core_pair
+
+* ----------------------------------------------------------------------------
+* the core
+* ----------------------------------------------------------------------------
+.subckt dfo_core fan thr0 thr1 thr2 thr3 thr4
++ ser0 ser1 ser2 ser3 ser4 serb0 serb1 serb2 serb3 serb4
++ iso0 iso1 iso2 iso3 iso4
++ nb0 nb1 nb2 nb3 nb4 pb
++ a1p0 a1p1 a1p2 a1p3 a1p4 a1n0 a1n1 a1n2 a1n3 a1n4
++ vdda vss
+
+* route 0: one gate, never an open route while powered
+xr0   fan  in0 ser0 serb0 vdda vss dfo_core_tg
+xpk0  in0  iso0 thr0 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ park
+
+* routes 1-4: gate, shunt, gate
+xr1a  fan  m1  ser1 serb1 vdda vss dfo_core_tg
+xsh1  m1   iso1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ shunt
+xr1b  m1   in1 ser1 serb1 vdda vss dfo_core_tg
+xpk1  in1  iso1 thr1 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xr2a  fan  m2  ser2 serb2 vdda vss dfo_core_tg
+xsh2  m2   iso2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xr2b  m2   in2 ser2 serb2 vdda vss dfo_core_tg
+xpk2  in2  iso2 thr2 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xr3a  fan  m3  ser3 serb3 vdda vss dfo_core_tg
+xsh3  m3   iso3 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xr3b  m3   in3 ser3 serb3 vdda vss dfo_core_tg
+xpk3  in3  iso3 thr3 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xr4a  fan  m4  ser4 serb4 vdda vss dfo_core_tg
+xsh4  m4   iso4 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xr4b  m4   in4 ser4 serb4 vdda vss dfo_core_tg
+xpk4  in4  iso4 thr4 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* threshold filters
+xct0  thr0 vss cap_cmim w=20u l=20u                                         $ 0.6 pF: 1 kohm noise above 270 MHz
+xct1  thr1 vss cap_cmim w=20u l=20u
+xct2  thr2 vss cap_cmim w=20u l=20u
+xct3  thr3 vss cap_cmim w=20u l=20u
+xct4  thr4 vss cap_cmim w=20u l=20u
+
+* channels
+xp0   in0 thr0 a1p0 a1n0 nb0 pb vdda vss dfo_core_pair
+xp1   in1 thr1 a1p1 a1n1 nb1 pb vdda vss dfo_core_pair
+xp2   in2 thr2 a1p2 a1n2 nb2 pb vdda vss dfo_core_pair
+xp3   in3 thr3 a1p3 a1n3 nb3 pb vdda vss dfo_core_pair
+xp4   in4 thr4 a1p4 a1n4 nb4 pb vdda vss dfo_core_pair
+
+* wire loads
+xwf   fan  vss cparasitic c=40f                                             $ fan-out star
+xw1   m1   vss cparasitic c=10f
+xw2   m2   vss cparasitic c=10f
+xw3   m3   vss cparasitic c=10f
+xw4   m4   vss cparasitic c=10f
+xwi0  in0  vss cparasitic c=15f                                             $ route to pair
+xwi1  in1  vss cparasitic c=15f
+xwi2  in2  vss cparasitic c=15f
+xwi3  in3  vss cparasitic c=15f
+xwi4  in4  vss cparasitic c=15f
+xwpb  pb   vss cparasitic c=60f                                             $ bias line
+
+.ends dfo_core

@@ -1,0 +1,38 @@
+* ==============================================================================
+* dfo_hyst.sp            CML stage with weak positive feedback
+* ==============================================================================
+*
+*   port   dir     level                   use
+*   inp    in      vdda - 0.15 V, CML      positive input
+*   inn    in      vdda - 0.15 V, CML      negative input
+*   outp   out     vdda - 0.15 V, CML      high while inp > inn
+*   outn   out     vdda - 0.15 V, CML      complement
+*   nb     bias    hv NMOS mirror gate     10 uA unit at 27 C, PTAT
+*   vdda   supply  3.0 to 3.6 V
+*   vss    supply  0 V                     substrate and npn bn
+
+.subckt dfo_hyst inp inn outp outn nb vdda vss
+
+* loads
+xrp  vdda  outp  vss  rppd  w=1u  l=7.12u                  $ 1.87 kohm, 310 mV at 166 uA
+xrn  vdda  outn  vss  rppd  w=1u  l=7.12u                  $ matched to xrp
+
+* input pair
+* Self-heating is off on every npn: ngspice's VBIC thermal node returns NaN
+* near 105 C, and the rise at these currents is under 0.5 K.
+xq1  outn  inp   ti   vss  npn13G2  selft=0                 $ one unit, offset / 150 at the pair
+xq2  outp  inn   ti   vss  npn13G2  selft=0
+
+* cross-coupled pair
+* Loop gain I2*R/(2*Vt) is 2.2 to 2.7 over the corners (PTAT tail), so the stage
+* snaps over 25 to 35 mV at its input and never holds against a full swing.
+xq3  outn  outp  tf   vss  npn13G2  selft=0                 $ feedback, collector on outn
+xq4  outp  outn  tf   vss  npn13G2  selft=0
+
+* tails
+xmi  ti    nb    vss  vss  sg13_hv_nmos  w=18u  l=1u  ng=9
++    as=3.72p  ad=3.72p  ps=23.7u  pd=23.7u                $ 9 unit fingers, 100 uA at 27 C
+xmf  tf    nb    vss  vss  sg13_hv_nmos  w=12u  l=1u  ng=6
++    as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u                $ 6 unit fingers, 66 uA
+
+.ends dfo_hyst

@@ -1,0 +1,2 @@
+soa test deck
+xdut in out 0 top

@@ -1,0 +1,155 @@
+# ============================================================================
+# test_benches.py : tests of the benches' measurement scripts
+# ============================================================================
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import edges  # noqa: E402
+import soa  # noqa: E402
+import soa_max  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+BASE = 1.8
+VDDL = 1.2
+
+
+# ---------------------------------------------------------------- edges
+def pulse_rows(depth, thresholds, outputs, start=100e-9, width=20e-9, step=0.5e-9, stop=200e-9):
+    """outputs[k] is a list of (t_on, t_off) high intervals of out_k."""
+    rows, time = [], 0.0
+    while time <= stop:
+        inside = start <= time <= start + width
+        emf = BASE - (depth if inside else 0.0)
+        row = [time, emf, VDDL]
+        for channel in range(5):
+            high = any(on <= time < off for on, off in outputs[channel])
+            row += [BASE - thresholds[channel], VDDL if high else 0.0]
+        rows.append(row)
+        time += step
+    return rows
+
+
+def write(tmp_path, rows):
+    path = tmp_path / "edges.txt"
+    with open(path, "w") as handle:
+        for row in rows:
+            # wrdata writes the time before every vector
+            handle.write(" ".join(f"{row[0]:.6e} {value:.6e}" for value in row[1:]) + "\n")
+    return str(path)
+
+
+THRESHOLDS = [0.0133, 0.0267, 0.040, 0.120, 0.320]
+GOOD = [[(101e-9, 119e-9)]] * 3 + [[], []]
+
+
+def test_clean_pulse_has_no_errors(tmp_path):
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, GOOD)))
+    assert edges.count(rows, set(range(5)))[0] == 0
+
+
+def test_toggle_beyond_reach_is_two_errors(tmp_path):
+    outputs = GOOD[:3] + [[(101e-9, 119e-9)], []]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
+    assert edges.count(rows, set(range(5)))[0] == 2
+
+
+def test_missing_fall_and_stray_edge(tmp_path):
+    outputs = [[(101e-9, 1.0)], [(101e-9, 119e-9), (170e-9, 175e-9)]] + GOOD[2:]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
+    # channel 0 never falls (1); channel 1 rises and falls after the window (2)
+    errors, _ = edges.count(rows, set(range(5)))
+    assert errors == 3
+
+
+def test_margin_of_five_millivolts(tmp_path):
+    quiet = [[]] * 5
+    near = [0.057, 0.054, 0.070, 0.120, 0.320]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, near, quiet)))
+    # 3 mV past ch0 is not judged; 6 mV past ch1 is, and misses both edges
+    assert edges.count(rows, set(range(5)))[0] == 2
+
+
+def test_inactive_channel_must_stay_quiet(tmp_path):
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, GOOD)))
+    assert edges.count(rows, {0})[0] == 4
+    assert edges.count(rows, {0, 1, 2})[0] == 0
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("0 1.8 0 1.2\n")
+    with pytest.raises(SystemExit):
+        edges.read(str(path))
+    path.write_text("0 abc\n")
+    with pytest.raises(SystemExit):
+        edges.read(str(path))
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "edges.py"), "--file", str(tmp_path / "none.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_crossing_times_and_senses():
+    rises, falls = edges.crossings([0, 1, 2, 3], [0, 1.2, 1.2, 0], 0.6)
+    assert rises == [0.5] and falls == [2.5]
+
+
+# ---------------------------------------------------------------- soa
+def test_flatten_maps_ports_and_grounds():
+    circuits = soa.read([os.path.join(CASES, "soa_small.sp")])
+    devices = soa.flatten(circuits, "top", "xdut", ["in", "out", "0"], [])
+    assert [kind for kind, _, _ in devices] == ["npn", "hv", "npn", "hv"]
+    assert devices[0][2] == ["in", "out", "xdut.n1"]
+    assert devices[2][2] == ["xdut.n1", "out", "0"]
+
+
+def test_measures_name_every_device():
+    lines = soa.measures([("npn", "x.q", ["c", "b", "0"]), ("hv", "x.m", ["d", "g", "s", "0"]),
+                          ("hv", "x.n", ["p", "0", "0", "0"])])
+    assert lines[:4] == ["let sv = -v(b)", "meas tran sv_vbe_1 max sv", "let sv = v(c)", "meas tran sv_vce_1 max sv"]
+    assert lines[4:12] == ["let sv = v(g)-v(s)", "meas tran sv_gsx_2 max sv", "let sv = v(g)-v(s)", "meas tran sv_gsn_2 min sv",
+                           "let sv = v(g)-v(d)", "meas tran sv_gdx_2 max sv", "let sv = v(g)-v(d)", "meas tran sv_gdn_2 min sv"]
+    assert lines[12:] == ["let sv = -v(p)", "meas tran sv_gdx_3 max sv", "let sv = -v(p)", "meas tran sv_gdn_3 min sv"]
+
+
+def test_generator_reads_the_deck(tmp_path):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "soa.py"), "--top", "top", "--deck",
+                           os.path.join(CASES, "soa_deck.sp"), "--instance", "xdut", os.path.join(CASES, "soa_small.sp")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "soa_devices = 4" in done.stdout
+    wrong = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "soa.py"), "--top", "top", "--deck",
+                            os.path.join(CASES, "soa_deck.sp"), "--instance", "xnone", os.path.join(CASES, "soa_small.sp")],
+                           capture_output=True, text=True)
+    assert wrong.returncode != 0
+
+
+@pytest.mark.parametrize("order", [(0.4, 1.2), (1.2, 0.4)])
+def test_worst_in_both_orders(order):
+    text = f"sv_vbe_1 = {order[0]}\nsv_vbe_2 = {order[1]}\nsv_vce_1 = 0.9\nsv_vce_2 = 0.8\n"
+    found = soa_max.worst(text, 2)
+    assert found["vbe"][0] == 1.2 and found["vbe"][1] == (2 if order[1] > order[0] else 1)
+    assert found["vce"] == (0.9, 1)
+
+
+@pytest.mark.parametrize("order", [(-3.9, 3.2), (3.2, -3.9)])
+def test_oxide_takes_either_sign(order):
+    text = f"sv_gsx_1 = {order[0]}\nsv_gsn_1 = {order[0]}\nsv_gdx_2 = {order[1]}\nsv_gdn_2 = {order[1]}\n"
+    value, number = soa_max.worst(text, 2)["vgs"]
+    assert value == 3.9 and number == (1 if order[0] < 0 else 2)
+
+
+def test_worst_fails_on_missing_or_nan():
+    with pytest.raises(SystemExit):
+        soa_max.worst("sv_vbe_1 = 0.4\n", 2)
+    with pytest.raises(SystemExit):
+        soa_max.worst("sv_vbe_1 = nan\n", 1)
+    with pytest.raises(SystemExit):
+        soa_max.worst("sv_vbe_1 = x1\n", 1)
+    assert math.isclose(soa_max.worst("sv_gsx_1 = -0.5\nsv_gsn_1 = -0.7\n", 1)["vgs"][0], 0.7)

@@ -1,0 +1,86 @@
+# duct-fanout
+
+duct-fanout is the analog input port of a multi-time-over-threshold readout chip
+for the photomultipliers of a deep-sea neutrino telescope. It takes one PMT input
+on an ESD-protected pad and fans it out to one discriminator (one-to-one range) or
+to five (five-way range). Each discriminator is an npn13G2 differential pair with
+base-current compensation, two resistive-load gain stages, a continuous-time
+hysteresis stage and a level shift to 1.2 V CMOS. It is hard IP on IHP SG13G2,
+for a 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic and -40 to 105 C. The
+scheme follows *Multi-time-over-threshold technique for photomultiplier signal
+processing: description and characterization of the SCOTT ASIC*, sections 2 to 4.
+
+## 1. Block diagram
+
+```
+             vdda                                        thr0..thr4 (1 kohm outside)
+              |                                               |
+ PMT --50R--[dfo_pad]-rppd-+-[secondary clamp]                |
+  1.8 V       | hv clamps  |--[route 0: one TG]-----------in0-[pair0]-[gain]-[gain]-[hyst]-[out]-- out0
+  baseline,  [dfo_clamp]   |--[routes 1-4: TG-shunt-TG]---in1..4-[pair1..4] ...               -- out1..4
+  pulses      |   fan-out node   \________ dfo_core: routes, parking, pairs, loads _______/
+  negative   vss                    [dfo_bias: dVbe/R, op-amp, start-up] -> nb0..4, pb
+   clk rst_n rng pd --[dfo_ctrl, SystemVerilog]--[kit buffers]--[16 x dfo_ls]--> 3.3 V gates
+```
+
+Every collector of the input pair and of its replica follows its own base, through
+an hv PMOS follower and an hv NMOS cascode. The kit's npn13G2 shows weak avalanche
+from a collector-base voltage of about 0.2 V, which moves its base current by 100 to
+400 nA/V; holding Vcb near zero in both output states is what lets the steered
+replica cancel the input's base current to a few nA. The replica's tail is steered
+by a wide NMOS pair driven from the first stage's own outputs, so it follows the
+main pair's split without a step and adds no hysteresis.
+
+## 2. Results
+
+The table is written from `signoff run signoff/dfo.toml` and `signoff sim` runs of
+the benches named; every figure is from the schematic (nothing is drawn yet) with
+the kit's wire-load estimates. Rows still open are listed, with their reasons, in
+`signoff/pending`.
+
+RESULTS_TABLE
+
+## 3. Ports
+
+The IP's ports, on `dfo_top`, are listed below.
+
+| port | direction | level | meaning |
+|---|---|---|---|
+| pad | in | 1.8 V baseline, pulses negative | PMT input through 50 ohm |
+| thr0..thr4 | in | 1.3 to 1.8 V | thresholds, through 1 kohm outside |
+| out0..out4 | out | vddl CMOS | high while the input is below thr_k |
+| clk | in | vddl | 50 MHz system clock |
+| rst_n, rng, pd | in | vddl | reset (low), range (1 = five-way), power-down (1) |
+| ready | out | vddl | the selected range is settled and enabled |
+| vdda, vddl, vss | supply | 3.3 V, 1.2 V, 0 | one ground only |
+
+## 4. Using it
+
+Two commands do everything, from a clone on a machine with the tools below.
+
+| command | what it does |
+|---|---|
+| `make waves` | runs the whole circuit (`dfo_top`, logic included) at typical in the five-way range and plots its waveforms to `build/main5_tt.png` |
+| `make test` | builds the co-simulated logic and the stress measures, runs the tests, then `signoff run` on every configuration in `signoff/` |
+
+`make test` is what CI runs (`.ci/run`). The project needs:
+
+- `signoff`, the sign-off command installed on the machine. It runs the benches at
+  every corner and with mismatch and holds each figure to the specification. Only a
+  last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+  failed is listed in `signoff/pending`.
+- ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the IHP SG13G2 kit under
+  `$PDK_ROOT`.
+- Python 3 with pytest, numpy, scipy and matplotlib (`.ci/run` installs them).
+
+## 5. Files
+
+| folder | contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a block; `dfo_disc`, `dfo_analog` and `dfo_top` are hierarchy only |
+| `rtl/` | the sequencer, `dfo_ctrl.sv` |
+| `benches/` | the ngspice decks that signoff runs, and the scripts that measure their output |
+| `benches/blocks/` | block-level decks used while designing |
+| `signoff/` | `dfo.toml`, the locked limits `dfo.limits.toml`, and the open items in `pending` |
+| `tests/` | tests of the measurement scripts, the sequencer's bench, cases and planted faults |
+| `doc/` | the design review, design failures and plots |

@@ -1,0 +1,178 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. The block sections
+were written as each block was designed; the last section covers the
+integration of the whole circuit.
+
+## Discriminator chain (dfo_gain, dfo_hyst, dfo_out)
+
+**Stand-in pair saturated at vdda = 3.0 V.** The first block bench biased the
+stand-in's cascode gates at vdd - 0.7 V, so at 3.0 V the stand-in collectors
+sat at 1.10 V with the emitters at 0.88 V (Vce 0.22 V), and ss_hot runs stopped
+with 'timestep too small' in the stand-in npn. Fix: the cascode gate follows
+the threshold (thr + 1.4 V), which holds the stand-in's Vce near 0.8 V at every
+corner.
+
+**VBIC self-heating at 105 C.** With the kit's default selft=1, ss_hot runs
+through the hysteresis snap printed 'The temperature limiting function
+received NaN' and stopped with 'timestep too small'. At 25 to 40 uW a device
+the thermal rise is under 0.5 K, so every npn in the chain sets selft=0. The
+cost is the thermal memory of the first dfo_gain (about 0.6 mV of Vbe, 0.1 mV
+referred to the pair input, 5 ns time constant), which the benches no longer
+show.
+
+**Source followers in dfo_out too slow and too high.** The first dfo_out
+shifted the CML levels down with hv NMOS source followers into an hv PMOS pair.
+With the body at vss a follower needs an overdrive of about 0.4 V to drop
+1.4 V, so its output (30 uA into 30 fF of PMOS gate) took 400 ps to settle, and
+the PMOS pair's |Vgs| of 1.1 to 1.2 V left its tail with 0.25 V at tt (in
+triode). Fix: an npn follower and an npn diode (two Vbe, 1/gm of 0.9 kohm
+each); the follower's Vce is one Vbe plus the input swing, 1.12 V at most
+(ss_hot), and the tail keeps 0.75 V.
+
+**Slow turn-off of the vddl PMOS mirror.** In the current comparator the pull-up
+of x is a mirror of the inp-high current. When that current falls, the PMOS
+diode starves and its gate rises slowly, so x fell 260 ps after the PMOS pair
+switched. Fix: a 33 kohm rhigh from the diode's gate to vddl, which pulls the
+gate up in one RC and turns the pull-up off below about 15 uA, so x also sees
+no crowbar current in the low state.
+
+**Tail currents off the unit law.** The tail drawn as w=32u ng=4 (8 um fingers)
+gave 155 uA, and w=32u ng=16 (2 um fingers, the unit's geometry) gave 177 uA:
+the narrow-width shift and the drain voltage (2.1 V against the unit's 0.91 V)
+move the mirror by -13 % and +10 %. Fix: every nb mirror is built of unit
+fingers (w=2u, l=1u each) and counted with the drain voltage in mind; dfo_gain
+uses 15 fingers for 166 uA at tt.
+
+**Trip bench stopped at the snap.** A slow triangle with the default step
+(0.5 ns) stopped with 'timestep too small' at the hysteresis stage's snap at
+85 C and above, and on one mismatch sample at tt, with gear or trapezoidal
+integration and even at reltol=1e-6. At the snap the stages before dfo_hyst
+are linear (gain about 140), and a step of 50 ps or more that lands on the snap
+does not converge. Fix: the step is held at 20 ps, and the triangle is 15 mV/us
+to keep the run near a minute; the ramp adds about 24 uV to the hysteresis
+printed.
+
+**Flop pins swapped in a bench.** An early chain bench wired sg13g2_dfrbpq_1 as
+(Q D CLK ...); the cell's order is Q CLK D RESET_B VDD VSS, so out drove the
+clock pin. Fix: pins follow the kit's subcircuit line.
+
+**Edge count read the wrong vector.** The pulse bench first counted edges with
+`let hi = v(out1) > half`; in an ngspice control block `>` redirects output to
+a file, so `hi` was the waveform itself and the count came out as 2.5. Fix:
+the comparison is written `gt`, and the count is rounded. A variable named
+`ne` fails the same way (it is the inequality operator).
+
+## Bias generator, pad and rail clamp
+
+### Op-amp output could not reach the gate line
+The first dfo_bias had the PMOS-input op-amp drive the PMOS gate line vp
+directly. The inputs sit at one Vbe (0.75 V at tt). With its bulk at vdda,
+the input pair needs 1.5 V of Vsg, so its common source sat at 2.26 V, the
+level that vp itself needs (vdda - 1.04 V). The output device went into
+triode. The transient settled with the branches 57 mV apart and twice the
+design current (startup deck, tt). Fix: a second stage. The op-amp output
+(about 0.9 V) drives an hv NMOS unit into a PMOS diode on vp.
+
+### Bias loop unstable without compensation
+The loop bench read -50 deg of phase margin at 80 MHz of unity gain (tt).
+The op-amp output had only gate capacitance, and the vp diode's pole is
+near 30 MHz. Fix: 0.5 pF cap_cmim at the op-amp output. The margin is now
+70 to 74 deg at 5.3 to 7.4 MHz over the four corners.
+
+### Slow restart after power-down
+bias_en low pulls the second stage's gate to vss, which also empties the
+compensation capacitor. The first start-up circuit pulled vp down instead.
+The op-amp then recharged 1 pF from a few hundred nA, and the channel
+currents took 2.35 us to come within 2 % (startup, tt). Fix: the kick now
+lifts the second stage's gate (a PMOS from vdda, gated by the sense node
+and bias_enb), and the capacitor is 0.5 pF. The restart takes 90 to 129 ns
+over the corners.
+
+### Start-up kick left on at ss_cold
+A single-unit sense PMOS against a w=0.5u l=20u pull-down (7 uA at every
+corner) left the sense node at 2.1 V at ss_cold. The kick stayed partly on
+and pushed current into the second stage's gate. The loop bench found that
+operating point and read -32 dB of loop gain. Fix: a two-unit sense device
+and a 60 um long pull-down (2 uA at tt). The sense node now sits within
+40 mV of vdda at every corner.
+
+### Fan-out node below 0.3 V at ss_hot under 100 pe
+The first secondary clamp had ten npn followers, 2.4 pF on their base node
+and a 1000 um cascode. At ss_hot the base node drooped 0.17 V, from base
+current, and the fan node fell to 0.23 V (bias_padpulse, ss_hot). Fix: twelve
+followers, 4.7 pF, 5 kohm of rppd under the two-Vbe stack (+0.1 V) and a
+2000 um cascode. The fan node now falls no lower than 0.40 V at ss_hot.
+
+### HBM stress far above the ratings (open)
+In the kit's PSP models, the drain junctions of the gate-off hv clamps
+behave like tens of ohms per 100 um at ampere currents. A 1 kV zap drives
+the pad to +15 to +19 V and -11 to -13 V, and fan follows through the
+50 ohm. stress_ratio is 4.2 to 5.2 (hbm, all corners; stretch row). A
+clamp that fits the 400 fF pad budget can't change this in simulation.
+
+# Design failures: sequencer and level shifter
+
+## Sequencer co-simulation
+
+**Outputs shifted by four places in ngspice.** The first `ctrl_cosim` run
+warned "mismatched XSPICE/co-simulator output counts: 22/26", and every
+measured edge belonged to the wrong signal. The co-simulation view declared a
+26-bit output vector for a 22-bit concatenation, so the four padding bits took
+the first four nodes. The vector is now `[21:0]`, and the Icarus testbench's
+output word was narrowed to match.
+
+**A 1.5 us run took 4 min 48 s.** `.tran 10p 1500n` capped the step at 10 ps,
+which gave 151 000 time points. With `.tran 1n 1500n` the breakpoints of the
+sources and bridges still resolve every edge, and the run takes 12 s.
+
+## Level shifter
+
+**Static current that was not static.** The first version with series limiters
+placed each limiter between its latch PMOS and the internal node. The node
+between the two devices was then left floating whenever the latch PMOS was off,
+and it decayed slowly through the limiter in subthreshold. `ls_check` read
+1.4 nA from vdda at tt where the operating point gave 5 pA, all of it
+displacement current through that node's well junction. The limiter now sits
+at vdda, so the node between the devices is always held at vdda, and
+`ls_check` reads 5 pA.
+
+**Trip level close to vddl.** The first sizing (4 um pull-downs against plain
+0.5/1 um cross-coupled PMOS) flipped at an input of 0.89 V at ss_cold, which
+left 0.19 V of margin at vddl = 1.08 V. Twice the pull-down width with a longer
+load moved it only to 0.84 V and cost 0.5 ns of delay, because the hv NMOS is then near its threshold
+and its current changes steeply with gate voltage. The series limiters, gated
+from the same side as the pull-down below them, have only vdda - vddl of drive
+during the fight. With them the trip level is 0.83 V at ss_cold, and the worst
+delay is 1.7 ns at ss_hot.
+
+## Input pair and integration (dfo_core, dfo_analog, dfo_top)
+
+**Input current moved with the input voltage.** With fixed cascode gates the
+first compensated pair changed its input current by 62 nA between +-200 mV at
+tt (limit 50). Cause: the kit's npn13G2 shows weak avalanche once Vcb passes
+about 0.2 V; at 27 uA its base current falls by 100 to 400 nA/V, and the
+conducting device's Vcb differed by 0.4 V between the two states. Fix: every
+collector of the main pair and of the replica follows its own base through an
+hv PMOS follower and an hv NMOS cascode, so Vcb stays near zero in both states
+(iin bench, tt).
+
+**Replica tail only 70 % steered.** The steering gates were driven through a
+rhigh divider (gain 0.54), leaving 126 mV between them; 30 % of the replica
+current stayed on the wrong side. Fix: a follower and a series rhigh with a
+one-unit sink shift the first stage's outputs without attenuation, and the
+whole 280 mV steers past 99 %.
+
+**Operating point in the reset state.** The whole circuit's operating point
+failed (gmin and source stepping, then the transient fallback) with the
+sequencer in reset. Causes: the PMT pulse source overflowed its exponent
+before the pulse (NaN in the matrix), the co-simulated logic's outputs read
+as unknown (half of vddl) before its first event, and every in_k floats while
+reset holds ser and iso low. Fixes: the pulse shape clamps its argument
+(benches/pulse.inc); the bridges take an unknown output as low, as reset holds
+it; the whole-circuit decks run with rshunt=1e10 (10 Gohm to ground on every
+node, at most 0.36 nA).
+
+**Timestep too small at the output's snap.** The iin bench stopped at the
+threshold step, where the hysteresis stage regenerates. Fix: a 20 ps ceiling
+on the time step in the benches that switch the discriminator.
