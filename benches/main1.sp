@@ -40,5 +40,6 @@ vt4    t4    0 1.6
 .control
 run
 wrdata edges.txt v(emf) v(vddl) v(t0) v(out0) v(t1) v(out1) v(t2) v(out2) v(t3) v(out3) v(t4) v(out4)
+quit
 .endc
 .end

@@ -30,5 +30,6 @@ run
 * stress measures of every npn13G2 and hv MOS, written by benches/soa.py
 .include ../build/soa_top.inc
 wrdata edges.txt v(emf) v(vddl) v(t0) v(out0) v(t1) v(out1) v(t2) v(out2) v(t3) v(out3) v(t4) v(out4)
+quit
 .endc
 .end

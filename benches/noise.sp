@@ -27,27 +27,40 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 .options method=gear reltol=1e-4 rshunt=1e10
 
 .control
-let worst = 0
-set worst = 0
-foreach k 0 4
-  dc vemf 1.597 1.603 0.25m
-  meas dc trip when v(xa.xana.xd$k.g2p)=v(xa.xana.xd$k.g2n) cross=1
-  let bias = trip + 0.5m
-  let lo_v = bias - 0.5m
-  let hi_v = bias
-  dc vemf $&lo_v $&hi_v 0.05m
-  alter vemf dc = $&bias
-  ac lin 1 1meg 1meg
-  let gain = abs(v(xa.xana.xd$k.g2p) - v(xa.xana.xd$k.g2n))
-  set gain = $&gain
-  noise v(xa.xana.xd$k.g2p, xa.xana.xd$k.g2n) vemf dec 20 1k 1g
-  print onoise_total
-  let in_uv = 1e6*onoise_total/$gain
-  echo "noise_ch$k = $&in_uv"
-  if in_uv > $worst
-    set worst = $&in_uv
-  end
+* channel 0
+dc vemf 1.597 1.603 0.25m
+meas dc trip0 when v(xa.xana.xd0.g2p)=v(xa.xana.xd0.g2n) cross=1
+let lo_v = trip0
+let hi_v = trip0 + 0.5m
+dc vemf $&lo_v $&hi_v 0.05m
+alter vemf dc = $&hi_v
+ac lin 1 1meg 1meg
+let gain = abs(v(xa.xana.xd0.g2p) - v(xa.xana.xd0.g2n))
+set gain0 = $&gain
+noise v(xa.xana.xd0.g2p, xa.xana.xd0.g2n) vemf dec 20 1k 1g
+print onoise_total
+let in0 = 1e6*onoise_total/$gain0
+echo "noise_ch0 = $&in0"
+set noise0 = $&in0
+* channel 4
+dc vemf 1.597 1.603 0.25m
+meas dc trip4 when v(xa.xana.xd4.g2p)=v(xa.xana.xd4.g2n) cross=1
+let lo_v = trip4
+let hi_v = trip4 + 0.5m
+dc vemf $&lo_v $&hi_v 0.05m
+alter vemf dc = $&hi_v
+ac lin 1 1meg 1meg
+let gain = abs(v(xa.xana.xd4.g2p) - v(xa.xana.xd4.g2n))
+set gain4 = $&gain
+noise v(xa.xana.xd4.g2p, xa.xana.xd4.g2n) vemf dec 20 1k 1g
+print onoise_total
+let in4 = 1e6*onoise_total/$gain4
+echo "noise_ch4 = $&in4"
+set noise4 = $&in4
+if $noise0 > $noise4
+  echo "noise_uv = $noise0"
+else
+  echo "noise_uv = $noise4"
 end
-echo "noise_uv = $worst"
 .endc
 .end

@@ -36,5 +36,6 @@ vt4    t4    0 {1.8-0.32}
 run
 * stress measures of every npn13G2 and hv MOS, written by benches/soa.py
 .include ../build/soa_top.inc
+quit
 .endc
 .end

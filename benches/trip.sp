@@ -1,9 +1,11 @@
 trip: offset and hysteresis at source levels, five-way
 * ----------------------------------------------------------------------------
 * A triangle of the source EMF, 15 mV either side of a common 1.6 V
-* threshold, slow (0.025 mV/ns) within 5 mV of it and fast outside: the
-* output delay moves each trip level by about 20 uV, which adds about 40 uV
-* to the hysteresis.  A trip beyond 5 mV (3 sigma of offset) is read on a
+* threshold, at 0.1 mV/ns within 5 mV of it and fast outside: the output
+* delay (about 0.7 ns) moves each trip level by about 70 uV, which adds about
+* 0.14 mV to the hysteresis; the figure errs high.  A slower ramp sits long
+* at the hysteresis stage's fold, where ngspice stops with 'timestep too
+* small'.  A trip beyond 5 mV (3 sigma of offset) is read on a
 * fast segment and is less exact.  Offset
 * from route 0, whose DC source resistance is the same in both ranges;
 * hysteresis on every route, T-switch routes included, the largest reported.
@@ -12,8 +14,8 @@ trip: offset and hysteresis at source levels, five-way
 
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
-vemf   emf   0 pwl(0 1.615 20n 1.615 40n 1.605 440n 1.595 460n 1.585 480n 1.585
-+                  500n 1.595 900n 1.605 920n 1.615)
+vemf   emf   0 pwl(0 1.615 20n 1.615 30n 1.605 130n 1.595 140n 1.585 160n 1.585
++                  170n 1.595 270n 1.605 280n 1.615)
 rsrc   emf   pad 50
 vthr   thr   0 1.6
 rt0    thr   t0  1k
@@ -24,7 +26,7 @@ rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 
 .options method=gear reltol=1e-4 trtol=1 gmin=1e-10
-.tran 1n 920n 0 100p
+.tran 1n 280n 0 100p
 
 .control
 run

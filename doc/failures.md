@@ -176,3 +176,27 @@ node, at most 0.36 nA).
 **Timestep too small at the output's snap.** The iin bench stopped at the
 threshold step, where the hysteresis stage regenerates. Fix: a 20 ps ceiling
 on the time step in the benches that switch the discriminator.
+
+**Timestep too small in the pad's followers.** Runs of the whole circuit
+stopped with 'timestep too small', naming the first of the twelve secondary
+clamp followers, whenever the discriminators switched; without the followers
+they ran. The twelve off devices shared all three nodes. Fix: each follower's
+emitter reaches fan through its own 40 ohm rppd ballast, which also shares the
+clamp current between them (trip bench, tt).
+
+**Timestep too small at the hysteresis stage's fold.** A slow ramp through the
+trip point (0.015 and 0.025 mV/ns) stopped ngspice at the cross-coupled pair
+whatever the time-step ceiling down to 0.5 ns. Fix in the benches: the trip
+bench ramps at 0.1 mV/ns near the threshold, which adds about 0.14 mV to the
+hysteresis it reports (the figure errs high), and the transient benches run
+with trtol=1.
+
+**Whole-circuit runs simulated twice.** A deck whose control section ended
+without quit ran its transient a second time in batch mode; the co-simulated
+logic can't restart, so the second run failed and printed stray figures. Fix:
+the whole-circuit decks end their control section with quit.
+
+**Stress measures.** One .meas card per device and quantity first used par(),
+of which ngspice allows 99 in a deck, and then v(a,b), which a .meas card does
+not take for inner nodes. Fix: soa.py writes control lines that form each
+difference as a vector and measure it.
