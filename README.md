@@ -33,12 +33,45 @@ main pair's split without a step and adds no hysteresis.
 
 ## 2. Results
 
-The table is written from `signoff run signoff/dfo.toml` and `signoff sim` runs of
-the benches named; every figure is from the schematic (nothing is drawn yet) with
-the kit's wire-load estimates. Rows still open are listed, with their reasons, in
-`signoff/pending`.
+Every figure below comes from the schematic (nothing is drawn yet), with the
+kit's wire-load estimates, from `signoff sim signoff/dfo.toml BENCH --corner C`
+or from `signoff run signoff/dfo.toml`, both on 2026-12-19 and 20. A dash is a
+run that did not finish: ngspice stopped with 'timestep too small', or its
+operating point fell back to a transient one. Those rows and everything not
+built yet stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| quiet_fifth, edge errors | 0 | 0 | | | | quiet |
+| function_5way, edge errors | 0 | - | - | 0 | 0 | main5 |
+| function_1to1, edge errors | 0 | 0 | - | 0 | 0 | main1 |
+| vce_max (main5), V | <= 1.5 | - | - | 1.07 | 1.30 | main5 |
+| power_5way, mW | <= 25 | 16.2 (1) | | | | main5 |
+| power_1to1, mW | <= 6 | 3.76 | | | | main1 |
+| bw_5way, MHz | >= 300 | 930 (2) | 662 | 742 | - | bw |
+| bw_1to1, MHz | >= 600 | 3029 (2) | 2031 | 2299 | - | bw |
+| dispersion, ps | <= 700 | 45 | 55 | 51 | - | disp |
+| iin_change, nA | <= 50 | 14.0 (+-50 mV: 16.5; quiescent: 6.8) | | | | iin |
+| hysteresis, mV | <= 1.0 | 0.38 (3) | | | | trip |
+| offset sigma, mV | <= 2.5 | 6 of 30 samples ran: -1.74 to 0.19 | | | | trip |
+| bias_startup, ns | <= 300 | 107 | 90 (4) | 124 (4) | 129 (4) | startup |
+| bias_loop, deg | >= 45 | 71.7 | 74.0 (4) | 73.5 (4) | 69.7 (4) | loop |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | ctrl |
+| recovery (stretch), ns | <= 2 | 0.67 | | | | recovery |
+| hbm (stretch), ratio | <= 1 | 4.50 | 5.18 (4) | 4.82 (4) | 4.19 (4) | hbm |
+
+(1) From a main5 run whose transient finished before its deck ran a second,
+void pass. (2) Before the pad's followers got their ballast resistors. (3) Five
+channels five-way, the largest; the ramp adds about 0.14 mV. (4) A `signoff
+sim` run of that corner while the block was designed.
+
+The model's rows, the logic's OpenROAD flow rows and the stress rows have no
+figure yet.
+
+The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
+quiet bench at tt) shows the source EMF of an 11 pe pulse with the five
+thresholds, and the five outputs: four toggle, and out4, whose threshold lies
+2 mV beyond the peak, stays low.
 
 ## 3. Ports
 
