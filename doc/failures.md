@@ -200,3 +200,16 @@ the whole-circuit decks end their control section with quit.
 of which ngspice allows 99 in a deck, and then v(a,b), which a .meas card does
 not take for inner nodes. Fix: soa.py writes control lines that form each
 difference as a vector and measure it.
+
+**Input current change at ss_hot and ff_cold (open).** The iin bench gives
+14.0 nA at tt but 310.8 nA at ss_hot and 74.7 nA at ff_cold (limit 50). The
+steering pair's gates sit a fixed 70 kohm x 10 uA below the first stage's
+followers, while the replica emitters move with Vbe over temperature, so off
+typical the steering pair is not fully switched or its tail leaves
+saturation. Not yet fixed; listed in signoff/pending.
+
+**Gate-drain oxide of the PMOS pad clamp (open).** At 100 pe the pad falls to
+about -0.7 V while the gate-off PMOS clamp holds its gate at vdda: about 4 V
+across its gate-drain oxide (3.6 V allowed). A stacked PMOS clamp, its lower
+gate at a mid level from the clamp-bias divider, keeps every oxide under
+3.6 V in block runs; it is not yet in the whole circuit.
