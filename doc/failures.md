@@ -210,6 +210,6 @@ saturation. Not yet fixed; listed in signoff/pending.
 
 **Gate-drain oxide of the PMOS pad clamp (open).** At 100 pe the pad falls to
 about -0.7 V while the gate-off PMOS clamp holds its gate at vdda: about 4 V
-across its gate-drain oxide (3.6 V allowed). A stacked PMOS clamp, its lower
-gate at a mid level from the clamp-bias divider, keeps every oxide under
-3.6 V in block runs; it is not yet in the whole circuit.
+across its gate-drain oxide (3.6 V allowed). The intended fix is a stacked
+PMOS clamp whose lower gate sits at a mid level from the clamp-bias divider;
+it is not yet in the design.
