@@ -51,7 +51,7 @@ built yet stand in `signoff/pending` with their reasons.
 | bw_5way, MHz | >= 300 | 930 (2) | 662 | 742 | - | bw |
 | bw_1to1, MHz | >= 600 | 3029 (2) | 2031 | 2299 | - | bw |
 | dispersion, ps | <= 700 | 45 | 55 | 51 | - | disp |
-| iin_change, nA | <= 50 | 14.0 (+-50 mV: 16.5; quiescent: 6.8) | 310.8 | | 74.7 | iin |
+| iin_change, nA | <= 50 | 14.0 (+-50 mV: 16.5; quiescent: 6.8) | 310.8 | 23.6 | 74.7 | iin |
 | hysteresis, mV | <= 1.0 | 0.38 (3) | - | - | 0.32 (3) | trip |
 | noise, uV | <= 500 | - | - | 138.6 | 123.8 | noise |
 | offset sigma, mV | <= 2.5 | 6 of 30 samples ran: -1.74 to 0.19 | | | | trip |
