@@ -26,7 +26,7 @@ rt3    thr   thr3 1k
 rt4    thr   thr4 1k
 xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=0
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 50p 900n 0 100p
 
 .control

@@ -32,7 +32,7 @@ vt2    t2    0 1.6
 vt3    t3    0 1.6
 vt4    t4    0 1.6
 
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+.options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 50p {tstop} 0 100p
 
 .meas tran power_mw  avg par('-1e3*(v(vdda)*i(vdda) + v(vddl)*i(vddl))') from=760n to=795n

@@ -19,7 +19,7 @@ vt2    t2    0 {1.8-0.04}
 vt3    t3    0 {1.8-0.12}
 vt4    t4    0 {1.8-0.32}
 
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+.options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 50p {tstop} 0 100p
 
 .meas tran ready_s   when v(ready)={vddl/2} rise=1

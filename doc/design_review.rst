@@ -26,10 +26,16 @@ section 2.
        input and threshold at each decision: 0.7 to 0.86 mV of hysteresis at
        ss_hot, and 155 to 200 nA of input current change at +-50 mV.
      - blocks
-     - The replica tail is steered by a wide NMOS pair driven, through
-       followers, from the first stage's own outputs, so it follows the
-       main pair's split with no step.  The change is measured fully
-       switched (+-200 mV); +-50 mV and quiescent figures are printed too.
+     - A degenerated 10 uA pair, driven through followers from the first
+       stage's outputs, turns a1n - a1p back into a current split with the
+       main pair's gain; each half is mirrored into a diode on the steering
+       pair's source, so the replica's split follows the main pair's through
+       the trip point with no step, and a 1 uA dead zone shuts the off side.
+       No gate level tracks the replica emitters.  The change is measured
+       fully switched (+-200 mV); +-50 mV and quiescent figures are printed
+       too.  A dc sweep of thr through in at four corners (block deck
+       ``benches/blocks/core_iin.sp``) shows the input current varying by at
+       most 62 nA over +-20 mV with no step (slope x 1.56 kohm under 0.004).
      - iin (delta_na), trip (hyst_mv), fault ``replica_polarity``
    * - DR-2
      - Transmission-gate terminals cost 21 to 31 ps per R_on at ss_hot; the

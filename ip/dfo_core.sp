@@ -51,7 +51,7 @@ xq2e  c2  thr e   vss npn13G2 Nx=1 selft=0
 xq2f  c2  thr e   vss npn13G2 Nx=1 selft=0
 
 * main tail, 160 uA
-xmt   e   nb  vss vss sg13_hv_nmos w=32u l=1u ng=4 as=10.9p ad=10.9p ps=66u pd=66u  $ 16 units, Vdsat 0.2 V
+xmt   e   nb  vss vss sg13_hv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=66u pd=66u   $ 16 units of the bias unit, Vdsat 0.2 V
 
 * base followers: gate levels one Vgs above each base
 xfi   vss in  bi  vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ Vsg matches the cascode's Vgs
@@ -85,20 +85,42 @@ xq4f  c4  in  e4  vss npn13G2 Nx=1 selft=0
 xmc3  vdda bt c3  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc2
 xmc4  vdda bi c4  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc1
 
-* steering: the replica tail follows the first stage's split
-* Q1 on (a1p low, a1n high) sends it to Q3; Q2 on sends it to Q4
-xms3  e3  s3  vs  vss sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=84u pd=84u  $ wide: steers in 150 mV
-xms4  e4  s4  vs  vss sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
-xmst  vs  nb  vss vss sg13_hv_nmos w=32u l=1u ng=4 as=10.9p ad=10.9p ps=66u pd=66u   $ equal tail, 160 uA
+* steering: the replica tail follows the main pair's split
+* Q1 on (a1p low, a1n high) sends it to Q3; Q2 on sends it to Q4.
+* A degenerated 10 uA pair turns a1n - a1p back into a current split:
+* a1n - a1p = 1.9 k x (I1 - I2), so a pair whose 10 uA switches over the
+* same swing (16 x 1.9 k, less its follower's loss) splits as the main pair
+* does, and the input sees no step at the trip point.  Each half, less a
+* 1 uA dead zone that shuts the off side fully, is mirrored into a diode on
+* the steering pair's own source.  The steering devices are 40 x their
+* diodes, more than the tail can carry, so they sit at the edge of
+* saturation and the tail, 17 units, sets the sum: 160 uA through the
+* replica plus the diodes' 9 uA.  No gate level has to track the replica
+* emitters over supply or temperature.
+xms3  e3  s3  vs  vss sg13_hv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=88u pd=88u  $ 40 x xnd3: always more than the tail
+xms4  e4  s4  vs  vss sg13_hv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=88u pd=88u
+xnd3  s3  s3  vs  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u    $ diode on vs, 1/40 of xms3
+xnd4  s4  s4  vs  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmx3  s3  nb  vss vss sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 uA dead zone: the off side shuts fully
+xmx4  s4  nb  vss vss sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmst  vs  nb  vss vss sg13_hv_nmos w=34u l=1u ng=17 as=11.6p ad=11.6p ps=70u pd=70u   $ 17 units: 160 uA replica + 10 uA diodes
 
-* level shift of the first stage's outputs to the steering gates
-* no divider: the pair needs the whole 280 mV to steer past 99.9 %
-xmf3  vdda a1n f3  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ follower
+* followers: the drive pair needs its gates a Vgs below vdda - 0.3 V
+xmf3  vdda a1n f3  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u  $ follower
 xmf4  vdda a1p f4  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xrs3  f3  s3  vss rhigh w=0.5u l=26u                                        $ 70 kohm x 10 uA: gates near 1.15 V
-xrs4  f4  s4  vss rhigh w=0.5u l=26u
-xmk3  s3  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u  $ one unit
-xmk4  s4  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u
+xmk3  f3  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   $ one unit
+xmk4  f4  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u
+
+* drive pair, degenerated to the main pair's gain
+xmd3  d3  f3  r3  vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=21u pd=21u   $ weak inversion: 1/gm about 7 k
+xmd4  d4  f4  r4  vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=21u pd=21u
+xrd3  r3  ds  vss rppd w=0.5u l=34u                                        $ 23 k + 1/gm + follower loss: flat iin through the trip
+xrd4  r4  ds  vss rppd w=0.5u l=34u
+xmdt  ds  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   $ one unit, 10 uA
+xpd3  d3  d3  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ 1:1 mirrors into the diodes
+xpm3  s3  d3  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xpd4  d4  d4  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xpm4  s4  d4  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
 .ends dfo_core_pair
 

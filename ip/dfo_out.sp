@@ -34,6 +34,11 @@ xmbp pb    pb    vdda  vdda  sg13_hv_pmos  w=4u    l=1u     ng=1
 +    as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u                  $ tail reference
 xmpt cs    pb    vdda  vdda  sg13_hv_pmos  w=24u   l=1u     ng=4
 +    as=6.36p   ad=4.56p   ps=38.1u   pd=25.5u                  $ 6x, 60 uA, 0.4 V headroom
+* The pair's common source has only junction charge; without a capacitor
+* it jumps in picoseconds when the pair turns over, which stopped the
+* whole-circuit run main5 at tt (timestep too small at cs).  20 fF to vdda
+* slows that step; main5 at tt then ran to its end with 0 edge errors.
+xccs  cs    vdda  cap_cmim  w=3.6u  l=3.6u                           $ about 20 fF
 
 * PMOS pair into the ground-referenced side
 xmpp db    sp    cs    vdda  sg13_hv_pmos  w=8u    l=0.45u  ng=2

@@ -28,8 +28,11 @@ an hv PMOS follower and an hv NMOS cascode. The kit's npn13G2 shows weak avalanc
 from a collector-base voltage of about 0.2 V, which moves its base current by 100 to
 400 nA/V; holding Vcb near zero in both output states is what lets the steered
 replica cancel the input's base current to a few nA. The replica's tail is steered
-by a wide NMOS pair driven from the first stage's own outputs, so it follows the
-main pair's split without a step and adds no hysteresis.
+by an NMOS pair whose gates hang from diodes on its own source; a degenerated
+10 uA pair driven from the first stage's outputs feeds those diodes with the
+main pair's split, so the replica follows that split through the trip point
+without a step (no hysteresis from the steering), and no gate level has to track
+the replica's emitters over supply or temperature.
 
 ## 2. Results
 

@@ -201,12 +201,22 @@ of which ngspice allows 99 in a deck, and then v(a,b), which a .meas card does
 not take for inner nodes. Fix: soa.py writes control lines that form each
 difference as a vector and measure it.
 
-**Input current change at ss_hot and ff_cold (open).** The iin bench gives
+**Input current change at ss_hot and ff_cold.** The iin bench gave
 14.0 nA at tt but 310.8 nA at ss_hot and 74.7 nA at ff_cold (limit 50). The
-steering pair's gates sit a fixed 70 kohm x 10 uA below the first stage's
-followers, while the replica emitters move with Vbe over temperature, so off
-typical the steering pair is not fully switched or its tail leaves
-saturation. Not yet fixed; listed in signoff/pending.
+steering pair's gates sat a fixed 70 kohm x 10 uA below followers of the
+first stage's outputs, so they moved with vdda while the replica emitters
+move with the bases and with Vbe: at ff_cold (3.6 V) both steering devices
+conducted, at ss_hot (3.0 V, 105 C) the replica's tail fell into triode
+(benches/blocks/core_iin.sp: vs at 20 to 35 mV). A first fix lifted each
+steering gate from the steering pair's own source by a switched 10 uA
+through 150 kohm, which switched fully at every corner but as a step at
+the decision: a full base current moved between input and threshold at the
+trip point (DR-1). Fix: a degenerated 10 uA pair turns a1n - a1p back into
+a current split with the main pair's gain, each half (less a 1 uA dead
+zone) is mirrored into a diode on the steering pair's source, and the
+steering devices are 40 x their diodes so the 17-unit tail sets the sum.
+core_iin.sp at +-200 mV: 1.3 nA at tt, 8.1 at ss_hot, 1.0 at ss_cold, 0.2 at
+ff_cold; no step through the trip point (slope x 1.56 kohm under 0.004).
 
 **Gate-drain oxide of the PMOS pad clamp (open).** At 100 pe the pad falls to
 about -0.7 V while the gate-off PMOS clamp holds its gate at vdda: about 4 V
