@@ -25,7 +25,7 @@ rt13   thr   t13  1k
 rt14   thr   t14  1k
 x1     pad1 t10 t11 t12 t13 t14 o10 o11 o12 o13 o14 vdda vddl 0 dfo_bench_analog five=0
 
-.options method=gear reltol=1e-4 rshunt=1e10 gmin=1e-10
+.options method=gear reltol=1e-4 rshunt=1e9 gmin=1e-10
 .ac dec 40 1meg 20g
 
 .control

@@ -1,10 +1,8 @@
 noise: input-referred noise, five-way, 50 ohm source, 1 kHz to 1 GHz
 * ----------------------------------------------------------------------------
-* Each discriminator is set at its own trip point (the source EMF at which
-* the second gain stage's outputs cross) plus 0.5 mV, enough to settle the
-* hysteresis stage on one side (an operating point in its metastable middle
-* does not converge from scratch, so a short sweep ends there first and
-* leaves its solution as the starting guess) while costing the gain stages
+* Each discriminator is set about 0.5 mV past its trip point (the source EMF at
+* which the second gain stage's outputs cross), enough to settle the
+* hysteresis stage on one side while costing the gain stages
 * under 6 % of their gain, in output noise and gain alike.  Then the output noise of that
 * stage is integrated from 1 kHz to 1 GHz and divided by its gain at 1 MHz
 * from the source EMF.  A .noise estimate: every device's noise, the
@@ -27,34 +25,35 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 .options method=gear reltol=1e-4 rshunt=1e10 gmin=1e-10
 
 .control
-* channel 0
-dc vemf 1.597 1.603 0.25m
-meas dc trip0 when v(xa.xana.xd0.g2p)=v(xa.xana.xd0.g2n) cross=1
-let lo_v = trip0
-let hi_v = trip0 + 0.5m
-dc vemf $&lo_v $&hi_v 0.05m
-alter vemf dc = $&hi_v
-ac lin 1 1meg 1meg
-let gain = abs(v(xa.xana.xd0.g2p) - v(xa.xana.xd0.g2n))
-set gain0 = $&gain
+* The source EMF sits 0.5 mV above the common 1.6 V threshold.  Without
+* mismatch the trip points lie within 0.1 mV of 1.6 V (trip bench), so this
+* is outside every channel's hysteresis window of about 0.4 mV and the
+* operating point is unique.  A dc sweep to find the trip points first is
+* not used: it stops at the hysteresis stage's fold, and an operating point
+* that starts from a previous analysis's solution does not converge here,
+* so each channel's analysis starts from zero after a reset.
+* One analysis a channel: the gain at 1 MHz is the output over the input
+* noise density there, both in V/sqrt(Hz) (point 60 of 20 a decade from
+* 1 kHz).  benches/blocks/noise_check.sp runs the same lines on a circuit
+* whose answer is known.
+alter vemf dc = 1.6005
 noise v(xa.xana.xd0.g2p, xa.xana.xd0.g2n) vemf dec 20 1k 1g
-print onoise_total
-let in0 = 1e6*onoise_total/$gain0
+let tot = onoise_total
+let gain = noise1.onoise_spectrum[60]/noise1.inoise_spectrum[60]
+let f1 = noise1.frequency[60]
+echo "gain_ch0 = $&gain at $&f1 Hz"
+let in0 = 1e6*tot/gain
 echo "noise_ch0 = $&in0"
 set noise0 = $&in0
 * channel 4
-dc vemf 1.597 1.603 0.25m
-meas dc trip4 when v(xa.xana.xd4.g2p)=v(xa.xana.xd4.g2n) cross=1
-let lo_v = trip4
-let hi_v = trip4 + 0.5m
-dc vemf $&lo_v $&hi_v 0.05m
-alter vemf dc = $&hi_v
-ac lin 1 1meg 1meg
-let gain = abs(v(xa.xana.xd4.g2p) - v(xa.xana.xd4.g2n))
-set gain4 = $&gain
+reset
+alter vemf dc = 1.6005
 noise v(xa.xana.xd4.g2p, xa.xana.xd4.g2n) vemf dec 20 1k 1g
-print onoise_total
-let in4 = 1e6*onoise_total/$gain4
+let tot = onoise_total
+let gain = noise3.onoise_spectrum[60]/noise3.inoise_spectrum[60]
+let f1 = noise3.frequency[60]
+echo "gain_ch4 = $&gain at $&f1 Hz"
+let in4 = 1e6*tot/gain
 echo "noise_ch4 = $&in4"
 set noise4 = $&in4
 if $noise0 > $noise4

@@ -30,5 +30,6 @@ xq2b outp  inn   tail vss  npn13G2  selft=0
 * give 166 uA at 27 C rather than 150 uA.
 xmt  tail  nb    vss  vss  sg13_hv_nmos  w=30u  l=1u  ng=15
 +    as=6p     ad=6p     ps=38u    pd=38u                  $ 15 unit fingers
+xctl tail  vss  cap_cmim  w=3.6u  l=3.6u                  $ 20 fF: the pair's common emitter moves with its higher base, not in picoseconds
 
 .ends dfo_gain

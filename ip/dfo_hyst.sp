@@ -32,7 +32,9 @@ xq4  outp  outn  tf   vss  npn13G2  selft=0
 * tails
 xmi  ti    nb    vss  vss  sg13_hv_nmos  w=18u  l=1u  ng=9
 +    as=3.72p  ad=3.72p  ps=23.7u  pd=23.7u                $ 9 unit fingers, 100 uA at 27 C
+xcti ti    vss  cap_cmim  w=3.6u  l=3.6u                  $ 20 fF on each common emitter, as in dfo_gain
 xmf  tf    nb    vss  vss  sg13_hv_nmos  w=12u  l=1u  ng=6
 +    as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u                $ 6 unit fingers, 66 uA
+xctf tf    vss  cap_cmim  w=3.6u  l=3.6u
 
 .ends dfo_hyst

@@ -15,6 +15,15 @@
 * 33 mA, to hold fan above 0.3 V.  Their collectors reach vdda through a
 * wide hv NMOS cascode, so Vce stays under 1.3 V; that device loads only
 * the collector node, never fan.
+*
+* The up clamp is a stack of two gate-off hv PMOS.  A single device with its
+* gate at vdda would see vdda - pad, up to 4.2 V at 100 pe, across its
+* gate-drain oxide.  The lower device's gate sits at vcp, 1.8 to 2.2 V, so no
+* oxide sees more than 2.69 V (bias_padpulse, four corners), and its drain
+* diode into the vdda well still clamps the pad above vdda.  A 1 Mohm keeper
+* holds the middle node at vcp, where leakage alone would set it.  In series
+* the two channels conduct a positive HBM zap less well than one, so each
+* device is 400 um wide, four times a single clamp.
 
 .subckt dfo_pad pad fan vdda vss
 
@@ -24,7 +33,8 @@
 xbp   pad   bondpad  size=80u  shape=0  padtype=0                                                      $ pad, no capacitance
 xcp   pad   vss   cparasitic  c=100f                                                                    $ 80 um pad metal
 xmn   pad   vss   vss   vss   sg13_hv_nmos  w=100u  l=0.6u  ng=10  as=22p  ad=19p  ps=124.4u  pd=103.8u  $ diode to vss
-xmp   pad   vdda  vdda  vdda  sg13_hv_pmos  w=100u  l=0.6u  ng=10  as=22p  ad=19p  ps=124.4u  pd=103.8u  $ diode to vdda
+xmp   stack vdda  vdda  vdda  sg13_hv_pmos  w=400u  l=0.6u  ng=40  as=79p  ad=76p  ps=435.8u  pd=415.2u  $ off device, gate at vdda; 4 x single width
+xmq   pad   vcp   stack vdda  sg13_hv_pmos  w=400u  l=0.6u  ng=40  as=79p  ad=76p  ps=435.8u  pd=415.2u  $ drain diode into the vdda well; gate at vcp
 
 * --------------------------------------------------------------------------
 * Series resistor
@@ -64,13 +74,17 @@ xmc   vdda  vcg   nc    vss   sg13_hv_nmos  w=2000u  l=0.45u  ng=100  as=386p  a
 xrbl  nc    vss   vss   rhigh  w=0.5u  l=74u                                                           $ 200 k bleed: idle collectors near 1.9 V, not floating
 
 * --------------------------------------------------------------------------
-* Clamp bias: vb at two Vbe plus 0.1 V, vcg halfway from there to vdda
+* Clamp bias: vb at two Vbe plus 0.1 V, vcp and vcg a quarter and half way
+* from there to vdda
 * --------------------------------------------------------------------------
 xrt   vdda  vcg   vss   rhigh  w=0.5u  l=14u                                                           $ 45 k, 18 uA
-xrm   vcg   vb    vss   rhigh  w=0.5u  l=14u                                                           $ 45 k
+xrm   vcg   vcp   vss   rhigh  w=0.5u  l=6.95u                                                         $ 22.8 k
+xrn   vcp   vb    vss   rhigh  w=0.5u  l=6.95u                                                         $ 22.8 k, vcp halfway from vb to vcg
 xd1   vb    vb    vd    vss   npn13G2  Nx=1 selft=0                                                             $ upper Vbe
 xd2   vd    vd    vr    vss   npn13G2  Nx=1 selft=0                                                             $ lower Vbe
 xrr   vr    vss   vss   rppd   w=1u    l=19u                                                            $ 5 k, adds 0.1 V
 xcb   vb    vss   cap_cmim  w=56u  l=56u                                                               $ base charge, 4.7 pF
 xcg   vcg   vss   cap_cmim  w=40u  l=40u                                                               $ holds the cascode gate
+xcs   vcp   vss   cap_cmim  w=26u  l=26u                                                               $ 1 pF, holds vcp against the pad's swing
+xrk   stack vcp   vss   rhigh  w=0.5u  l=309u                                                          $ 1 M keeper, stack at vcp
 .ends dfo_pad

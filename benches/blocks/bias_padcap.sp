@@ -8,7 +8,8 @@ pad capacitance: C(pad) and the secondary clamp at 1.8 V and 1.3 V
 * only a real part and C = Im(Y)/(2 pi f) at 100 MHz is the pin's own load:
 * pad metal plus primary clamps at pad, secondary clamp plus rppd at fan.
 * The operating point gives the static current that the input draws at
-* each level (pad and fan together, into the block).
+* each level (pad and fan together, into the block), and the levels of the
+* PMOS stack's middle node and gate.
 
 vdda   vdda  0  {vdd}
 xclamp vdda  0  dfo_clamp
@@ -37,6 +38,12 @@ let leak1 = -(i(vp1) + i(vf1))*1e9
 let leak2 = -(i(vp2) + i(vf2))*1e9
 echo "leak_1v8_na = $&leak1"
 echo "leak_1v3_na = $&leak2"
+let stack1 = v(xpad1.stack)
+let stack2 = v(xpad2.stack)
+let vcp = v(xpad1.vcp)
+echo "stack_1v8_v = $&stack1"
+echo "stack_1v3_v = $&stack2"
+echo "vcp_v = $&vcp"
 ac lin 1 100meg 100meg
 let w = 2*pi*frequency
 let c1 = -imag(i(vp1))/w*1e15

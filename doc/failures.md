@@ -218,8 +218,59 @@ steering devices are 40 x their diodes so the 17-unit tail sets the sum.
 core_iin.sp at +-200 mV: 1.3 nA at tt, 8.1 at ss_hot, 1.0 at ss_cold, 0.2 at
 ff_cold; no step through the trip point (slope x 1.56 kohm under 0.004).
 
-**Gate-drain oxide of the PMOS pad clamp (open).** At 100 pe the pad falls to
-about -0.7 V while the gate-off PMOS clamp holds its gate at vdda: about 4 V
-across its gate-drain oxide (3.6 V allowed). The intended fix is a stacked
-PMOS clamp whose lower gate sits at a mid level from the clamp-bias divider;
-it is not yet in the design.
+**Timestep too small at the output stage's common source.** main5 at tt
+stopped at 875 ns naming dfo_out's node cs, the PMOS pair's common source,
+whatever the iteration limit (itl4=100) or integration order (maxord=2).
+The node had only junction charge and jumped when the pair turned over.
+Fix: 20 fF MIM from cs to vdda (ip/dfo_out.sp); main5 at tt then ran to its
+end with 0 edge errors.  The trapezoidal rule alone, without the capacitor,
+also ran it through.
+
+**Timestep too small in a gain stage.** After the replica's steering
+changed, main1 at tt stopped at 949 ns naming the second gain stage's input
+device of channel 0. Both 20 fF on the gain and hysteresis stages' common
+emitters and the trapezoidal rule in place of Gear let it run to its end.
+Fix, both: 20 fF MIM on each of those common emitters (ip/dfo_gain.sp,
+ip/dfo_hyst.sp), and the whole-circuit decks (main5, main1, quiet, stress)
+integrate with method=trap; main5 and stress then ran to their ends at tt. cshunt=1e-15 was tried as well and made main1
+stop earlier (340 ns), so it is not used.
+
+**Noise bench stopped at the fold.** The noise deck swept the source
+through each trip point to find it and then took operating points there and
+0.5 mV above. The sweep itself stopped at the hysteresis stage's fold, and
+an operating point that started from a previous analysis's solution did not
+converge, so at tt the deck printed a figure computed from stale vectors.
+Fix: no sweep; the source sits 0.5 mV above the common 1.6 V threshold (the
+trip points lie within 0.1 mV of it without mismatch, trip bench), each
+channel's noise analysis starts from zero after a reset, and the gain at
+1 MHz is read from the same analysis as output over input noise density
+(benches/blocks/noise_check.sp: 116.9 uV and gain 100 on a known circuit).
+A first version took the root of that ratio, which is already in
+V/sqrt(Hz), and printed 1630 uV at tt; the check deck now guards that.
+
+**Operating point at ss_hot (open).** trip and main5 at ss_hot fail their
+operating point (gmin stepping, source stepping and the transient fallback),
+naming the pad's first follower, which sits 0.2 V reverse biased. In
+op-only copies of the trip deck at ss_hot the operating point converged
+with the pad's twelve followers removed, and also with the hysteresis
+stages' cross-coupled pairs removed, but not with a .nodeset on the pad's
+nodes, cshunt, larger gmin or more gmin and source steps. main1 at ss_hot
+passes its operating point and stops at 812 ns, again naming that follower,
+with the followers 0.3 V off. The noise deck at ss_hot (source 0.5 mV past
+the threshold) converges. Not fixed; the rows stand in signoff/pending.
+
+**Gate-drain oxide of the PMOS pad clamp.** At 100 pe the pad falls to about
+-0.7 V while the gate-off PMOS clamp held its gate at vdda: 4.03 V across its
+gate-drain oxide in the stress run at tt (3.6 V allowed). Fix: a stack of two
+gate-off hv PMOS, the lower one's gate at vcp from the clamp-bias divider,
+each four times the single clamp's width so that a positive zap still finds
+its way (ip/dfo_pad.sp). The stress run at tt then gave 0.89 V of reverse Vbe
+and 1.37 V of Vce at most, and 2.62 V at most across any pad device's oxide.
+
+**Level shifter's latch node below ground (open).** In main5 and stress at tt
+the node a of every level shifter falls to about -0.48 V at 490.6 ns, when the
+sequencer's iso lines fall: the input's falling edge couples through xmn1's
+gate-drain charge into a node that nothing holds until the latch turns over.
+The PMOS that a drives then sees 3.78 V from gate to source (3.6 V allowed);
+at ff_cold, with vdda at 3.6 V, any undershoot at all exceeds the row. Not
+yet fixed; hv_vgs_max stands in signoff/pending.
