@@ -106,6 +106,36 @@ section 2.
      - Hysteresis was measured on route 0 alone, whose source resistance is
        the lowest; routes 1-4 add a second gate.
      - blocks
-     - trip measures hysteresis on every channel of the five-way range as
-       well as route 0 one-to-one, and reports the largest.
+     - trip measures hysteresis on every channel of the five-way range
+       (route 0 and the four T-switch routes) and reports the largest.
      - trip (hyst_mv)
+
+2. Runs
+=======
+
+The figures quoted for the findings come from the schematic, in the
+``signoff run signoff/dfo.toml`` of a clean clone's ``.ci/run`` on
+2026-12-20, unless a line names another run.
+
+- DR-1: iin at +-200 mV, 1.61 nA at tt, 8.30 at ss_hot, 0.49 at ss_cold,
+  0.01 at ff_cold; hysteresis 0.36 mV at tt and 0.28 at ff_cold (trip, five
+  channels); the planted fault ``replica_polarity`` gave 404 nA at tt and
+  1240 nA at ss_hot, and its operating point did not converge at ss_cold
+  and ff_cold, so sign-off does not yet count it as caught (listed in
+  signoff/pending).  The block deck ``benches/blocks/core_iin.sp`` at the
+  four corners (run while designing, by hand) gave a span of at most 62 nA
+  through +-20 mV with no step.
+- DR-2: bw_5way 939 MHz at tt, 755 at ss_cold, 1201 at ff_cold; ss_hot has
+  no figure (operating point, listed in signoff/pending).
+- DR-3 and DR-4: stress, reverse Vbe at most 0.89 V and Vce at most 1.47 V
+  at tt, ss_cold and ff_cold; ss_hot stops at 1.46 us (listed).  The
+  stacked pad clamp's devices see at most 2.62 V of oxide at tt.
+- DR-5 and DR-7: ctrl bench, 0 failures and 0 unknown outputs; the planted
+  fault ``ctrl_overlap`` is run by sign-off.
+- DR-6: startup, 107 ns at tt (90 to 129 ns over the corners).
+- DR-9: the CI run's time is printed by ``.ci/run``.
+- DR-10: quiet, 0 edge errors at tt.
+- R2-1: stress vce_max_v 1.37 V at tt, 1.29 at ss_cold, 1.47 at ff_cold;
+  main5 vce_max_v 1.09 V at tt.
+- R2-2: trip hyst_mv, channels 1 to 4 (T-switch routes) 0.36 mV and
+  channel 0 0.34 mV at tt.

@@ -1,19 +1,9 @@
 # ============================================================================
 # test_bias_measures.py : the startup and loop measures on known circuits
 # ============================================================================
-import os
-import re
-import subprocess
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def figures(deck):
-    done = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", done.stdout)}
+from ngspice_figures import figures
 
 
 def test_tian_reads_a_known_loop():

@@ -37,40 +37,42 @@ the replica's emitters over supply or temperature.
 ## 2. Results
 
 Every figure below comes from the schematic (nothing is drawn yet), with the
-kit's wire-load estimates, from `signoff sim signoff/dfo.toml BENCH --corner C`
-or from `signoff run signoff/dfo.toml`, both on 2026-12-19 and 20. A dash is a
-run that did not finish: ngspice stopped with 'timestep too small', or its
-operating point fell back to a transient one. Those rows and everything not
-built yet stand in `signoff/pending` with their reasons.
+kit's wire-load estimates, from the `signoff run signoff/dfo.toml` of a clean
+clone's `.ci/run` on 2026-12-20 unless marked. A dash is a run that did not
+finish: its operating point did not converge, or ngspice stopped with
+'timestep too small'. Those rows and everything not built yet stand in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | quiet_fifth, edge errors | 0 | 0 | | | | quiet |
-| function_5way, edge errors | 0 | - | - | 0 | 0 | main5 |
+| function_5way, edge errors | 0 | 0 | - | 0 | 0 | main5 |
 | function_1to1, edge errors | 0 | 0 | - | 0 | 0 | main1 |
-| vce_max (main5), V | <= 1.5 | - | - | 1.07 | 1.30 | main5 |
-| power_5way, mW | <= 25 | 16.2 (1) | | | | main5 |
-| power_1to1, mW | <= 6 | 3.76 | | | | main1 |
-| bw_5way, MHz | >= 300 | 930 (2) | 662 | 742 | - | bw |
-| bw_1to1, MHz | >= 600 | 3029 (2) | 2031 | 2299 | - | bw |
-| dispersion, ps | <= 700 | 45 | 55 | 51 | - | disp |
-| iin_change, nA | <= 50 | 14.0 (+-50 mV: 16.5; quiescent: 6.8) | 310.8 | 23.6 | 74.7 | iin |
-| hysteresis, mV | <= 1.0 | 0.38 (3) | - | - | 0.32 (3) | trip |
-| noise, uV | <= 500 | - | - | 138.6 | 123.8 | noise |
-| offset sigma, mV | <= 2.5 | 6 of 30 samples ran: -1.74 to 0.19 | | | | trip |
-| bias_startup, ns | <= 300 | 107 | 90 (4) | 124 (4) | 129 (4) | startup |
-| bias_loop, deg | >= 45 | 71.7 | 74.0 (4) | 73.5 (4) | 69.7 (4) | loop |
+| vce_max (main5), V | <= 1.5 | 1.09 | - | 1.09 | 1.24 | main5 |
+| power_5way, mW | <= 25 | 17.3 | | | | main5 |
+| power_1to1, mW | <= 6 | 3.99 | | | | main1 |
+| bw_5way, MHz | >= 300 | 939 | - | 755 | 1201 | bw |
+| bw_1to1, MHz | >= 600 | 2886 | - | 2255 | 3803 | bw |
+| dispersion, ps | <= 700 | 30.8 | 41.4 | 33.5 | 25.9 | disp |
+| iin_change, nA | <= 50 | 1.61 (1) | 8.30 (1) | 0.49 (1) | 0.01 (1) | iin |
+| hysteresis, mV | <= 1.0 | 0.36 (2) | - | - | 0.28 (2) | trip |
+| noise, uV | <= 500 | - | 178 | 130 | 119 | noise |
+| offset sigma, mV | <= 2.5 | 12 of 30 samples ran | | | | trip |
+| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup |
+| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | ctrl |
-| recovery (stretch), ns | <= 2 | 0.67 | | | | recovery |
-| hbm (stretch), ratio | <= 1 | 4.50 | 5.18 (4) | 4.82 (4) | 4.19 (4) | hbm |
+| vbe_rev_max (stress), V | <= 1.0 | 0.89 | - | 0.69 | 0.71 | stress |
+| vce_max_stress, V | <= 1.5 | 1.37 | - | 1.29 | 1.47 | stress |
+| hv_vgs_max (stress), V | <= 3.6 | 3.78 | - | 3.44 | 4.11 | stress |
+| recovery (stretch), ns | <= 2 | 0.63 | 0.77 | - | - | recovery |
 
-(1) From a main5 run whose transient finished before its deck ran a second,
-void pass. (2) Before the pad's followers got their ballast resistors. (3) Five
-channels five-way, the largest; the ramp adds about 0.14 mV. (4) A `signoff
-sim` run of that corner while the block was designed.
+(1) With the input at +-200 mV from its threshold; the same run prints
+0.87 nA at +-50 mV at tt and 34 nA at ss_hot, where the main pair itself is
+not fully switched. (2) Five channels five-way, the largest; the ramp adds
+about 0.14 mV.
 
-The model's rows, the logic's OpenROAD flow rows and the stress rows have no
-figure yet.
+The model's rows and the logic's OpenROAD flow rows have no figure yet; the
+hbm stretch row is not measured.
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt) shows the source EMF of an 11 pe pulse with the five

@@ -259,6 +259,18 @@ passes its operating point and stops at 812 ns, again naming that follower,
 with the followers 0.3 V off. The noise deck at ss_hot (source 0.5 mV past
 the threshold) converges. Not fixed; the rows stand in signoff/pending.
 
+**Planted fault without an operating point (open).** In the CI run of
+2026-12-20 the iin deck converged at every corner, but with the planted
+replica_polarity fault its operating point failed at ss_cold and ff_cold, so
+sign-off could not count the fault as caught (an error is no catch), though
+the two corners that ran gave 404 nA at tt and 1240 nA at ss_hot against the
+50 nA row. Changing rshunt, gmin or the first state's threshold only moved
+the failing corners (op-only copies of the deck). A power-up from zero (both
+supplies ramped in 20 ns, uic) ran at every corner with and without the
+fault, but the input current had not settled within 400 ns (144 nA of
+change at tt without the fault), so that deck was not kept. Listed in
+signoff/pending.
+
 **Gate-drain oxide of the PMOS pad clamp.** At 100 pe the pad falls to about
 -0.7 V while the gate-off PMOS clamp held its gate at vdda: 4.03 V across its
 gate-drain oxide in the stress run at tt (3.6 V allowed). Fix: a stack of two
