@@ -103,7 +103,7 @@ xnd3  s3  s3  vs  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd
 xnd4  s4  s4  vs  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmx3  s3  nb  vss vss sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 uA dead zone: the off side shuts fully
 xmx4  s4  nb  vss vss sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmst  vs  nb  vss vss sg13_hv_nmos w=34u l=1u ng=17 as=11.6p ad=11.6p ps=70u pd=70u   $ 17 units: 160 uA replica + 10 uA diodes
+xmst  vs  nb  vss vss sg13_hv_nmos w=34u l=1u ng=17 as=11.6p ad=11.6p ps=70u pd=70u   $ 17 units: the replica's 160 uA plus the diodes' 9 uA
 
 * followers: the drive pair needs its gates a Vgs below vdda - 0.3 V
 xmf3  vdda a1n f3  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u  $ follower

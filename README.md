@@ -75,9 +75,9 @@ The model's rows and the logic's OpenROAD flow rows have no figure yet; the
 hbm stretch row is not measured.
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
-quiet bench at tt) shows the source EMF of an 11 pe pulse with the five
-thresholds, and the five outputs: four toggle, and out4, whose threshold lies
-2 mV beyond the peak, stays low.
+quiet bench at tt of that CI run, schematic) shows the source EMF of an 11 pe
+pulse with the five thresholds, and the five outputs: four toggle, and out4,
+whose threshold lies 2 mV beyond the peak, stays low.
 
 ## 3. Ports
 
