@@ -1,0 +1,341 @@
+# ============================================================================
+# dfo_core.tcl           Drawn fan-out core, kit device generators
+# ============================================================================
+#
+# Devices sit in rows; each row drops its terminals to one horizontal trunk
+# a net (Metal4) in the band beside it.  Rows above a band drop on Metal3,
+# rows below it on Metal5, so no two drops of a band can meet.  Trunks of
+# one net in different bands are joined by Metal3 links at the cell's left.
+
+set pdk      $env(PDK_ROOT)/ihp-sg13g2
+set out      [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+foreach stale [glob -nocomplain $out/*.mag] { file delete $stale }
+
+# npn13G2 from the kit's own cells: Magic's generator draws one the deck refuses
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# ---------------------------------------------------------------- geometry
+set trunk_pitch  0.8
+set trunk_width  0.4
+set drop_width   0.3
+set link_pitch   0.7
+
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# square pad or via box centred on (x, y)
+proc pad {layer x y {w 0.4} {h 0.4}} {
+    rect $layer [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+}
+
+# vias from metal lo up to metal hi, with pads on the metals between
+proc stack {x y lo hi {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
+    for {set k $lo} {$k < $hi} {incr k} {
+        pad via$k $x $y $vw $vh
+        if {$k > $lo} {
+            if {$k == 2} { pad metal2 $x $y $m2w $m2h } else { pad metal$k $x $y }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- bands
+# band NAME y0 NETS: trunks bottom to top above a substrate-tie strip
+proc band {name y0 nets} {
+    global bands trunk_pitch
+    dict set bands $name [dict create y0 $y0 nets $nets]
+    return [expr {$y0 + 1.0 + [llength $nets] * $trunk_pitch}]
+}
+
+proc trunk_y {name net} {
+    global bands trunk_pitch trunk_width
+    set index [lsearch -exact [dict get $bands $name nets] $net]
+    if {$index < 0} { error "net $net has no trunk in band $name" }
+    return [expr {[dict get $bands $name y0] + 1.0 + $index * $trunk_pitch + $trunk_width / 2}]
+}
+
+# row context: the band its drops reach and their direction
+proc row {name dir} {
+    global row_band row_dir
+    set row_band $name
+    set row_dir  $dir
+}
+
+# terminal on metal lvl at (x, y) to its net's trunk
+proc term {net x y lvl {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
+    global row_band row_dir drop_width
+    set yt [trunk_y $row_band $net]
+    set half [expr {$drop_width / 2}]
+    if {$row_dir eq "down"} {
+        if {$lvl < 3} { stack $x $y $lvl 3 $vw $vh $m2w $m2h }
+        rect metal3 [expr {$x - $half}] [expr {$yt - 0.2}] [expr {$x + $half}] [expr {$y + 0.15}]
+        pad via3 $x $yt 0.3 0.3
+    } else {
+        stack $x $y $lvl 5 $vw $vh $m2w $m2h
+        rect metal5 [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$yt + 0.2}]
+        pad via4 $x $yt 0.3 0.3
+    }
+}
+
+# port label on a drawn shape of the top cell
+proc port_label {net x y layer} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $net c $layer
+}
+
+# ---------------------------------------------------------------- devices
+# hv MOS of nf fingers of width w at origin (x, y); even stripes are D.
+# Returns the x just past the device.
+proc mos {name type w l nf x y d g s} {
+    global row_dir
+    set p [sg13g2::${type}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 0 conn_gates 1 \
+            viasrc 0 viadrn 0 viagate 0 topc 1 botc 1] {
+        dict set p $key $value
+    }
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$type $name {*}$p
+    select cell $name
+    set right [lindex [box values] 2]
+    select clear
+
+    set pitch [expr {$l + 0.38}]
+    if {$type eq "sg13_hv_nmos"} {
+        set x0 0.15; set s0 0.44; set s1 [expr {$w + 0.30}]
+        set gb 0.07; set gt [expr {$w + 0.51}]; set gx -0.6
+    } else {
+        set x0 0.77; set s0 0.69; set s1 [expr {$w + 0.55}]
+        set gb 0.32; set gt [expr {$w + 0.76}]; set gx -0.3
+    }
+
+    # source and drain straps
+    if {$nf == 1} {
+        set ya [expr {$y + ($s0 + $s1) / 2}]; set yb $ya
+    } else {
+        set ya [expr {$y + $s0 + 0.2}]; set yb [expr {$y + $s1 - 0.2}]
+        foreach {parity ys} [list 0 $ya 1 $yb] {
+            set first [expr {$x + $x0 + $parity * $pitch}]
+            set last  $first
+            for {set i $parity} {$i <= $nf} {incr i 2} {
+                set last [expr {$x + $x0 + $i * $pitch}]
+                pad via1 $last $ys 0.3 0.3
+            }
+            rect metal2 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$last + 0.15}] [expr {$ys + 0.15}]
+        }
+    }
+    term $d [expr {$x + $x0}] $ya 1
+    term $s [expr {$x + $x0 + $pitch}] $yb 1
+
+    # gate: strip nearest the band, carried out past the first stripe
+    set yg [expr {$row_dir eq "down" ? $y + $gb : $y + $gt}]
+    rect metal1 [expr {$x + $gx - 0.2}] $yg [expr {$x + $x0 + 0.15}] [expr {$yg + 0.16}]
+    term $g [expr {$x + $gx}] [expr {$yg + 0.08}] 1
+    return $right
+}
+
+# rppd of total length l in n series pieces, standing at (x, y)
+proc rppd {name w l n x y a b} {
+    set piece [expr {double($l) / $n}]
+    set gap   1.2
+    set p [sg13g2::rppd_defaults]
+    foreach {key value} [list w $w l $piece nx 1 bar 0 guard 0 vias 0] { dict set p $key $value }
+    set bottom [expr {$y + 0.15}]
+    set top    [expr {$y + $piece + 0.71}]
+    for {set i 0} {$i < $n} {incr i} {
+        set xi [expr {$x + $i * ($w + $gap)}]
+        box [snap $xi] [snap $y] [snap $xi] [snap $y]
+        magic::gencell sg13g2::rppd ${name}_$i {*}$p
+        if {$i > 0} {
+            set ys [expr {$i % 2 ? $top : $bottom}]
+            rect metal1 [expr {$xi - $gap - 0.1}] [expr {$ys - 0.08}] [expr {$xi + 0.1}] [expr {$ys + 0.08}]
+        }
+    }
+    term $a [expr {$x + $w / 2}] $bottom 1 0.3 0.22
+    set xe [expr {$x + ($n - 1) * ($w + $gap) + $w / 2}]
+    term $b $xe [expr {$n % 2 ? $top : $bottom}] 1 0.3 0.22
+    return [expr {$x + $n * ($w + $gap) - $gap}]
+}
+
+# one npn13G2 of the kit at its centre (cx, cy); c b e nets
+proc npn {cx cy c b e} {
+    box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
+    getcell npn13G2 child 0 0 parent [snap $cx] [snap $cy]
+    term $b [expr {$cx - 0.7}] [expr {$cy - 1.14}] 1 0.3 0.22 0.7 0.22
+    term $e $cx [expr {$cy - 0.005}] 2
+    term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22
+}
+
+# substrate tie along a band, to its vss trunk at the right margin
+proc ptap_strip {band_name x1 x2} {
+    global bands
+    set y [expr {[dict get $bands $band_name y0] + 0.5}]
+    rect psd [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
+    rect psc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    set yt [trunk_y $band_name vss]
+    set xc [expr {$x2 - 0.3}]
+    stack $xc $y 1 3
+    rect metal3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$yt + 0.2}]
+    pad via3 $xc $yt 0.3 0.3
+}
+
+# trunks of every band from the left edge (ports) or their link to x2
+proc trunks {x2 ports links} {
+    global bands link_pitch trunk_width
+    set half [expr {$trunk_width / 2}]
+    set column 0
+    foreach net $links {
+        set xs [expr {0.6 + $column * $link_pitch}]
+        dict set link_x $net $xs
+        set ys {}
+        dict for {name info} $bands {
+            if {[lsearch -exact [dict get $info nets] $net] >= 0} { lappend ys [trunk_y $name $net] }
+        }
+        set ys [lsort -real $ys]
+        rect metal3 [expr {$xs - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$xs + 0.15}] [expr {[lindex $ys end] + 0.2}]
+        foreach yt $ys { pad via3 $xs $yt 0.3 0.3 }
+        incr column
+    }
+    dict for {name info} $bands {
+        foreach net [dict get $info nets] {
+            set yt [trunk_y $name $net]
+            if {[lsearch -exact $ports $net] >= 0} {
+                set x1 0
+            } elseif {[dict exists $link_x $net]} {
+                set x1 [expr {[dict get $link_x $net] - 0.2}]
+            } else {
+                set x1 [expr {0.6 + [llength $links] * $link_pitch}]
+            }
+            rect metal4 $x1 [expr {$yt - $half}] $x2 [expr {$yt + $half}]
+        }
+    }
+    return [expr {0.6 + [llength $links] * $link_pitch}]
+}
+
+# ---------------------------------------------------------------- pair
+# Two rows of npn13G2 units, common centroid: row B holds row A reversed,
+# so every device has three units a row and its centroid at the centre.
+# Dummies at the row ends have every terminal on vss.
+proc draw_pair {} {
+    global bands
+    set bands [dict create]
+    load dfo_core_pair
+    select top cell
+
+    set ports {in thr a1p a1n nb pb vdda vss}
+    set links {in thr vss vdda a1p a1n c1 c2 c3 c4 e e3 e4 bi bt d3 d4 s3 s4 r3 r4 ds}
+    set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
+
+    # vertical plan, bottom up
+    set yF 0.5
+    set top3 [band b3 [expr {$yF + 9.36 + 1.5}] {r3 r4 ds a1p a1n vdda pb d3 d4 s3 s4 bi bt in thr vss}]
+    set yE [expr {$top3 + 1.2}]
+    set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n bi bt vdda vss e e3 e4 c1 c2 c3 c4}]
+    set yC [expr {$top2 + 1.0}]
+    set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
+    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in thr e e3 e4 c1 c2 c3 c4 vss}]
+    set yAo [expr {$top1 + 1.2 + 3.33}]
+
+    # npn rows
+    set pattern {q1 q3 q2 q4 q1 q3 q2 q4 q1 q3 q2 q4}
+    set nets [dict create q1 {c1 in e} q2 {c2 thr e} q3 {c3 thr e3} q4 {c4 in e4} dummy {vss vss vss}]
+    set rowA [concat dummy $pattern dummy]
+    set rowB [concat dummy [lreverse $pattern] dummy]
+    foreach {name dir yo units} [list b1 down $yAo $rowA b1 up $yBo $rowB] {
+        row $name $dir
+        set cx [expr {$x0 + 3.35}]
+        foreach unit $units {
+            npn $cx $yo {*}[dict get $nets $unit]
+            set cx [expr {$cx + 6.7}]
+        }
+    }
+    set xmax [expr {$cx - 3.35}]
+
+    # row C: cascodes and tails, drops down to b2
+    row b2 down
+    set x $x0
+    set x [expr {[mos xmt  sg13_hv_nmos 2 1    16 $x $yC e    nb vss] + 1.6}]
+    set x [expr {[mos xmc1 sg13_hv_nmos 2 0.45 10 $x $yC a1p  bi c1 ] + 1.6}]
+    set x [expr {[mos xmc2 sg13_hv_nmos 2 0.45 10 $x $yC a1n  bt c2 ] + 1.6}]
+    set x [expr {[mos xmc3 sg13_hv_nmos 2 0.45 10 $x $yC vdda bt c3 ] + 1.6}]
+    set x [expr {[mos xmc4 sg13_hv_nmos 2 0.45 10 $x $yC vdda bi c4 ] + 1.6}]
+    set x [expr {[mos xmst sg13_hv_nmos 2 1    17 $x $yC vs   nb vss] + 1.6}]
+    set xmax [expr {max($xmax, $x)}]
+
+    # row D: steering, drops up to b2
+    row b2 up
+    set x $x0
+    set x [expr {[mos xms3 sg13_hv_nmos 2   0.5  20 $x $yD e3   s3  vs ] + 1.6}]
+    set x [expr {[mos xnd3 sg13_hv_nmos 1   0.5   1 $x $yD s3   s3  vs ] + 1.6}]
+    set x [expr {[mos xmx3 sg13_hv_nmos 0.5 2.5   1 $x $yD s3   nb  vss] + 1.6}]
+    set x [expr {[mos xms4 sg13_hv_nmos 2   0.5  20 $x $yD e4   s4  vs ] + 1.6}]
+    set x [expr {[mos xnd4 sg13_hv_nmos 1   0.5   1 $x $yD s4   s4  vs ] + 1.6}]
+    set x [expr {[mos xmx4 sg13_hv_nmos 0.5 2.5   1 $x $yD s4   nb  vss] + 1.6}]
+    set x [expr {[mos xmf3 sg13_hv_nmos 2   0.45  1 $x $yD vdda a1n f3 ] + 1.6}]
+    set x [expr {[mos xmk3 sg13_hv_nmos 2   1     1 $x $yD f3   nb  vss] + 1.6}]
+    set x [expr {[mos xmd3 sg13_hv_nmos 2   0.45  5 $x $yD d3   f3  r3 ] + 1.6}]
+    set x [expr {[mos xmf4 sg13_hv_nmos 2   0.45  1 $x $yD vdda a1p f4 ] + 1.6}]
+    set x [expr {[mos xmk4 sg13_hv_nmos 2   1     1 $x $yD f4   nb  vss] + 1.6}]
+    set x [expr {[mos xmd4 sg13_hv_nmos 2   0.45  5 $x $yD d4   f4  r4 ] + 1.6}]
+    set x [expr {[mos xmdt sg13_hv_nmos 2   1     1 $x $yD ds   nb  vss] + 1.6}]
+    set xmax [expr {max($xmax, $x)}]
+
+    # row E: followers and mirrors in one well, drops down to b3
+    row b3 down
+    set x $x0
+    set x [expr {[mos xfi  sg13_hv_pmos 2 0.5 2 $x $yE vss in  bi  ] + 1.6}]
+    set x [expr {[mos xfis sg13_hv_pmos 2 1   2 $x $yE bi  pb  vdda] + 1.6}]
+    set x [expr {[mos xft  sg13_hv_pmos 2 0.5 2 $x $yE vss thr bt  ] + 1.6}]
+    set x [expr {[mos xfts sg13_hv_pmos 2 1   2 $x $yE bt  pb  vdda] + 1.6}]
+    set x [expr {[mos xpd3 sg13_hv_pmos 2 1   2 $x $yE d3  d3  vdda] + 1.6}]
+    set x [expr {[mos xpm3 sg13_hv_pmos 2 1   2 $x $yE s3  d3  vdda] + 1.6}]
+    set x [expr {[mos xpd4 sg13_hv_pmos 2 1   2 $x $yE d4  d4  vdda] + 1.6}]
+    set x [expr {[mos xpm4 sg13_hv_pmos 2 1   2 $x $yE s4  d4  vdda] + 1.6}]
+    set xwell $x
+
+    # row F: loads and degeneration, drops up to b3
+    row b3 up
+    set x $x0
+    set x [expr {[rppd xrl1 2   15 2 $x $yF vdda a1p] + 1.6}]
+    set x [expr {[rppd xrl2 2   15 2 $x $yF vdda a1n] + 1.6}]
+    set x [expr {[rppd xrd3 0.5 34 4 $x $yF r3   ds ] + 1.6}]
+    set x [expr {[rppd xrd4 0.5 34 4 $x $yF r4   ds ] + 1.6}]
+    set xmax [expr {max($xmax, $x)}]
+
+    set xr [expr {$xmax + 1.0}]
+
+    # well of row E with its tie along the top, to the vdda trunk
+    set yt [expr {$yE + 3.24 + 0.7}]
+    rect nwell [expr {$x0 - 0.2}] $yE [expr {$xr - 0.2}] [expr {$yt + 0.3 + 0.62}]
+    rect hvnsd [expr {$x0 + 0.42}] [expr {$yt - 0.3}] [expr {$xr - 0.82}] [expr {$yt + 0.3}]
+    rect hvnsc [expr {$x0 + 0.52}] [expr {$yt - 0.15}] [expr {$xr - 0.92}] [expr {$yt + 0.15}]
+    row b3 down
+    term vdda [expr {$xr - 1.2}] $yt 1
+
+    foreach name {b1 b2 b3} { ptap_strip $name $x0 [expr {$xr + 0.4}] }
+    trunks [expr {$xr + 0.8}] $ports $links
+    foreach net $ports {
+        dict for {name info} $bands {
+            if {[lsearch -exact [dict get $info nets] $net] >= 0} {
+                port_label $net 0.2 [trunk_y $name $net] metal4
+                break
+            }
+        }
+    }
+    save $::out/dfo_core_pair
+    return [list $xr $bands]
+}
+
+set pair [draw_pair]
+puts "pair $pair"
+
+if {[info exists env(LAYOUT_ONLY_PAIR)]} {
+    load dfo_core_pair
+    gds write $out/dfo_core_pair.gds
+    quit -noprompt
+}
