@@ -10,7 +10,8 @@
 set pdk      $env(PDK_ROOT)/ihp-sg13g2
 set out      [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
-foreach stale [glob -nocomplain $out/*.mag] { file delete $stale }
+cd $out
+foreach stale [glob -nocomplain *.mag] { file delete $stale }
 
 # npn13G2 from the kit's own cells: Magic's generator draws one the deck refuses
 gds readonly true
@@ -68,8 +69,9 @@ proc row {name dir} {
 
 # terminal on metal lvl at (x, y) to its net's trunk
 proc term {net x y lvl {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
-    global row_band row_dir drop_width
+    global row_band row_dir drop_width reach
     set yt [trunk_y $row_band $net]
+    dict lappend reach "$row_band $net" $x
     set half [expr {$drop_width / 2}]
     if {$row_dir eq "down"} {
         if {$lvl < 3} { stack $x $y $lvl 3 $vw $vh $m2w $m2h }
@@ -327,15 +329,268 @@ proc draw_pair {} {
             }
         }
     }
-    save $::out/dfo_core_pair
+    save dfo_core_pair
     return [list $xr $bands]
 }
 
-set pair [draw_pair]
-puts "pair $pair"
+# hv PMOS in a well of its own with a tie above it, on vdda
+proc pmos_tied {name w l nf x y d g s} {
+    set right [mos $name sg13_hv_pmos $w $l $nf $x $y $d $g $s]
+    set yt [expr {$y + $w + 1.24 + 0.7}]
+    rect nwell $x $y [expr {$right + 1.62}] [expr {$yt + 0.92}]
+    rect hvnsd [expr {$x + 0.42}] [expr {$yt - 0.3}] [expr {$right + 1.0}] [expr {$yt + 0.3}]
+    rect hvnsc [expr {$x + 0.52}] [expr {$yt - 0.15}] [expr {$right + 0.9}] [expr {$yt + 0.15}]
+    term vdda [expr {$right + 0.6}] $yt 1
+    return [expr {$right + 1.62}]
+}
 
-if {[info exists env(LAYOUT_ONLY_PAIR)]} {
+# trunks from their first to last drop, carried to the edges they leave by
+proc trunks_fit {x1 x2 left right} {
+    global bands reach trunk_width
+    set half [expr {$trunk_width / 2}]
+    dict for {name info} $bands {
+        foreach net [dict get $info nets] {
+            set xs {}
+            if {[dict exists $reach "$name $net"]} { set xs [dict get $reach "$name $net"] }
+            set lo [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] - 0.3 : $x2}]
+            set hi [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] + 0.3 : $x1}]
+            if {[lsearch -exact $left  $net] >= 0} { set lo $x1 }
+            if {[lsearch -exact $right $net] >= 0} { set hi $x2 }
+            if {$hi <= $lo} { error "trunk $net in $name reaches nothing" }
+            rect metal4 $lo [expr {[trunk_y $name $net] - $half}] $hi [expr {[trunk_y $name $net] + $half}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- switches
+# Routes 1 and 3 above the fan-out trunk, 2, 0 and 4 below; routes 3 and 4
+# repeat 1 and 2 in mirror order, so every T-switch sees the same wiring.
+proc tswitch {k x y order} {
+    set parts [list \
+        park  [list sg13_hv_nmos 2 0.45 1 in$k iso$k thr$k] \
+        tgb_p [list sg13_hv_pmos 2 0.4  9 m$k serb$k in$k] \
+        tgb_n [list sg13_hv_nmos 2 0.45 3 m$k ser$k in$k] \
+        shunt [list sg13_hv_nmos 2 0.45 1 m$k iso$k vss] \
+        tga_n [list sg13_hv_nmos 2 0.45 3 fan ser$k m$k] \
+        tga_p [list sg13_hv_pmos 2 0.4  9 fan serb$k m$k]]
+    set pairs {}
+    foreach {part spec} $parts { lappend pairs [list $part $spec] }
+    if {$order eq "mirror"} { set pairs [lreverse $pairs] }
+    foreach pair $pairs {
+        lassign $pair part spec
+        lassign $spec type w l nf d g s
+        if {$type eq "sg13_hv_pmos"} {
+            set x [expr {[pmos_tied r${k}_$part $w $l $nf $x $y $d $g $s] + 2.0}]
+        } else {
+            set x [expr {[mos r${k}_$part $type $w $l $nf $x $y $d $g $s] + 1.6}]
+        }
+    }
+    return $x
+}
+
+proc draw_switches {} {
+    global bands reach
+    set bands [dict create]
+    set reach [dict create]
+    load dfo_core_routes
+    select top cell
+
+    set nets {vss vdda pb thr1 in1 thr2 in2 m1 m2 iso1 iso2 ser1 ser2 serb1 serb2
+              fan serb0 ser0 iso0 serb3 serb4 ser3 ser4 iso3 iso4 m3 m4 in4 thr4 in3 thr3 in0 thr0}
+    set yl 0.5
+    set top [band axis [expr {$yl + 4.9 + 1.0}] $nets]
+    set yu [expr {$top + 1.2}]
+
+    row axis down
+    set x 1.0
+    set x [tswitch 1 $x $yu plain]
+    set xc1 $x
+    set x [expr {$x + 6.0}]
+    set x [tswitch 3 $x $yu mirror]
+    set xu $x
+
+    row axis up
+    set x 1.0
+    set x [tswitch 2 $x $yl plain]
+    set x [expr {$x + 0.4}]
+    set x [expr {[mos r0_tg_n sg13_hv_nmos 2 0.45 3 $x $yl fan ser0 in0] + 1.6}]
+    set x [expr {[pmos_tied r0_tg_p 2 0.4 9 $x $yl fan serb0 in0] + 2.0}]
+    set x [expr {[mos r0_park sg13_hv_nmos 2 0.45 1 $x $yl in0 iso0 thr0] + 1.6 + 0.4}]
+    set x [tswitch 4 $x $yl mirror]
+    set width [expr {max($x, $xu) + 1.0}]
+
+    ptap_strip axis 1.0 [expr {$width - 1.0}]
+    trunks_fit 0 $width {thr1 in1 thr2 in2 pb vdda vss} {thr3 in3 thr4 in4 thr0 in0 pb vdda vss}
+    save dfo_core_routes
+    return [list $width $bands]
+}
+
+# ---------------------------------------------------------------- core
+# Pairs 1 and 2 left of the switches, 3 and 4 right, each pair mirrored so
+# that its ports face the switches and its band of in and thr faces the
+# fan-out trunk.  Pair 0 sits below pair 4.  Each threshold capacitor stands
+# at its pair's outer edge on the thr and vss trunks.
+
+# place a cell with its bounding box's lower-left at (x, y), mirrored as asked
+proc place_cell {cell name x y flipx flipy} {
+    box 0 0 0 0
+    set inst [getcell $cell child 0 0 parent 0 0]
+    select cell $inst
+    if {$flipx} { sideways }
+    if {$flipy} { upsidedown }
+    select cell $inst
+    move to [snap $x] [snap $y]
+    select clear
+    return $inst
+}
+
+# pair-local point to core coordinates
+proc at_pair {k x y} {
+    global pair_place pair_box
+    lassign [dict get $pair_place $k] x0 y0 flipx flipy
+    lassign $pair_box bx1 by1 bx2 by2
+    set cx [expr {$flipx ? $x0 + ($bx2 - $x) : $x0 + ($x - $bx1)}]
+    set cy [expr {$flipy ? $y0 + ($by2 - $y) : $y0 + ($y - $by1)}]
+    return [list $cx $cy]
+}
+
+# a vertical Metal3 line at x joining Metal4 stubs that end at the given points
+proc gutter {x points} {
+    set ys {}
+    foreach point $points {
+        lassign $point xe ye
+        rect metal4 [expr {min($xe, $x) - 0.2}] [expr {$ye - 0.2}] [expr {max($xe, $x) + 0.2}] [expr {$ye + 0.2}]
+        pad via3 $x $ye 0.3 0.3
+        lappend ys $ye
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
+}
+
+proc core_label {net x y} {
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    port_label $net $x $y metal4
+}
+
+# threshold capacitor beside the pair's outer edge: top plate on thr
+proc threshold_cap {k} {
+    global pair_place pair_bands pair_right
+    set bands $pair_bands
+    lassign [dict get $pair_place $k] x0 y0 flipx flipy
+    set side [expr {$flipx ? -1 : 1}]
+    lassign [at_pair $k $pair_right [trunk_y b3 thr]] xe ythr
+    lassign [at_pair $k $pair_right [trunk_y b3 vss]] xe yvss
+
+    # thr: trunk to a Metal5 pad, TopVia1 up to the top plate's TopMetal1
+    set xp [expr {$xe + $side * 0.8}]
+    rect metal4 [expr {min($xe, $xp) - 0.2}] [expr {$ythr - 0.2}] [expr {max($xe, $xp) + 0.2}] [expr {$ythr + 0.2}]
+    pad via4 $xp $ythr 0.3 0.3
+    pad metal5 $xp $ythr 0.9 0.9
+    pad via5 $xp $ythr 0.62 0.62
+    pad metal6 $xp $ythr 1.7 1.7
+
+    # plate 1.2 um past the pad, centred on the vss trunk
+    set xc [expr {$xp + $side * (0.45 + 1.2)}]
+    set cx [expr {$flipx ? $xc - 21.2 : $xc}]
+    set cy [expr {$yvss - 10.6}]
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w 20; dict set p l 20
+    box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
+    magic::gencell sg13g2::cap_cmim xct$k {*}$p
+    rect metal6 [expr {min($xp, $cx + 10.6)}] [expr {$ythr - 0.85}] [expr {max($xp, $cx + 10.6)}] [expr {$ythr + 0.85}]
+
+    # vss: trunk under the bottom plate, Via4 into it
+    set xv [expr {$cx + 10.6}]
+    rect metal4 [expr {min($xe, $xv) - 0.2}] [expr {$yvss - 0.2}] [expr {max($xe, $xv) + 2.0}] [expr {$yvss + 0.2}]
+    foreach dx {0 0.6 1.2 1.8} { pad via4 [expr {$xv + $dx}] $yvss 0.3 0.3 }
+}
+
+proc draw_core {} {
+    global pair_place pair_box pair_bands pair_right bands
+    lassign [draw_pair] pair_right pair_bands
     load dfo_core_pair
-    gds write $out/dfo_core_pair.gds
+    select top cell
+    set pair_box [box values]
+    lassign $pair_box bx1 by1 bx2 by2
+    set pw [expr {$bx2 - $bx1}]
+    set ph [expr {$by2 - $by1}]
+
+    lassign [draw_switches] rw route_bands
+    load dfo_core_routes
+    select top cell
+    lassign [box values] rx1 ry1 rx2 ry2
+
+    load dfo_core
+    select top cell
+    set bands $route_bands
+    place_cell dfo_core_routes xroutes $rx1 $ry1 0 0
+    set y_top [expr {[dict get $route_bands axis y0] + 1.0 + [llength [dict get $route_bands axis nets]] * 0.8 + 1.0}]
+    set y_bottom [expr {[dict get $route_bands axis y0] - 1.0}]
+
+    set left_nets  {in1 thr1 in2 thr2 pb vdda vss}
+    set right_nets {in3 thr3 in4 thr4 in0 thr0 pb vdda vss}
+    set gl [expr {0.8 + [llength $left_nets] * 0.7 + 1.0}]
+    set gr [expr {0.8 + [llength $right_nets] * 0.7 + 1.0}]
+    set xl [expr {0 - $gl - $pw}]
+    set xr [expr {$rw + $gr}]
+    dict set pair_place 1 [list $xl $y_top 1 0]
+    dict set pair_place 2 [list $xl [expr {$y_bottom - $ph}] 1 1]
+    dict set pair_place 3 [list $xr $y_top 0 0]
+    dict set pair_place 4 [list $xr [expr {$y_bottom - $ph}] 0 1]
+    dict set pair_place 0 [list $xr [expr {$y_bottom - 2 * $ph - 3.0}] 0 0]
+    foreach k {0 1 2 3 4} {
+        lassign [dict get $pair_place $k] x0 y0 flipx flipy
+        place_cell dfo_core_pair xp$k $x0 $y0 $flipx $flipy
+    }
+
+    # gutters: switches' trunk ends to the pairs' port trunks
+    set port_band [dict create in b3 thr b3 pb b3 vdda b3 vss b3 nb b2 a1p b3 a1n b3]
+    foreach {side nets x_first step} [list left $left_nets -0.8 -0.7 right $right_nets [expr {$rw + 0.8}] 0.7] {
+        set column 0
+        foreach net $nets {
+            set x [expr {$x_first + $column * $step}]
+            set edge [expr {$side eq "left" ? 0 : $rw}]
+            set points [list [list $edge [trunk_y axis $net]]]
+            set bands $pair_bands
+            if {[regexp {^(in|thr)(\d)$} $net -> base k]} {
+                set band [expr {$k == 0 ? "b1" : "b3"}]
+                lappend points [at_pair $k 0 [trunk_y $band $base]]
+            } else {
+                foreach k [expr {$side eq "left" ? {1 2} : {3 4 0}}] {
+                    lappend points [at_pair $k 0 [trunk_y b3 $net]]
+                }
+            }
+            set bands $route_bands
+            gutter $x $points
+            incr column
+        }
+    }
+
+    # threshold capacitors
+    set bands $pair_bands
+    foreach k {0 1 2 3 4} { threshold_cap $k }
+
+    # port labels
+    foreach k {0 1 2 3 4} {
+        foreach net {a1p a1n nb} {
+            lassign [at_pair $k 0 [trunk_y [dict get $port_band $net] $net]] x y
+            core_label $net$k $x $y
+        }
+    }
+    lassign [at_pair 1 0 [trunk_y b3 pb]] x y
+    core_label pb $x $y
+    set bands $route_bands
+    foreach net {fan ser0 ser1 ser2 ser3 ser4 serb0 serb1 serb2 serb3 serb4 iso0 iso1 iso2 iso3 iso4
+                 thr0 thr1 thr2 thr3 thr4 vdda vss} {
+        set xs [dict get $::reach "axis $net"]
+        core_label $net [lindex $xs 0] [trunk_y axis $net]
+    }
+    save dfo_core
+}
+
+if {[catch draw_core problem]} {
+    puts stderr "dfo_core.tcl: $::errorInfo"
     quit -noprompt
 }
+gds write dfo_core_magic.gds
+quit -noprompt
