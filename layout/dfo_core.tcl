@@ -173,9 +173,9 @@ proc npn {cx cy c b e} {
 }
 
 # substrate tie along a band, to its vss trunk at the right margin
-proc ptap_strip {band_name x1 x2} {
+proc ptap_strip {band_name x1 x2 {y ""}} {
     global bands
-    set y [expr {[dict get $bands $band_name y0] + 0.5}]
+    if {$y eq ""} { set y [expr {[dict get $bands $band_name y0] + 0.5}] }
     rect psd [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
     rect psc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     set yt [trunk_y $band_name vss]
@@ -337,7 +337,7 @@ proc draw_pair {} {
 proc pmos_tied {name w l nf x y d g s} {
     set right [mos $name sg13_hv_pmos $w $l $nf $x $y $d $g $s]
     set yt [expr {$y + $w + 1.24 + 0.7}]
-    rect nwell $x $y [expr {$right + 1.62}] [expr {$yt + 0.92}]
+    rect nwell [expr {$x - 0.2}] $y [expr {$right + 1.62}] [expr {$yt + 0.92}]
     rect hvnsd [expr {$x + 0.42}] [expr {$yt - 0.3}] [expr {$right + 1.0}] [expr {$yt + 0.3}]
     rect hvnsc [expr {$x + 0.52}] [expr {$yt - 0.15}] [expr {$right + 0.9}] [expr {$yt + 0.15}]
     term vdda [expr {$right + 0.6}] $yt 1
@@ -419,7 +419,9 @@ proc draw_switches {} {
     set x [tswitch 4 $x $yl mirror]
     set width [expr {max($x, $xu) + 1.0}]
 
+    # ties below and above the band: every NMOS within 20 um of one
     ptap_strip axis 1.0 [expr {$width - 1.0}]
+    ptap_strip axis 1.0 [expr {$width - 1.0}] [expr {$top + 0.3}]
     trunks_fit 0 $width {thr1 in1 thr2 in2 pb vdda vss} {thr3 in3 thr4 in4 thr0 in0 pb vdda vss}
     save dfo_core_routes
     return [list $width $bands]
