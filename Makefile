@@ -6,9 +6,9 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa ctrl unit test waves
+.PHONY: all cosim soa layout ctrl unit test waves
 
-all: cosim soa
+all: cosim soa layout
 
 # ---------------------------------------------------------------- logic
 
@@ -22,6 +22,22 @@ $(BUILD)/dfo_ctrl.vvp: rtl/dfo_ctrl.sv | $(BUILD)
 ctrl:
 	@$(PYTHON) -m unittest -q tests/ctrl/test_run_ctrl.py
 	@$(PYTHON) tests/ctrl/run_ctrl.py
+
+# ---------------------------------------------------------------- layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Drawn core for signoff/dfo_core.toml; Magic's rppd cells get their EXTBlock
+layout: $(BUILD)/layout/dfo_core.gds
+
+$(BUILD)/layout/dfo_core.gds: layout/dfo_core.tcl layout/extblock.py | $(BUILD)
+	rm -rf $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dfo_core.tcl > $(BUILD)/layout.log 2>&1
+	$(PYTHON) layout/extblock.py $(BUILD)/layout/dfo_core_magic.gds $@
+
+# Picture of the drawn core for the datasheet
+doc/dfo_core_layout.png: $(BUILD)/layout/dfo_core.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # ---------------------------------------------------------------- benches
 

@@ -186,7 +186,7 @@ proc ptap_strip {band_name x1 x2 {y ""}} {
 }
 
 # trunks of every band from the left edge (ports) or their link to x2
-proc trunks {x2 ports links} {
+proc trunks {x2 ports links full} {
     global bands link_pitch trunk_width
     set half [expr {$trunk_width / 2}]
     set column 0
@@ -202,6 +202,9 @@ proc trunks {x2 ports links} {
         foreach yt $ys { pad via3 $xs $yt 0.3 0.3 }
         incr column
     }
+    # each trunk ends past its last drop; the supplies and the capacitor's
+    # thr trunk run on to the right margin
+    global reach
     dict for {name info} $bands {
         foreach net [dict get $info nets] {
             set yt [trunk_y $name $net]
@@ -212,7 +215,11 @@ proc trunks {x2 ports links} {
             } else {
                 set x1 [expr {0.6 + [llength $links] * $link_pitch}]
             }
-            rect metal4 $x1 [expr {$yt - $half}] $x2 [expr {$yt + $half}]
+            set hi $x2
+            if {[lsearch -exact $full "$name $net"] < 0 && [dict exists $reach "$name $net"]} {
+                set hi [expr {[tcl::mathfunc::max {*}[dict get $reach "$name $net"]] + 0.3}]
+            }
+            rect metal4 $x1 [expr {$yt - $half}] $hi [expr {$yt + $half}]
         }
     }
     return [expr {0.6 + [llength $links] * $link_pitch}]
@@ -320,7 +327,7 @@ proc draw_pair {} {
     term vdda [expr {$xr - 1.2}] $yt 1
 
     foreach name {b1 b2 b3} { ptap_strip $name $x0 [expr {$xr + 0.4}] }
-    trunks [expr {$xr + 0.8}] $ports $links
+    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b2 vdda} {b3 vdda}}
     foreach net $ports {
         dict for {name info} $bands {
             if {[lsearch -exact [dict get $info nets] $net] >= 0} {
@@ -474,14 +481,15 @@ proc core_label {net x y} {
     port_label $net $x $y metal4
 }
 
-# threshold capacitor beside the pair's outer edge: top plate on thr
+# threshold capacitor beside the pair's outer edge, on the npn band's thr
+# and vss trunks: top plate on thr
 proc threshold_cap {k} {
     global pair_place pair_bands pair_right
     set bands $pair_bands
     lassign [dict get $pair_place $k] x0 y0 flipx flipy
     set side [expr {$flipx ? -1 : 1}]
-    lassign [at_pair $k $pair_right [trunk_y b3 thr]] xe ythr
-    lassign [at_pair $k $pair_right [trunk_y b3 vss]] xe yvss
+    lassign [at_pair $k $pair_right [trunk_y b1 thr]] xe ythr
+    lassign [at_pair $k $pair_right [trunk_y b1 vss]] xe yvss
 
     # thr: trunk to a Metal5 pad, TopVia1 up to the top plate's TopMetal1
     set xp [expr {$xe + $side * 0.8}]
@@ -491,10 +499,10 @@ proc threshold_cap {k} {
     pad via5 $xp $ythr 0.62 0.62
     pad metal6 $xp $ythr 1.7 1.7
 
-    # plate 1.2 um past the pad, centred on the vss trunk
+    # plate 1.2 um past the pad, between the thr and vss trunks
     set xc [expr {$xp + $side * (0.45 + 1.2)}]
     set cx [expr {$flipx ? $xc - 21.2 : $xc}]
-    set cy [expr {$yvss - 10.6}]
+    set cy [expr {($yvss + $ythr) / 2 - 10.6}]
     set p [sg13g2::cap_cmim_defaults]
     dict set p w 20; dict set p l 20
     box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
