@@ -181,7 +181,7 @@ proc ptap_strip {band_name x1 x2 {y ""}} {
     set yt [trunk_y $band_name vss]
     set xc [expr {$x2 - 0.3}]
     stack $xc $y 1 3
-    rect metal3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$yt + 0.2}]
+    rect metal3 [expr {$xc - 0.15}] [expr {min($y, $yt) - 0.2}] [expr {$xc + 0.15}] [expr {max($y, $yt) + 0.2}]
     pad via3 $xc $yt 0.3 0.3
 }
 
@@ -363,85 +363,60 @@ proc trunks_fit {x1 x2 left right} {
             set hi [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] + 0.3 : $x1}]
             if {[lsearch -exact $left  $net] >= 0} { set lo $x1 }
             if {[lsearch -exact $right $net] >= 0} { set hi $x2 }
-            if {$hi <= $lo} { error "trunk $net in $name reaches nothing" }
+            if {$hi <= $lo} continue
             rect metal4 $lo [expr {[trunk_y $name $net] - $half}] $hi [expr {[trunk_y $name $net] + $half}]
         }
     }
 }
 
 # ---------------------------------------------------------------- switches
-# Routes 1 and 3 above the fan-out trunk, 2, 0 and 4 below; routes 3 and 4
-# repeat 1 and 2 in mirror order, so every T-switch sees the same wiring.
-proc tswitch {k x y order} {
-    set parts [list \
-        park  [list sg13_hv_nmos 2 0.45 1 in$k iso$k thr$k] \
-        tgb_p [list sg13_hv_pmos 2 0.4  9 m$k serb$k in$k] \
-        tgb_n [list sg13_hv_nmos 2 0.45 3 m$k ser$k in$k] \
-        shunt [list sg13_hv_nmos 2 0.45 1 m$k iso$k vss] \
-        tga_n [list sg13_hv_nmos 2 0.45 3 fan ser$k m$k] \
-        tga_p [list sg13_hv_pmos 2 0.4  9 fan serb$k m$k]]
-    set pairs {}
-    foreach {part spec} $parts { lappend pairs [list $part $spec] }
-    if {$order eq "mirror"} { set pairs [lreverse $pairs] }
-    foreach pair $pairs {
-        lassign $pair part spec
-        lassign $spec type w l nf d g s
-        if {$type eq "sg13_hv_pmos"} {
-            set x [expr {[pmos_tied r${k}_$part $w $l $nf $x $y $d $g $s] + 2.0}]
-        } else {
-            set x [expr {[mos r${k}_$part $type $w $l $nf $x $y $d $g $s] + 1.6}]
-        }
-    }
-    return $x
-}
+# One T-switch, drawn once with its trunks: fan on the axis y = 0, three
+# tracks above it left free for route 0, then its own.  Routes 2 to 4 are
+# its mirror images about the fan-out node, so all four have equal wiring.
+set tswitch_nets {fan free1 free2 free3 serb ser iso m in thr pb vdda vss}
 
-proc draw_switches {} {
-    global bands reach
+proc draw_tswitch {} {
+    global bands reach tswitch_nets
     set bands [dict create]
     set reach [dict create]
-    load dfo_core_routes
+    load dfo_core_tswitch
     select top cell
-
-    set nets {vss vdda pb thr1 in1 thr2 in2 m1 m2 iso1 iso2 ser1 ser2 serb1 serb2
-              fan serb0 ser0 iso0 serb3 serb4 ser3 ser4 iso3 iso4 m3 m4 in4 thr4 in3 thr3 in0 thr0}
-    set yl 0.5
-    set top [band axis [expr {$yl + 4.9 + 1.0}] $nets]
-    set yu [expr {$top + 1.2}]
-
+    set top [band axis -1.2 $tswitch_nets]
+    set y [expr {$top + 1.2}]
     row axis down
     set x 1.0
-    set x [tswitch 1 $x $yu plain]
-    set xc1 $x
-    set x [expr {$x + 6.0}]
-    set x [tswitch 3 $x $yu mirror]
-    set xu $x
+    foreach spec {
+        {park  sg13_hv_nmos 2 0.45 1 in  iso  thr}
+        {tgb_p sg13_hv_pmos 2 0.4  9 m   serb in }
+        {tgb_n sg13_hv_nmos 2 0.45 3 m   ser  in }
+        {shunt sg13_hv_nmos 2 0.45 1 m   iso  vss}
+        {tga_n sg13_hv_nmos 2 0.45 3 fan ser  m  }
+        {tga_p sg13_hv_pmos 2 0.4  9 fan serb m  }} {
+        lassign $spec part type w l nf d g s
+        if {$type eq "sg13_hv_pmos"} {
+            set x [expr {[pmos_tied $part $w $l $nf $x $y $d $g $s] + 2.0}]
+        } else {
+            set x [expr {[mos $part $type $w $l $nf $x $y $d $g $s] + 1.6}]
+        }
+    }
+    set width [expr {$x + 1.0}]
 
-    row axis up
-    set x 1.0
-    set x [tswitch 2 $x $yl plain]
-    set x [expr {$x + 0.4}]
-    set x [expr {[mos r0_tg_n sg13_hv_nmos 2 0.45 3 $x $yl fan ser0 in0] + 1.6}]
-    set x [expr {[pmos_tied r0_tg_p 2 0.4 9 $x $yl fan serb0 in0] + 2.0}]
-    set x [expr {[mos r0_park sg13_hv_nmos 2 0.45 1 $x $yl in0 iso0 thr0] + 1.6 + 0.4}]
-    set x [tswitch 4 $x $yl mirror]
-    set width [expr {max($x, $xu) + 1.0}]
-
-    # ties below and above the band: every NMOS within 20 um of one
-    ptap_strip axis 1.0 [expr {$width - 1.0}]
+    # tie between the band and the row: every NMOS within 20 um of one
     ptap_strip axis 1.0 [expr {$width - 1.0}] [expr {$top + 0.3}]
-    trunks_fit 0 $width {thr1 in1 thr2 in2 pb vdda vss} {thr3 in3 thr4 in4 thr0 in0 pb vdda vss}
-    save dfo_core_routes
-    return [list $width $bands]
+    trunks_fit 0 $width {in thr pb vdda vss} {fan pb vdda vss}
+    save dfo_core_tswitch
+    return [list $bands $reach]
 }
 
 # ---------------------------------------------------------------- core
-# Pairs 1 and 2 left of the switches, 3 and 4 right, each pair mirrored so
-# that its ports face the switches and its band of in and thr faces the
-# fan-out trunk.  Pair 0 sits below pair 4.  Each threshold capacitor stands
-# at its pair's outer edge on the thr and vss trunks.
+# The four T-switches meet at the fan-out node, route 0 below it between
+# them.  Pairs 1 and 2 stand left of their switches, 3 and 4 right, each
+# mirrored so that its ports face its switch and its band of in and thr
+# faces the fan-out trunk; pair 0 sits below pair 4.  Each threshold
+# capacitor stands at its pair's outer edge.
 
 # place a cell with its bounding box's lower-left at (x, y), mirrored as asked
-proc place_cell {cell name x y flipx flipy} {
+proc place_cell {cell x y flipx flipy} {
     box 0 0 0 0
     set inst [getcell $cell child 0 0 parent 0 0]
     select cell $inst
@@ -453,17 +428,21 @@ proc place_cell {cell name x y flipx flipy} {
     return $inst
 }
 
-# pair-local point to core coordinates
-proc at_pair {k x y} {
-    global pair_place pair_box
-    lassign [dict get $pair_place $k] x0 y0 flipx flipy
-    lassign $pair_box bx1 by1 bx2 by2
+# a point of a placed cell in core coordinates; place is {x0 y0 flipx flipy box}
+proc at_cell {place x y} {
+    lassign $place x0 y0 flipx flipy cellbox
+    lassign $cellbox bx1 by1 bx2 by2
     set cx [expr {$flipx ? $x0 + ($bx2 - $x) : $x0 + ($x - $bx1)}]
     set cy [expr {$flipy ? $y0 + ($by2 - $y) : $y0 + ($y - $by1)}]
     return [list $cx $cy]
 }
 
-# a vertical Metal3 line at x joining Metal4 stubs that end at the given points
+proc at_pair {k x y} {
+    global places
+    return [at_cell [dict get $places p$k] $x $y]
+}
+
+# a vertical Metal3 line at x joining Metal4 stubs from the given trunk ends
 proc gutter {x points} {
     set ys {}
     foreach point $points {
@@ -484,9 +463,9 @@ proc core_label {net x y} {
 # threshold capacitor beside the pair's outer edge, on the npn band's thr
 # and vss trunks: top plate on thr
 proc threshold_cap {k} {
-    global pair_place pair_bands pair_right
+    global places pair_bands pair_right bands
     set bands $pair_bands
-    lassign [dict get $pair_place $k] x0 y0 flipx flipy
+    set flipx [lindex [dict get $places p$k] 2]
     set side [expr {$flipx ? -1 : 1}]
     lassign [at_pair $k $pair_right [trunk_y b1 thr]] xe ythr
     lassign [at_pair $k $pair_right [trunk_y b1 vss]] xe yvss
@@ -504,7 +483,8 @@ proc threshold_cap {k} {
     set cx [expr {$flipx ? $xc - 21.2 : $xc}]
     set cy [expr {($yvss + $ythr) / 2 - 10.6}]
     set p [sg13g2::cap_cmim_defaults]
-    dict set p w 20; dict set p l 20
+    dict set p w 20
+    dict set p l 20
     box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
     magic::gencell sg13g2::cap_cmim xct$k {*}$p
     rect metal6 [expr {min($xp, $cx + 10.6)}] [expr {$ythr - 0.85}] [expr {max($xp, $cx + 10.6)}] [expr {$ythr + 0.85}]
@@ -516,84 +496,143 @@ proc threshold_cap {k} {
 }
 
 proc draw_core {} {
-    global pair_place pair_box pair_bands pair_right bands
+    global places pair_bands pair_right bands reach tswitch_nets
     lassign [draw_pair] pair_right pair_bands
     load dfo_core_pair
     select top cell
     set pair_box [box values]
     lassign $pair_box bx1 by1 bx2 by2
-    set pw [expr {$bx2 - $bx1}]
     set ph [expr {$by2 - $by1}]
+    set pw [expr {$bx2 - $bx1}]
 
-    lassign [draw_switches] rw route_bands
-    load dfo_core_routes
+    lassign [draw_tswitch] switch_bands switch_reach
+    load dfo_core_tswitch
     select top cell
-    lassign [box values] rx1 ry1 rx2 ry2
+    set switch_box [box values]
+    lassign $switch_box sx1 sy1 sx2 sy2
+    set sw [expr {$sx2 - $sx1}]
 
     load dfo_core
     select top cell
-    set bands $route_bands
-    place_cell dfo_core_routes xroutes $rx1 $ry1 0 0
-    set y_top [expr {[dict get $route_bands axis y0] + 1.0 + [llength [dict get $route_bands axis nets]] * 0.8 + 1.0}]
-    set y_bottom [expr {[dict get $route_bands axis y0] - 1.0}]
 
-    set left_nets  {in1 thr1 in2 thr2 pb vdda vss}
-    set right_nets {in3 thr3 in4 thr4 in0 thr0 pb vdda vss}
-    set gl [expr {0.8 + [llength $left_nets] * 0.7 + 1.0}]
-    set gr [expr {0.8 + [llength $right_nets] * 0.7 + 1.0}]
-    set xl [expr {0 - $gl - $pw}]
-    set xr [expr {$rw + $gr}]
-    dict set pair_place 1 [list $xl $y_top 1 0]
-    dict set pair_place 2 [list $xl [expr {$y_bottom - $ph}] 1 1]
-    dict set pair_place 3 [list $xr $y_top 0 0]
-    dict set pair_place 4 [list $xr [expr {$y_bottom - $ph}] 0 1]
-    dict set pair_place 0 [list $xr [expr {$y_bottom - 2 * $ph - 3.0}] 0 0]
-    foreach k {0 1 2 3 4} {
-        lassign [dict get $pair_place $k] x0 y0 flipx flipy
-        place_cell dfo_core_pair xp$k $x0 $y0 $flipx $flipy
+    # switches: route k = 1 2 3 4 as drawn, below, mirrored, both
+    set gap 24.0
+    set half [expr {$gap / 2}]
+    dict set places s1 [list [expr {-$half - $sw}] $sy1 0 0 $switch_box]
+    dict set places s2 [list [expr {-$half - $sw}] [expr {-$sy2}] 0 1 $switch_box]
+    dict set places s3 [list $half $sy1 1 0 $switch_box]
+    dict set places s4 [list $half [expr {-$sy2}] 1 1 $switch_box]
+    foreach k {1 2 3 4} {
+        lassign [dict get $places s$k] x0 y0 flipx flipy
+        place_cell dfo_core_tswitch $x0 $y0 $flipx $flipy
     }
 
-    # gutters: switches' trunk ends to the pairs' port trunks
-    set port_band [dict create in b3 thr b3 pb b3 vdda b3 vss b3 nb b2 a1p b3 a1n b3]
-    foreach {side nets x_first step} [list left $left_nets -0.8 -0.7 right $right_nets [expr {$rw + 0.8}] 0.7] {
+    # pairs beside their switches, gutters between
+    set left_nets  {in1 thr1 in2 thr2 pb vdda vss}
+    set right_nets {in3 thr3 in4 thr4 in0 thr0 pb vdda vss}
+    set xl [expr {-$half - $sw - (0.8 + [llength $left_nets] * 0.7 + 1.0) - $pw}]
+    set xr [expr {$half + $sw + 0.8 + [llength $right_nets] * 0.7 + 1.0}]
+    dict set places p1 [list $xl 1.0 1 0 $pair_box]
+    dict set places p2 [list $xl [expr {-1.0 - $ph}] 1 1 $pair_box]
+    dict set places p3 [list $xr 1.0 0 0 $pair_box]
+    dict set places p4 [list $xr [expr {-1.0 - $ph}] 0 1 $pair_box]
+    dict set places p0 [list $xr [expr {-1.0 - 2 * $ph - 3.0}] 0 0 $pair_box]
+    foreach k {0 1 2 3 4} {
+        lassign [dict get $places p$k] x0 y0 flipx flipy
+        place_cell dfo_core_pair $x0 $y0 $flipx $flipy
+    }
+
+    # route 0 in the gap below the fan-out node, on tracks the switches leave
+    # free: in0 and thr0 below the axis, its gates above
+    set bands [dict create]
+    set reach [dict create]
+    band core -10.8 {vss vdda pb spare1 spare2 spare3 spare4 spare5 spare6 spare7 thr0 in0 fan ser0 serb0 iso0}
+    set ::route0_band [dict get $bands core]
+    row core up
+    set y0 -16.6
+    set x [expr {-$half + 1.2}]
+    set x [expr {[mos r0_tg_n sg13_hv_nmos 2 0.45 3 $x $y0 fan ser0 in0] + 1.6}]
+    set x [expr {[pmos_tied r0_tg_p 2 0.4 9 $x $y0 fan serb0 in0] + 2.0}]
+    set x [expr {[mos r0_park sg13_hv_nmos 2 0.45 1 $x $y0 in0 iso0 thr0] + 1.6}]
+    if {$x > $half} { error "route 0 is wider than the gap between the switches" }
+    ptap_strip core [expr {-$half + 1.0}] [expr {$half - 1.0}] -10.5
+    set right_edge [expr {$half + $sw}]
+    foreach net {ser0 serb0 iso0} {
+        set xs [dict get $reach "core $net"]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[trunk_y core $net] - 0.2}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {[trunk_y core $net] + 0.2}]
+    }
+    foreach net {in0 thr0} {
+        set xs [dict get $reach "core $net"]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[trunk_y core $net] - 0.2}] \
+                    $right_edge [expr {[trunk_y core $net] + 0.2}]
+    }
+
+    # fan and supplies across the gap, both halves
+    set bands $switch_bands
+    foreach net {fan pb vdda vss} {
+        foreach sign {1 -1} {
+            set y [expr {$sign * [trunk_y axis $net]}]
+            rect metal4 [expr {-$half - 0.1}] [expr {$y - 0.2}] [expr {$half + 0.1}] [expr {$y + 0.2}]
+        }
+    }
+
+    # gutters: the switches' trunk ends to the pairs' port trunks
+    foreach {side nets x_first step} [list left $left_nets [expr {-$half - $sw - 0.8}] -0.7 \
+                                          right $right_nets [expr {$half + $sw + 0.8}] 0.7] {
         set column 0
         foreach net $nets {
             set x [expr {$x_first + $column * $step}]
-            set edge [expr {$side eq "left" ? 0 : $rw}]
-            set points [list [list $edge [trunk_y axis $net]]]
-            set bands $pair_bands
-            if {[regexp {^(in|thr)(\d)$} $net -> base k]} {
-                set band [expr {$k == 0 ? "b1" : "b3"}]
-                lappend points [at_pair $k 0 [trunk_y $band $base]]
-            } else {
-                foreach k [expr {$side eq "left" ? {1 2} : {3 4 0}}] {
-                    lappend points [at_pair $k 0 [trunk_y b3 $net]]
+            set points {}
+            regexp {^([a-z]+)(\d?)$} $net -> base k
+            set routes [expr {$k ne "" ? $k : ($side eq "left" ? {1 2} : {3 4})}]
+            foreach r $routes {
+                if {$r == 0} {
+                    set bands [dict create core [dict get $::route0_band]]
+                    lappend points [list $right_edge [trunk_y core $base$r]]
+                } else {
+                    set bands $switch_bands
+                    lappend points [at_cell [dict get $places s$r] 0 [trunk_y axis $base]]
                 }
             }
-            set bands $route_bands
+            set bands $pair_bands
+            set pairs [expr {$k ne "" ? $k : ($side eq "left" ? {1 2} : {3 4 0})}]
+            foreach r $pairs {
+                set band [expr {$r == 0 && $k ne "" ? "b1" : "b3"}]
+                lappend points [at_pair $r 0 [trunk_y $band $base]]
+            }
             gutter $x $points
             incr column
         }
     }
 
     # threshold capacitors
-    set bands $pair_bands
     foreach k {0 1 2 3 4} { threshold_cap $k }
 
     # port labels
+    set bands $pair_bands
     foreach k {0 1 2 3 4} {
-        foreach net {a1p a1n nb} {
-            lassign [at_pair $k 0 [trunk_y [dict get $port_band $net] $net]] x y
+        foreach {net band} {a1p b3 a1n b3 nb b2} {
+            lassign [at_pair $k 0 [trunk_y $band $net]] x y
             core_label $net$k $x $y
         }
     }
     lassign [at_pair 1 0 [trunk_y b3 pb]] x y
     core_label pb $x $y
-    set bands $route_bands
-    foreach net {fan ser0 ser1 ser2 ser3 ser4 serb0 serb1 serb2 serb3 serb4 iso0 iso1 iso2 iso3 iso4
-                 thr0 thr1 thr2 thr3 thr4 vdda vss} {
-        set xs [dict get $::reach "axis $net"]
-        core_label $net [lindex $xs 0] [trunk_y axis $net]
+    set bands $switch_bands
+    foreach k {1 2 3 4} {
+        foreach net {ser serb iso thr} {
+            set xs [dict get $switch_reach "axis $net"]
+            lassign [at_cell [dict get $places s$k] [lindex $xs 0] [trunk_y axis $net]] x y
+            core_label $net$k $x $y
+        }
+    }
+    core_label fan  0 0
+    core_label vdda 0 [trunk_y axis vdda]
+    core_label vss  0 [trunk_y axis vss]
+    set bands [dict create core [dict get $::route0_band]]
+    foreach net {ser0 serb0 iso0 thr0} {
+        core_label $net [lindex [dict get $reach "core $net"] 0] [trunk_y core $net]
     }
     save dfo_core
 }
