@@ -286,3 +286,38 @@ gate-drain charge into a node that nothing holds until the latch turns over.
 The PMOS that a drives then sees 3.78 V from gate to source (3.6 V allowed);
 at ff_cold, with vdda at 3.6 V, any undershoot at all exceeds the row. Not
 yet fixed; hv_vgs_max stands in signoff/pending.
+
+## Drawn core (dfo_core)
+
+**Resistor pieces short by 6 %.** The first layout drew each rppd as
+series pieces of l/n, and Tcl's integer division made 34/4 into 8, so
+the degeneration resistors came out 32 um long and the loads 14 um. LVS
+reported the lengths against the schematic's 34 and 15 um. Fix: the
+piece length is computed in floating point (layout/dfo_core.tcl, rppd).
+
+**Resistors that no deck sees.** Magic writes its rppd cells without
+EXTBlock (111/0), so the kit's decks find no resistor there. Fix:
+layout/extblock.py adds the box to each rppd cell, as the kit's own rppd
+cell draws it, before the GDS reaches sign-off.
+
+**npn13G2 units beside their wires.** getcell placed each kit cell by the
+lower-left corner of its bounding box, so every via stack missed the
+base, emitter and collector bars and LVS found 111 nets for 27. Fix: the
+cell's origin is placed on the unit's centre (getcell child 0 0 parent).
+
+**Substrate ties too far.** The first switch layout put one tie strip
+under a 26 um band of trunks, so the NMOS of the upper row lay over 20 um
+from it (LU.b), and the T-switch wells held their ties 0.42 um from the
+well edge (NW.e1, 0.62 needed). Fix: a tie strip on each side of the band
+and the well widened by 0.2 um.
+
+**Extracted routes slower than the schematic.** The first complete
+extraction gave 774 MHz for the worst five-way route of the core alone at
+tt (core_bw bench) against 1041 MHz on the schematic with its wire-load
+estimates. Every trunk of a pair ran the full 110 um of the cell, so in_k
+and thr_k each carried two of them, and routes 1 to 4 differed by 3 %.
+Fix: trunks end past their last drop (only the supplies and the
+capacitor's thr trunk run on), the threshold capacitor hangs on the npn
+band's thr trunk, and the T-switch is drawn once and mirrored about the
+fan-out node. The same bench then gave 964 MHz, with routes 1 to 4 within
+0.1 % of each other.
