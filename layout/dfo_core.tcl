@@ -1,14 +1,9 @@
 # ============================================================================
 # dfo_core.tcl           Drawn fan-out core, kit device generators
 # ============================================================================
-#
-# Devices sit in rows; each row drops its terminals to one horizontal trunk
-# a net (Metal4) in the band beside it.  Rows above a band drop on Metal3,
-# rows below it on Metal5, so no two drops of a band can meet.  Trunks of
-# one net in different bands are joined by Metal3 links at the cell's left.
 
 set pdk      $env(PDK_ROOT)/ihp-sg13g2
-set out      [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out      build/layout
 file mkdir $out
 cd $out
 foreach stale [glob -nocomplain *.mag] { file delete $stale }
@@ -46,6 +41,10 @@ proc stack {x y lo hi {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
 }
 
 # ---------------------------------------------------------------- bands
+# Each row of devices drops its terminals to one horizontal Metal4 trunk a
+# net in the band beside it.  Rows above a band drop on Metal3, rows below
+# it on Metal5, so no two drops of a band can meet.  Trunks of one net in
+# different bands are joined by Metal3 links at the cell's left.
 # band NAME y0 NETS: trunks bottom to top above a substrate-tie strip
 proc band {name y0 nets} {
     global bands trunk_pitch
@@ -187,7 +186,7 @@ proc ptap_strip {band_name x1 x2 {y ""}} {
 
 # trunks of every band from the left edge (ports) or their link to x2
 proc trunks {x2 ports links full} {
-    global bands link_pitch trunk_width
+    global bands reach link_pitch trunk_width
     set half [expr {$trunk_width / 2}]
     set column 0
     foreach net $links {
@@ -204,7 +203,6 @@ proc trunks {x2 ports links full} {
     }
     # each trunk ends past its last drop; the supplies and the capacitor's
     # thr trunk run on to the right margin
-    global reach
     dict for {name info} $bands {
         foreach net [dict get $info nets] {
             set yt [trunk_y $name $net]
@@ -222,7 +220,6 @@ proc trunks {x2 ports links full} {
             rect metal4 $x1 [expr {$yt - $half}] $hi [expr {$yt + $half}]
         }
     }
-    return [expr {0.6 + [llength $links] * $link_pitch}]
 }
 
 # ---------------------------------------------------------------- pair
@@ -305,7 +302,6 @@ proc draw_pair {} {
     set x [expr {[mos xpm3 sg13_hv_pmos 2 1   2 $x $yE s3  d3  vdda] + 1.6}]
     set x [expr {[mos xpd4 sg13_hv_pmos 2 1   2 $x $yE d4  d4  vdda] + 1.6}]
     set x [expr {[mos xpm4 sg13_hv_pmos 2 1   2 $x $yE s4  d4  vdda] + 1.6}]
-    set xwell $x
 
     # row F: loads and degeneration, drops up to b3
     row b3 up
