@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa ctrl unit test waves
+.PHONY: all cosim soa ctrl unit test waves crossed
 
 all: cosim soa
 
@@ -52,3 +52,15 @@ waves: all
 
 $(BUILD):
 	mkdir -p $@
+
+# ---------------------------------------------------------------- outside CI
+
+# Each block's shortest bench at the crossed corners of corners/crossed.toml
+CROSSED_CORNERS := ff_hot_low,ss_hot_high,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ss_bcs_cold,ff_wcs_cold
+CROSSED_BENCHES := ls_check disc_trip padpulse startup loop iin bw
+JOBS            ?= 4
+
+crossed: all
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	  -j $(JOBS) --out $(BUILD)/crossed
+	@echo tables in $(BUILD)/crossed/spec/table.md and values.csv

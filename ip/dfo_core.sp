@@ -18,11 +18,13 @@
 * cascodes and the first-stage loads.
 
 * ----------------------------------------------------------------------------
-* hv transmission gate, about 400 ohm at 1.8 V
+* hv transmission gate, about 300 ohm at 1.8 V
 * ----------------------------------------------------------------------------
-.subckt dfo_core_tg a b on onb vdda vss
+* The PMOS well sits at vw, about 2.1 V, not at vdda: with 0.3 V of
+* source-bulk bias its |Vth| drops from about 1.0 V to 0.7 V.
+.subckt dfo_core_tg a b on onb vw vss
 xn  a on  b vss  sg13_hv_nmos w=6u  l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ Ron x C optimum
-xp  a onb b vdda sg13_hv_pmos w=18u l=0.4u  ng=3 as=6.12p ad=6.12p ps=38u   pd=38u    $ |Vth| 1.0 V at 1.8 V
+xp  a onb b vw   sg13_hv_pmos w=18u l=0.4u  ng=3 as=6.12p ad=6.12p ps=38u   pd=38u    $ well at vw
 .ends dfo_core_tg
 
 * ----------------------------------------------------------------------------
@@ -135,26 +137,33 @@ xpm4  s4  d4  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd
 + vdda vss
 
 * route 0: one gate, never an open route while powered
-xr0   fan  in0 ser0 serb0 vdda vss dfo_core_tg
+xr0   fan  in0 ser0 serb0 vw   vss dfo_core_tg
 xpk0  in0  iso0 thr0 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ park
 
 * routes 1-4: gate, shunt, gate
-xr1a  fan  m1  ser1 serb1 vdda vss dfo_core_tg
+xr1a  fan  m1  ser1 serb1 vw   vss dfo_core_tg
 xsh1  m1   iso1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ shunt
-xr1b  m1   in1 ser1 serb1 vdda vss dfo_core_tg
+xr1b  m1   in1 ser1 serb1 vw   vss dfo_core_tg
 xpk1  in1  iso1 thr1 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xr2a  fan  m2  ser2 serb2 vdda vss dfo_core_tg
+xr2a  fan  m2  ser2 serb2 vw   vss dfo_core_tg
 xsh2  m2   iso2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xr2b  m2   in2 ser2 serb2 vdda vss dfo_core_tg
+xr2b  m2   in2 ser2 serb2 vw   vss dfo_core_tg
 xpk2  in2  iso2 thr2 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xr3a  fan  m3  ser3 serb3 vdda vss dfo_core_tg
+xr3a  fan  m3  ser3 serb3 vw   vss dfo_core_tg
 xsh3  m3   iso3 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xr3b  m3   in3 ser3 serb3 vdda vss dfo_core_tg
+xr3b  m3   in3 ser3 serb3 vw   vss dfo_core_tg
 xpk3  in3  iso3 thr3 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xr4a  fan  m4  ser4 serb4 vdda vss dfo_core_tg
+xr4a  fan  m4  ser4 serb4 vw   vss dfo_core_tg
 xsh4  m4   iso4 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xr4b  m4   in4 ser4 serb4 vdda vss dfo_core_tg
+xr4b  m4   in4 ser4 serb4 vw   vss dfo_core_tg
 xpk4  in4  iso4 thr4 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* gate wells, 0.7 vdda
+* Above the 1.8 V baseline with margin; held by the capacitor against the
+* signal that the wells' junctions couple in.
+xrw1  vdda vw   vss rhigh w=0.5u l=33u                                          $ 90 k
+xrw2  vw   vss  vss rhigh w=0.5u l=77u                                          $ 210 k, 10 uA at 3.0 V
+xcw   vw   vss  cap_cmim w=30u l=30u                                            $ 1.35 pF
 
 * threshold filters
 xct0  thr0 vss cap_cmim w=20u l=20u                                         $ 0.6 pF: 1 kohm noise above 270 MHz

@@ -24,8 +24,9 @@ xq1  outn  inp   ti   vss  npn13G2  selft=0                 $ one unit, offset /
 xq2  outp  inn   ti   vss  npn13G2  selft=0
 
 * cross-coupled pair
-* Loop gain I2*R/(2*Vt) is 2.2 to 2.7 over the corners (PTAT tail), so the stage
-* snaps over 25 to 35 mV at its input and never holds against a full swing.
+* Loop gain I2*R/(2*Vt) is 1.5 to 1.8 over the corners (PTAT tail): above one,
+* so the stage still regenerates, but its fold is narrow and soft enough for
+* ngspice to follow on a slow ramp, and it never holds against a full swing.
 xq3  outn  outp  tf   vss  npn13G2  selft=0                 $ feedback, collector on outn
 xq4  outp  outn  tf   vss  npn13G2  selft=0
 
@@ -33,8 +34,8 @@ xq4  outp  outn  tf   vss  npn13G2  selft=0
 xmi  ti    nb    vss  vss  sg13_hv_nmos  w=18u  l=1u  ng=9
 +    as=3.72p  ad=3.72p  ps=23.7u  pd=23.7u                $ 9 unit fingers, 100 uA at 27 C
 xcti ti    vss  cap_cmim  w=3.6u  l=3.6u                  $ 20 fF on each common emitter, as in dfo_gain
-xmf  tf    nb    vss  vss  sg13_hv_nmos  w=12u  l=1u  ng=6
-+    as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u                $ 6 unit fingers, 66 uA
+xmf  tf    nb    vss  vss  sg13_hv_nmos  w=8u   l=1u  ng=4
++    as=2.12p  ad=1.52p  ps=14.1u  pd=9.52u                $ 4 unit fingers, 44 uA
 xctf tf    vss  cap_cmim  w=3.6u  l=3.6u
 
 .ends dfo_hyst
