@@ -139,18 +139,19 @@ proc mos {name type w l nf x y d g s} {
     return $right
 }
 
-# rppd of total length l in n series pieces, standing at (x, y)
-proc rppd {name w l n x y a b} {
+# poly resistor (rppd or rhigh) of total length l in n series pieces,
+# standing at (x, y)
+proc poly_res {type name w l n x y a b} {
     set piece [expr {double($l) / $n}]
     set gap   1.2
-    set p [sg13g2::rppd_defaults]
+    set p [sg13g2::${type}_defaults]
     foreach {key value} [list w $w l $piece nx 1 bar 0 guard 0 vias 0] { dict set p $key $value }
     set bottom [expr {$y + 0.15}]
     set top    [expr {$y + $piece + 0.71}]
     for {set i 0} {$i < $n} {incr i} {
         set xi [expr {$x + $i * ($w + $gap)}]
         box [snap $xi] [snap $y] [snap $xi] [snap $y]
-        magic::gencell sg13g2::rppd ${name}_$i {*}$p
+        magic::gencell sg13g2::$type ${name}_$i {*}$p
         if {$i > 0} {
             set ys [expr {$i % 2 ? $top : $bottom}]
             rect metal1 [expr {$xi - $gap - 0.1}] [expr {$ys - 0.08}] [expr {$xi + 0.1}] [expr {$ys + 0.08}]
@@ -306,10 +307,10 @@ proc draw_pair {} {
     # row F: loads and degeneration, drops up to b3
     row b3 up
     set x $x0
-    set x [expr {[rppd xrl1 2   15 2 $x $yF vdda a1p] + 1.6}]
-    set x [expr {[rppd xrl2 2   15 2 $x $yF vdda a1n] + 1.6}]
-    set x [expr {[rppd xrd3 0.5 34 4 $x $yF r3   ds ] + 1.6}]
-    set x [expr {[rppd xrd4 0.5 34 4 $x $yF r4   ds ] + 1.6}]
+    set x [expr {[poly_res rppd xrl1 2   15 2 $x $yF vdda a1p] + 1.6}]
+    set x [expr {[poly_res rppd xrl2 2   15 2 $x $yF vdda a1n] + 1.6}]
+    set x [expr {[poly_res rppd xrd3 0.5 34 4 $x $yF r3   ds ] + 1.6}]
+    set x [expr {[poly_res rppd xrd4 0.5 34 4 $x $yF r4   ds ] + 1.6}]
     set xmax [expr {max($xmax, $x)}]
 
     set xr [expr {$xmax + 1.0}]
@@ -337,13 +338,13 @@ proc draw_pair {} {
 }
 
 # hv PMOS in a well of its own with a tie above it, on vdda
-proc pmos_tied {name w l nf x y d g s} {
+proc pmos_tied {name w l nf x y d g s {well vdda}} {
     set right [mos $name sg13_hv_pmos $w $l $nf $x $y $d $g $s]
     set yt [expr {$y + $w + 1.24 + 0.7}]
     rect nwell [expr {$x - 0.2}] $y [expr {$right + 1.62}] [expr {$yt + 0.92}]
     rect hvnsd [expr {$x + 0.42}] [expr {$yt - 0.3}] [expr {$right + 1.0}] [expr {$yt + 0.3}]
     rect hvnsc [expr {$x + 0.52}] [expr {$yt - 0.15}] [expr {$right + 0.9}] [expr {$yt + 0.15}]
-    term vdda [expr {$right + 0.6}] $yt 1
+    term $well [expr {$right + 0.6}] $yt 1
     return [expr {$right + 1.62}]
 }
 
@@ -369,7 +370,7 @@ proc trunks_fit {x1 x2 left right} {
 # One T-switch, drawn once with its trunks: fan on the axis y = 0, three
 # tracks above it left free for route 0, then its own.  Routes 2 to 4 are
 # its mirror images about the fan-out node, so all four have equal wiring.
-set tswitch_nets {fan free1 free2 free3 serb ser iso m in thr pb vdda vss}
+set tswitch_nets {fan free1 free2 free3 serb ser iso m in thr vw pb vdda vss}
 
 proc draw_tswitch {} {
     global bands reach tswitch_nets
@@ -390,7 +391,7 @@ proc draw_tswitch {} {
         {tga_p sg13_hv_pmos 2 0.4  9 fan serb m  }} {
         lassign $spec part type w l nf d g s
         if {$type eq "sg13_hv_pmos"} {
-            set x [expr {[pmos_tied $part $w $l $nf $x $y $d $g $s] + 2.0}]
+            set x [expr {[pmos_tied $part $w $l $nf $x $y $d $g $s vw] + 2.0}]
         } else {
             set x [expr {[mos $part $type $w $l $nf $x $y $d $g $s] + 1.6}]
         }
@@ -399,7 +400,7 @@ proc draw_tswitch {} {
 
     # tie between the band and the row: every NMOS within 20 um of one
     ptap_strip axis 1.0 [expr {$width - 1.0}] [expr {$top + 0.3}]
-    trunks_fit 0 $width {in thr pb vdda vss} {fan pb vdda vss}
+    trunks_fit 0 $width {in thr pb vdda vss} {fan vw pb vdda vss}
     save dfo_core_tswitch
     return [list $bands $reach]
 }
@@ -540,18 +541,32 @@ proc draw_core {} {
 
     # route 0 in the gap below the fan-out node, on tracks the switches leave
     # free: in0 and thr0 below the axis, its gates above
+    set count [llength $tswitch_nets]
+    set band_top [expr {-0.2 + $count * 0.8}]
+    set lower {}
+    for {set i [expr {$count - 1}]} {$i > 0} {incr i -1} {
+        set net [lindex $tswitch_nets $i]
+        if {$i == 1} {
+            set net in0
+        } elseif {$i == 2} {
+            set net thr0
+        } elseif {[lsearch -exact {vw pb vdda vss} $net] < 0} {
+            set net spare$i
+        }
+        lappend lower $net
+    }
     set bands [dict create]
     set reach [dict create]
-    band core -10.8 {vss vdda pb spare1 spare2 spare3 spare4 spare5 spare6 spare7 thr0 in0 fan ser0 serb0 iso0}
+    band core [expr {-($count - 1) * 0.8 - 1.2}] [concat $lower {fan ser0 serb0 iso0}]
     set ::route0_band [dict get $bands core]
     row core up
-    set y0 -16.6
+    set y0 [expr {-($band_top + 1.2 + 4.86)}]
     set x [expr {-$half + 1.2}]
     set x [expr {[mos r0_tg_n sg13_hv_nmos 2 0.45 3 $x $y0 fan ser0 in0] + 1.6}]
-    set x [expr {[pmos_tied r0_tg_p 2 0.4 9 $x $y0 fan serb0 in0] + 2.0}]
+    set x [expr {[pmos_tied r0_tg_p 2 0.4 9 $x $y0 fan serb0 in0 vw] + 2.0}]
     set x [expr {[mos r0_park sg13_hv_nmos 2 0.45 1 $x $y0 in0 iso0 thr0] + 1.6}]
-    if {$x > $half} { error "route 0 is wider than the gap between the switches" }
-    ptap_strip core [expr {-$half + 1.0}] [expr {$half - 1.0}] -10.5
+    if {$x > $half - 3.5} { error "route 0 is wider than the gap between the switches" }
+    ptap_strip core [expr {-$half + 1.0}] [expr {$half - 1.0}] [expr {-($band_top + 0.3)}]
     set right_edge [expr {$half + $sw}]
     foreach net {ser0 serb0 iso0} {
         set xs [dict get $reach "core $net"]
@@ -563,14 +578,61 @@ proc draw_core {} {
         rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[trunk_y core $net] - 0.2}] \
                     $right_edge [expr {[trunk_y core $net] + 0.2}]
     }
+    set route0_reach $reach
 
-    # fan and supplies across the gap, both halves
+    # fan, gate wells and supplies across the gap, both halves
     set bands $switch_bands
-    foreach net {fan pb vdda vss} {
+    foreach net {fan vw pb vdda vss} {
         foreach sign {1 -1} {
             set y [expr {$sign * [trunk_y axis $net]}]
             rect metal4 [expr {-$half - 0.1}] [expr {$y - 0.2}] [expr {$half + 0.1}] [expr {$y + 0.2}]
         }
+    }
+
+    # gate-well divider and its capacitor above the switches, joined to the
+    # switches' tracks by Metal3 links in the gap (vw to both halves)
+    set links [dict create vss [list [expr {$half - 3.0}] [trunk_y axis vss]] \
+                           vdda [list [expr {$half - 4.0}] [trunk_y axis vdda]] \
+                           vw  [list [expr {$half - 5.0}] [expr {-[trunk_y axis vw]}]]]
+    set bands [dict create]
+    set reach [dict create]
+    set ydiv [expr {$band_top + 1.2 + 4.86 + 2.0}]
+    set div_top [band div $ydiv {vss vdda vw}]
+    set yr [expr {$div_top + 1.2}]
+    row div down
+    set x [expr {-$half - $sw + 2.0}]
+    set x [expr {[poly_res rhigh xrw1 0.5 33 3 $x $yr vdda vw] + 1.6}]
+    set x [expr {[poly_res rhigh xrw2 0.5 77 7 $x $yr vw   vss] + 2.0}]
+
+    # capacitor: top plate through a TopVia1 pad at its left, bottom plate
+    # through Via4 under it
+    set xp [expr {$x + 0.45}]
+    set yp [expr {$yr + 2.0}]
+    pad metal5 $xp $yp 0.9 0.9
+    pad via5   $xp $yp 0.62 0.62
+    pad metal6 $xp $yp 1.7 1.7
+    stack $xp $yp 3 5
+    term vw $xp $yp 3
+    set cx [expr {$xp + 0.45 + 1.2}]
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w 30
+    dict set p l 30
+    box [snap $cx] [snap $yr] [snap $cx] [snap $yr]
+    magic::gencell sg13g2::cap_cmim xcw {*}$p
+    rect metal6 $xp [expr {$yp - 0.85}] [expr {$cx + 15.6}] [expr {$yp + 0.85}]
+    set xv [expr {$cx + 3.0}]
+    set yv [expr {$yr + 1.0}]
+    stack $xv $yv 3 5
+    term vss $xv $yv 3
+    dict for {net link} $links {
+        lassign $link xl yl
+        set yt [trunk_y div $net]
+        rect metal4 [expr {[tcl::mathfunc::min {*}[dict get $reach "div $net"]] - 0.3}] [expr {$yt - 0.2}] \
+                    [expr {$xl + 0.2}] [expr {$yt + 0.2}]
+        rect metal3 [expr {$xl - 0.15}] [expr {$yl - 0.2}] [expr {$xl + 0.15}] [expr {$yt + 0.2}]
+        pad via3 $xl $yt 0.3 0.3
+        pad via3 $xl $yl 0.3 0.3
+        if {$net eq "vw"} { pad via3 $xl [expr {-$yl}] 0.3 0.3 }
     }
 
     # gutters: the switches' trunk ends to the pairs' port trunks
@@ -628,7 +690,7 @@ proc draw_core {} {
     core_label vss  0 [trunk_y axis vss]
     set bands [dict create core [dict get $::route0_band]]
     foreach net {ser0 serb0 iso0 thr0} {
-        core_label $net [lindex [dict get $reach "core $net"] 0] [trunk_y core $net]
+        core_label $net [lindex [dict get $route0_reach "core $net"] 0] [trunk_y core $net]
     }
     save dfo_core
 }
