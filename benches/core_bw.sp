@@ -40,7 +40,9 @@ xg2    a1p2  a1n2  g2p   g2n   nb    vdda  0     dfo_gain
 xg3    a1p3  a1n3  g3p   g3n   nb    vdda  0     dfo_gain
 xg4    a1p4  a1n4  g4p   g4n   nb    vdda  0     dfo_gain
 
-.options method=gear reltol=1e-4 gmin=1e-10
+* The extracted rppd bodies are nodes with only capacitance on them, so the
+* operating point needs rshunt: 1 Tohm to ground loads nothing.
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e12
 .ac dec 40 1meg 100g
 
 * A failed meas keeps its old value, so each starts at -1 and any -1 left,

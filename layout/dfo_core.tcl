@@ -159,6 +159,11 @@ proc poly_res {type name w l n x y a b} {
     }
     term $a [expr {$x + $w / 2}] $bottom 1 0.3 0.22
     set xe [expr {$x + ($n - 1) * ($w + $gap) + $w / 2}]
+    if {$n == 1} {
+        # one piece: its far end steps aside so that the two drops stay apart
+        set xe [expr {$x + $w + 0.6}]
+        rect metal1 [expr {$x + $w / 2}] [expr {$top - 0.08}] [expr {$xe + 0.15}] [expr {$top + 0.08}]
+    }
     term $b $xe [expr {$n % 2 ? $top : $bottom}] 1 0.3 0.22
     return [expr {$x + $n * ($w + $gap) - $gap}]
 }
@@ -239,7 +244,7 @@ proc draw_pair {} {
 
     # vertical plan, bottom up
     set yF 0.5
-    set top3 [band b3 [expr {$yF + 9.36 + 1.5}] {r3 r4 ds a1p a1n vdda pb d3 d4 s3 s4 bi bt in thr vss}]
+    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p a1n vdda pb d3 d4 s3 s4 bi bt in thr vss}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
     set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n bi bt vdda vss e e3 e4 c1 c2 c3 c4}]
@@ -307,10 +312,10 @@ proc draw_pair {} {
     # row F: loads and degeneration, drops up to b3
     row b3 up
     set x $x0
-    set x [expr {[poly_res rppd xrl1 2   15 2 $x $yF vdda a1p] + 1.6}]
-    set x [expr {[poly_res rppd xrl2 2   15 2 $x $yF vdda a1n] + 1.6}]
-    set x [expr {[poly_res rppd xrd3 0.5 34 4 $x $yF r3   ds ] + 1.6}]
-    set x [expr {[poly_res rppd xrd4 0.5 34 4 $x $yF r4   ds ] + 1.6}]
+    set x [expr {[poly_res rppd xrl1 2   15 1 $x $yF vdda a1p] + 1.6}]
+    set x [expr {[poly_res rppd xrl2 2   15 1 $x $yF vdda a1n] + 1.6}]
+    set x [expr {[poly_res rppd xrd3 0.5 34 2 $x $yF r3   ds ] + 1.6}]
+    set x [expr {[poly_res rppd xrd4 0.5 34 2 $x $yF r4   ds ] + 1.6}]
     set xmax [expr {max($xmax, $x)}]
 
     set xr [expr {$xmax + 1.0}]
@@ -601,8 +606,8 @@ proc draw_core {} {
     set yr [expr {$div_top + 1.2}]
     row div down
     set x [expr {-$half - $sw + 2.0}]
-    set x [expr {[poly_res rhigh xrw1 0.5 33 3 $x $yr vdda vw] + 1.6}]
-    set x [expr {[poly_res rhigh xrw2 0.5 77 7 $x $yr vw   vss] + 2.0}]
+    set x [expr {[poly_res rhigh xrw1 0.5 33 1 $x $yr vdda vw] + 1.6}]
+    set x [expr {[poly_res rhigh xrw2 0.5 77 2 $x $yr vw   vss] + 2.0}]
 
     # capacitor: top plate through a TopVia1 pad at its left, bottom plate
     # through Via4 under it
