@@ -321,3 +321,17 @@ capacitor's thr trunk run on), the threshold capacitor hangs on the npn
 band's thr trunk, and the T-switch is drawn once and mirrored about the
 fan-out node. The same bench then gave 964 MHz, with routes 1 to 4 within
 0.1 % of each other.
+
+**Contact heads in series pieces.** Each rppd piece carries its own
+contact heads, about 140 ohm a piece at w = 0.5 um (r3_cmc at tt: four
+pieces of 8.5 um make 17.83 kohm, one piece of 34 um 17.41 kohm). LVS adds
+the pieces' lengths and passes them, but the degeneration resistors were
+2.4 % high and the loads 1.8 %. Fix: the loads are one piece each, the
+degeneration resistors two (0.8 % high), the well divider's rhigh one and
+two pieces.
+
+**Floating resistor bodies in the extracted netlist.** Magic gives each
+rppd body a node of its own that only capacitors reach, so the operating
+point of the core bench needed dynamic gmin stepping: 83 s at ff_cold
+against 4 s on the schematic. Fix: the bench runs with rshunt=1e12
+(benches/core_bw.sp, 10 s at ff_cold, the same 1332 MHz).
