@@ -30,19 +30,8 @@ x1     pad1 t10 t11 t12 t13 t14 o10 o11 o12 o13 o14 vdda vddl 0 dfo_bench_analog
 
 .control
 run
-let worst5 = 1e30
-foreach k 0 1 2 3 4
-  let level = vdb(x5.xana.xcore.in$k)[0] - 3
-  meas ac f5_$k when vdb(x5.xana.xcore.in$k)=$&level fall=1
-  if f5_$k < worst5
-    let worst5 = f5_$k
-  end
-end
-let level = vdb(x1.xana.xcore.in0)[0] - 3
-meas ac f1 when vdb(x1.xana.xcore.in0)=$&level fall=1
-let bw_5way = worst5/1e6
-let bw_1to1 = f1/1e6
-echo "bw_5way_mhz = $&bw_5way"
-echo "bw_1to1_mhz = $&bw_1to1"
+set five = x5.xana.xcore.in
+set one = x1.xana.xcore.in0
+.include bw_measure.inc
 .endc
 .end

@@ -1,4 +1,10 @@
 disp: delay dispersion from 100 mV to 5 mV overdrive, five-way, both edges
+* ----------------------------------------------------------------------------
+* Each delay runs from the source EMF crossing the threshold's EMF to out_k
+* at vddl/2, so the route's settling counts: a 5 mV step reaches in_k
+* about 2.35 route time constants later than a 100 mV one.  The delays
+* from in_k crossing thr_k are printed as a breakdown (chain_dispersion_ps).
+* ----------------------------------------------------------------------------
 .include analog_fixture.inc
 
 vdda   vdda  0 {vdd}
@@ -23,26 +29,7 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 
 .control
 run
-let half = v(vddl)[0]/2
-let worst = 0
-foreach k 0 1 2 3 4
-  let sep = v(xa.xana.xcore.in$k) - v(t$k)
-  meas tran ra_$k trig sep val=0 fall=1 targ v(o$k) val=$&half rise=1
-  meas tran fb_$k trig sep val=0 rise=1 targ v(o$k) val=$&half fall=1
-  meas tran rc_$k trig sep val=0 fall=2 targ v(o$k) val=$&half rise=2
-  meas tran fe_$k trig sep val=0 rise=2 targ v(o$k) val=$&half fall=2
-  let rise_spread = rc_$k - ra_$k
-  let fall_spread = fe_$k - fb_$k
-  if rise_spread > worst
-    let worst = rise_spread
-  end
-  if fall_spread > worst
-    let worst = fall_spread
-  end
-end
-let dispersion = worst*1e12
-let delay_100 = ra_0*1e12
-echo "delay_100mv_ps = $&delay_100"
-echo "dispersion_ps = $&dispersion"
+set inner = xa.xana.xcore.in
+.include disp_measure.inc
 .endc
 .end

@@ -10,7 +10,10 @@ wrdata writes them).  A pulse is where the EMF lies more than 1 mV below its
 baseline; its window runs 40 ns past its end.  A channel expects one rising
 and one falling edge in a window when the pulse passes its threshold by at
 least 5 mV, none when the pulse stays short of the threshold, and is not
-judged in between.  Any edge outside every window is an error.
+judged in between.  The rise must come within 5 ns after the EMF falls
+through the threshold, and the fall within 5 ns after it rises back;
+each edge that does not is an error.  Any edge outside every window is
+an error.
 """
 
 import argparse
@@ -22,6 +25,7 @@ CHANNELS = 5
 MARGIN = 5e-3
 DETECT = 1e-3
 TAIL = 40e-9
+LATE = 5e-9
 
 
 def read(path):
@@ -73,6 +77,22 @@ def windows(times, emf):
     return baseline, found
 
 
+def timing(times, emf, level, start, end, rise, fall):
+    """What is wrong with one pulse's rise and fall against the EMF's crossings of level."""
+    falls, backs = crossings(times, [level - value for value in emf], 0.0)
+    # the window opens at the first sample past 1 mV, so the crossing may lie just before it
+    down = [t for t in falls if start - LATE <= t <= end]
+    back = [t for t in backs if down and down[0] < t <= end]
+    if not down or not back:
+        return ["the EMF does not cross the threshold and back inside the window"]
+    wrong = []
+    if not down[0] <= rise <= down[0] + LATE:
+        wrong.append(f"rise at {rise * 1e9:.2f} ns, not within {LATE * 1e9:.0f} ns after the EMF falls through the threshold at {down[0] * 1e9:.2f} ns")
+    if not (back[0] <= fall <= back[0] + LATE and fall > rise):
+        wrong.append(f"fall at {fall * 1e9:.2f} ns, not within {LATE * 1e9:.0f} ns after the EMF rises back at {back[0] * 1e9:.2f} ns")
+    return wrong
+
+
 def count(rows, active):
     times = [row[0] for row in rows]
     emf = [row[1] for row in rows]
@@ -97,9 +117,13 @@ def count(rows, active):
             else:
                 continue
             missed = abs(len(inside_r) - want) + abs(len(inside_f) - want)
-            errors += missed
             report.append(f"ch{channel} pulse {depth * 1e3:.1f} mV at {start * 1e9:.1f} ns, threshold {needed * 1e3:.1f} mV: "
                           f"{len(inside_r)} rising, {len(inside_f)} falling, {want} of each expected")
+            if want and not missed:
+                late = timing(times, emf, level, start, end, inside_r[0], inside_f[0])
+                missed += len(late)
+                report += [f"ch{channel} pulse at {start * 1e9:.1f} ns: {line}" for line in late]
+            errors += missed
         stray = [t for t in rises + falls if t not in used]
         errors += len(stray)
         if stray:

@@ -1,49 +1,66 @@
-iin: static input current change of discriminator 0 between output states
+iin: static input current change between output states, both ranges
 * ----------------------------------------------------------------------------
-* One-to-one.  The input sits at 1.6 V and the threshold moves, so the pad,
-* route and clamps see one voltage and only the pair's current changes.
-* Each state lasts 150 ns; the current is averaged over its last 50 ns.
-*   0-150 ns     thr = in - 200 mV  (main pair: Q1 on)
-*   150-300 ns   thr = in + 200 mV  (Q2 on)
-*   300-450 ns   thr = in - 50 mV
-*   450-600 ns   thr = in + 50 mV
-*   600-750 ns   quiescent: in at the 1.8 V baseline, 1/3 pe threshold
-*   750-900 ns   the same threshold, in at the peak of an 11 pe pulse
+* The input sits at 1.6 V and the threshold moves, so the pad, route and
+* clamps see one voltage and only the pair's current changes.  The first
+* run is one-to-one and moves thr0 (route 0); the second is five-way and
+* moves thr1 (the T-switch route 1) while the other thresholds sit 200 mV
+* above the input.  Each state lasts 60 ns and the current is averaged
+* over its last 20 ns.
 * ----------------------------------------------------------------------------
 .include analog_fixture.inc
+.param five=0
 
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
-vemf   emf   0 pwl(0 1.6 600n 1.6 605n 1.8 750n 1.8 755n 1.36)
+
+* thresholds: +200, -200, +50, -50, +10, -10 mV about the input, then
+* the 1/3 pe threshold for the quiescent pair of states
+vtm    tm    0 pwl(0 1.8 60n 1.8 62n 1.4 120n 1.4 122n 1.65 180n 1.65 182n 1.55
++                  240n 1.55 242n 1.61 300n 1.61 302n 1.59 360n 1.59 362n {1.8-0.04/3})
+vtf    tf    0 1.8
+bt0    t0    0 v = v(tm)*(1 - {five}) + v(tf)*{five}
+
+* from 360 ns the input goes to the 1.8 V baseline, then to the peak of
+* an 11 pe pulse
+vemf   emf   0 pwl(0 1.6 360n 1.6 362n 1.8 420n 1.8 422n 1.36)
 rsrc   emf   pad 50
-vt0    t0    0 pwl(0 1.4 150n 1.4 155n 1.8 300n 1.8 305n 1.55 450n 1.55 455n 1.65
-+                  600n 1.65 605n {1.8-0.04/3})
-vthr   thr   0 1.6
 rt0    t0    thr0 1k
-rt1    thr   thr1 1k
-rt2    thr   thr2 1k
-rt3    thr   thr3 1k
-rt4    thr   thr4 1k
-xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=0
+rt1    tm    thr1 1k
+rt2    tf    thr2 1k
+rt3    tf    thr3 1k
+rt4    tf    thr4 1k
+xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={five}
+
+* Each run starts with every threshold above the input, where each chain's
+* p side sits at vdda and its n side one load drop (0.31 V) below, and a
+* channel powered down sits at vdda.  These levels seed the operating
+* point, which with the replica steered the wrong way did not converge at
+* ss_cold without them.
+.nodeset v(xa.xana.a1p0)={vdd} v(xa.xana.a1n0)={vdd-0.31}
++        v(xa.xana.xd0.g1p)={vdd} v(xa.xana.xd0.g1n)={vdd-0.31}
++        v(xa.xana.xd0.g2p)={vdd} v(xa.xana.xd0.g2n)={vdd-0.31}
++        v(xa.xana.xd0.hp)={vdd}  v(xa.xana.xd0.hn)={vdd-0.31}
+.nodeset v(xa.xana.a1p1)={vdd} v(xa.xana.a1n1)={vdd-0.31*five}
++        v(xa.xana.xd1.g1p)={vdd} v(xa.xana.xd1.g1n)={vdd-0.31*five}
++        v(xa.xana.xd1.g2p)={vdd} v(xa.xana.xd1.g2n)={vdd-0.31*five}
++        v(xa.xana.xd1.hp)={vdd}  v(xa.xana.xd1.hn)={vdd-0.31*five}
+.nodeset v(xa.xana.a1p2)={vdd} v(xa.xana.a1n2)={vdd-0.31*five}
++        v(xa.xana.xd2.g1p)={vdd} v(xa.xana.xd2.g1n)={vdd-0.31*five}
++        v(xa.xana.xd2.g2p)={vdd} v(xa.xana.xd2.g2n)={vdd-0.31*five}
++        v(xa.xana.xd2.hp)={vdd}  v(xa.xana.xd2.hn)={vdd-0.31*five}
+.nodeset v(xa.xana.a1p3)={vdd} v(xa.xana.a1n3)={vdd-0.31*five}
++        v(xa.xana.xd3.g1p)={vdd} v(xa.xana.xd3.g1n)={vdd-0.31*five}
++        v(xa.xana.xd3.g2p)={vdd} v(xa.xana.xd3.g2n)={vdd-0.31*five}
++        v(xa.xana.xd3.hp)={vdd}  v(xa.xana.xd3.hn)={vdd-0.31*five}
+.nodeset v(xa.xana.a1p4)={vdd} v(xa.xana.a1n4)={vdd-0.31*five}
++        v(xa.xana.xd4.g1p)={vdd} v(xa.xana.xd4.g1n)={vdd-0.31*five}
++        v(xa.xana.xd4.g2p)={vdd} v(xa.xana.xd4.g2n)={vdd-0.31*five}
++        v(xa.xana.xd4.hp)={vdd}  v(xa.xana.xd4.hn)={vdd-0.31*five}
 
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p 900n 0 100p
+.tran 50p 480n 0 100p
 
 .control
-run
-meas tran i200a avg i(vemf) from=100n to=150n
-meas tran i200b avg i(vemf) from=250n to=300n
-meas tran i50a  avg i(vemf) from=400n to=450n
-meas tran i50b  avg i(vemf) from=550n to=600n
-meas tran iqa   avg i(vemf) from=700n to=750n
-meas tran iqb   avg i(vemf) from=850n to=900n
-let delta = 1e9*abs(i200a - i200b)
-let delta_50 = 1e9*abs(i50a - i50b)
-let delta_q = 1e9*abs(iqa - iqb)
-let iin = -1e9*i200a
-echo "delta_na = $&delta"
-echo "delta_50_na = $&delta_50"
-echo "delta_q_na = $&delta_q"
-echo "iin_na = $&iin"
+.include iin_measure.inc
 .endc
 .end

@@ -30,20 +30,7 @@ xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog 
 
 .control
 run
-let half = v(vddl)[0]/2
-let worst = 0
-foreach k 0 1 2 3 4
-  let sep = v(xa.xana.xcore.in$k) - v(thr$k)
-  meas tran back$k trig sep val=0 rise=1 td=55n targ v(o$k) val=$&half fall=1 td=55n
-  let r = back$k*1e9
-  if r > worst
-    let worst = r
-  end
-end
-let sep0 = v(xa.xana.xcore.in0) - v(thr0)
-meas tran normal0 trig sep0 val=0 rise=1 targ v(o0) val=$&half fall=1
-let normal = normal0*1e9
-echo "normal_ns = $&normal"
-echo "recovery_ns = $&worst"
+set inner = xa.xana.xcore.in
+.include recovery_measure.inc
 .endc
 .end

@@ -30,25 +30,6 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 
 .control
 run
-let half = v(vddl)[0]/2
-let worst = 0
-foreach k 0 1 2 3 4
-  meas tran tdn$k when v(o$k)=$&half rise=1
-  meas tran tup$k when v(o$k)=$&half fall=1
-  let at_dn = tdn$k
-  let at_up = tup$k
-  meas tran vdn$k find v(emf) at=$&at_dn
-  meas tran vup$k find v(emf) at=$&at_up
-  let h = (vup$k - vdn$k)*1e3
-  let o = ((vup$k + vdn$k)/2 - 1.6)*1e3
-  echo "hyst_ch$k = $&h"
-  echo "offset_ch$k = $&o"
-  if h > worst
-    let worst = h
-  end
-end
-let offset = ((vup0 + vdn0)/2 - 1.6)*1e3
-echo "offset_mv = $&offset"
-echo "hyst_mv = $&worst"
+.include trip_measure.inc
 .endc
 .end

@@ -46,7 +46,7 @@ def write(tmp_path, rows):
 
 
 THRESHOLDS = [0.0133, 0.0267, 0.040, 0.120, 0.320]
-GOOD = [[(101e-9, 119e-9)]] * 3 + [[], []]
+GOOD = [[(101e-9, 121e-9)]] * 3 + [[], []]
 
 
 def test_clean_pulse_has_no_errors(tmp_path):
@@ -55,13 +55,13 @@ def test_clean_pulse_has_no_errors(tmp_path):
 
 
 def test_toggle_beyond_reach_is_two_errors(tmp_path):
-    outputs = GOOD[:3] + [[(101e-9, 119e-9)], []]
+    outputs = GOOD[:3] + [[(101e-9, 121e-9)], []]
     rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
     assert edges.count(rows, set(range(5)))[0] == 2
 
 
 def test_missing_fall_and_stray_edge(tmp_path):
-    outputs = [[(101e-9, 1.0)], [(101e-9, 119e-9), (170e-9, 175e-9)]] + GOOD[2:]
+    outputs = [[(101e-9, 1.0)], [(101e-9, 121e-9), (170e-9, 175e-9)]] + GOOD[2:]
     rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
     # channel 0 never falls (1); channel 1 rises and falls after the window (2)
     errors, _ = edges.count(rows, set(range(5)))
@@ -93,6 +93,27 @@ def test_garbled_and_missing_files_fail(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "edges.py"), "--file", str(tmp_path / "none.txt")],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_inverted_output_counts_both_edges(tmp_path):
+    # high outside the pulse: a fall at 101 ns, then a rise at 121 ns
+    outputs = [[(0.0, 101e-9), (121e-9, 1.0)]] + GOOD[1:]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
+    errors, report = edges.count(rows, set(range(5)))
+    assert errors == 2, report
+
+
+@pytest.mark.parametrize("delay, expected", [(0.0, 0), (3e-9, 0), (7e-9, 2), (30e-9, 2)])
+def test_late_output_counts_each_late_edge(tmp_path, delay, expected):
+    outputs = [[(101e-9 + delay, 121e-9 + delay)]] + GOOD[1:]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
+    assert edges.count(rows, set(range(5)))[0] == expected
+
+
+def test_fall_before_the_emf_returns_is_an_error(tmp_path):
+    outputs = GOOD[:2] + [[(101e-9, 119e-9)], [], []]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
+    assert edges.count(rows, set(range(5)))[0] == 1
 
 
 def test_crossing_times_and_senses():

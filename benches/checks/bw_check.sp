@@ -1,0 +1,3 @@
+bw_check: bw's measure lines on RC routes of known bandwidth
+.include bw_stand.inc
+.end

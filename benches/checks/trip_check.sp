@@ -1,0 +1,3 @@
+trip_check: trip's measure lines on outputs with known trip levels
+.include trip_stand.inc
+.end

@@ -1,0 +1,27 @@
+* ============================================================================
+* iin_measure.inc : both iin runs and the figure
+* ============================================================================
+* Control lines: the one-to-one run moves thr0, the five-way run thr1.
+run
+set route = 0
+.include iin_run.inc
+alterparam five=1
+reset
+tran 50p 360n 0 100p
+set route = 1
+.include iin_run.inc
+
+* the larger of the two routes
+if ($iin_bad0 = 0) and ($iin_bad1 = 0)
+  echo "delta_1to1_na = $iin_delta0"
+  echo "delta_5way_na = $iin_delta1"
+  if $iin_delta1 gt $iin_delta0
+    echo "delta_na = $iin_delta1"
+  else
+    echo "delta_na = $iin_delta0"
+  end
+  echo "delta_quiescent_na = $iin_quiescent"
+  echo "iin_na = $iin_static"
+else
+  echo "iin: a state off its level, so no figure"
+end

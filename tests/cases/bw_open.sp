@@ -1,0 +1,4 @@
+bw_open: bw_check with route 2 open
+.include ../../benches/checks/bw_stand.inc
+.param g2=0
+.end

@@ -1,0 +1,4 @@
+bw_wide: bw_check with route 4 past the sweep's end
+.include ../../benches/checks/bw_stand.inc
+.param r4=1
+.end

@@ -1,0 +1,4 @@
+disp_dead: disp_check with out0 held at ground
+.include ../../benches/checks/disp_stand.inc
+.param live0=0
+.end

@@ -1,0 +1,4 @@
+iin_inverted: iin_check with out0 inverted
+.include ../../benches/checks/iin_stand.inc
+.param hi0=0 lo0=1.2
+.end

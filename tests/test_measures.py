@@ -1,0 +1,213 @@
+# ============================================================================
+# test_measures.py : measure lines of bw, disp, trip, iin and recovery
+# ============================================================================
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+from ngspice_figures import ROOT
+
+BENCHES = os.path.join(ROOT, "benches")
+CHECKS = os.path.join(BENCHES, "checks")
+
+
+def run(deck):
+    """Figures of a check deck; fails on any ngspice error."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.search(r"(?i)^\s*error|can't evaluate", line)]
+    assert not errors, errors
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", done.stdout)}
+
+
+def near(value, expected, tolerance=0.01):
+    return abs(value - expected) <= tolerance * abs(expected)
+
+
+# ---------------------------------------------------------------- disp
+RAMP = 0.1e-9
+
+
+def route_crossing(tau, part):
+    """Time from a ramp's start until an RC of tau crosses part of the ramp's height."""
+    return tau * math.log(tau * (math.exp(RAMP / tau) - 1) / (RAMP * (1 - part)))
+
+
+def disp_answer(rising, falling, delays):
+    """Source-referred delays of every window, and the dispersion."""
+    spreads = []
+    for up, down, delay in zip(rising, falling, delays):
+        steps = [(down, 100 / 200), (up, 100 / 200), (down, 100 / 105), (up, 100 / 105)]
+        late = [route_crossing(tau, part) - part * RAMP + delay for tau, part in steps]
+        spreads.append((late[2] - late[0], late[3] - late[1], late[0]))
+    return spreads
+
+
+BASE_UP = [100e-12, 150e-12, 200e-12, 250e-12, 300e-12]
+BASE_DOWN = [120e-12, 140e-12, 160e-12, 180e-12, 200e-12]
+DELAYS = [0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
+
+
+@pytest.mark.parametrize("deck, rising, falling", [
+    ("benches/checks/disp_check.sp", BASE_UP, BASE_DOWN),
+    ("tests/cases/disp_reversed.sp", [200e-12, 180e-12, 160e-12, 140e-12, 120e-12], [300e-12, 250e-12, 200e-12, 150e-12, 100e-12]),
+])
+def test_disp_times_each_edge_from_the_source(deck, rising, falling):
+    found = run(deck)
+    spreads = disp_answer(rising, falling, DELAYS)
+    for channel, (rise, fall, _) in enumerate(spreads):
+        assert near(found[f"spread_rise_ch{channel}"], rise * 1e12)
+        assert near(found[f"spread_fall_ch{channel}"], fall * 1e12)
+    assert near(found["dispersion_ps"], max(max(rise, fall) for rise, fall, _ in spreads) * 1e12)
+    assert near(found["delay_100mv_ps"], spreads[0][2] * 1e12)
+    # the comparator switches as in_k crosses thr_k, so the chain adds nothing
+    assert abs(found["chain_dispersion_ps"]) < 5
+
+
+def test_disp_worst_edges_differ_between_orders():
+    # the base deck's worst is channel 4's falling edge, the reversed deck's channel 0's rising edge
+    base = disp_answer(BASE_UP, BASE_DOWN, DELAYS)
+    assert max(base[4][:2]) == base[4][1] and base[4][1] > max(max(spread[:2]) for spread in base[:4])
+
+
+@pytest.mark.parametrize("deck", ["disp_chatter.sp", "disp_inverted.sp", "disp_dead.sp"])
+def test_disp_gives_no_figure_without_clean_edges(deck):
+    found = run(f"tests/cases/{deck}")
+    assert "dispersion_ps" not in found and "delay_100mv_ps" not in found
+
+
+# ---------------------------------------------------------------- trip
+def trip_level(down_ns, up_ns):
+    falling = 1.605 - 1e-4 * (down_ns + 0.05 - 30)
+    rising = 1.595 + 1e-4 * (up_ns + 0.05 - 170)
+    return (rising - falling) * 1e3, ((rising + falling) / 2 - 1.6) * 1e3
+
+
+@pytest.mark.parametrize("deck, edges", [
+    ("benches/checks/trip_check.sp", [(80, 226), (78, 224), (84, 221), (76, 226), (86, 223)]),
+    ("tests/cases/trip_reversed.sp", [(86, 223), (78, 224), (84, 221), (76, 226), (80, 226)]),
+])
+def test_trip_reads_offset_from_route_zero_and_the_widest_hysteresis(deck, edges):
+    found = run(deck)
+    levels = [trip_level(*pair) for pair in edges]
+    for channel, (hysteresis, offset) in enumerate(levels):
+        assert abs(found[f"hyst_ch{channel}"] - hysteresis) < 0.005
+        assert abs(found[f"offset_ch{channel}"] - offset) < 0.005
+    assert abs(found["offset_mv"] - levels[0][1]) < 0.005
+    assert abs(found["hyst_mv"] - max(hysteresis for hysteresis, _ in levels)) < 0.005
+
+
+def test_trip_chatter_on_one_channel_leaves_no_hysteresis():
+    found = run("tests/cases/trip_chatter.sp")
+    assert "hyst_mv" not in found and "hyst_ch2" not in found
+    assert abs(found["offset_mv"] - 0.3) < 0.005
+
+
+def test_trip_inverted_route_zero_gives_nothing():
+    found = run("tests/cases/trip_inverted.sp")
+    assert "hyst_mv" not in found and "offset_mv" not in found
+
+
+# ---------------------------------------------------------------- iin
+@pytest.mark.parametrize("deck, one, five", [
+    ("benches/checks/iin_check.sp", 29, 50),
+    ("tests/cases/iin_reversed.sp", 64, 30),
+])
+def test_iin_takes_the_largest_change_across_the_threshold(deck, one, five):
+    found = run(deck)
+    assert found["delta_1to1_na"] == pytest.approx(one, abs=0.05)
+    assert found["delta_5way_na"] == pytest.approx(five, abs=0.05)
+    assert found["delta_na"] == pytest.approx(max(one, five), abs=0.05)
+    assert found["delta_quiescent_na"] == pytest.approx(11, abs=0.05)
+    assert found["iin_na"] == pytest.approx(100, abs=0.05)
+
+
+def test_iin_breaks_down_each_level():
+    found = run("benches/checks/iin_check.sp")
+    assert found["delta_200mv_route0"] == pytest.approx(25, abs=0.05)
+    assert found["delta_50mv_route0"] == pytest.approx(14, abs=0.05)
+    assert found["delta_10mv_route0"] == pytest.approx(16, abs=0.05)
+
+
+@pytest.mark.parametrize("deck", ["iin_stuck.sp", "iin_inverted.sp", "iin_short.sp"])
+def test_iin_gives_no_figure_off_its_states(deck):
+    assert "delta_na" not in run(f"tests/cases/{deck}")
+
+
+# ---------------------------------------------------------------- recovery
+@pytest.mark.parametrize("deck, normal, recovery", [
+    ("benches/checks/recovery_check.sp", 0.6, 1.3),
+    ("tests/cases/recovery_reversed.sp", 0.8, 1.3),
+])
+def test_recovery_takes_the_slowest_channel(deck, normal, recovery):
+    found = run(deck)
+    assert found["normal_ns"] == pytest.approx(normal, abs=0.01)
+    assert found["recovery_ns"] == pytest.approx(recovery, abs=0.01)
+
+
+@pytest.mark.parametrize("deck", ["recovery_chatter.sp", "recovery_inverted.sp", "recovery_held.sp"])
+def test_recovery_gives_no_figure_without_clean_edges(deck):
+    found = run(f"tests/cases/{deck}")
+    assert "recovery_ns" not in found
+    assert found["normal_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+# ---------------------------------------------------------------- bw
+def corner(resistance):
+    return math.sqrt(10 ** 0.3 - 1) / (2 * math.pi * resistance * 1e-12) / 1e6
+
+
+@pytest.mark.parametrize("deck, routes", [
+    ("benches/checks/bw_check.sp", [200, 300, 250, 350, 280]),
+    ("tests/cases/bw_reversed.sp", [350, 300, 250, 200, 280]),
+])
+def test_bw_takes_the_slowest_route(deck, routes):
+    found = run(deck)
+    for route, resistance in enumerate(routes):
+        assert near(found[f"bw_route{route}"], corner(resistance), 0.002)
+    assert near(found["bw_5way_mhz"], corner(max(routes)), 0.002)
+    assert near(found["bw_1to1_mhz"], corner(80), 0.002)
+
+
+@pytest.mark.parametrize("deck", ["bw_open.sp", "bw_wide.sp"])
+def test_bw_gives_no_five_way_figure_for_a_broken_route(deck):
+    found = run(f"tests/cases/{deck}")
+    assert "bw_5way_mhz" not in found
+    assert near(found["bw_1to1_mhz"], corner(80), 0.002)
+
+
+# ---------------------------------------------------------------- the benches run the same lines
+MEASURES = {
+    "bw": ["run", "set five = x5.xana.xcore.in", "set one = x1.xana.xcore.in0", ".include bw_measure.inc"],
+    "disp": ["run", "set inner = xa.xana.xcore.in", ".include disp_measure.inc"],
+    "trip": ["run", ".include trip_measure.inc"],
+    "iin": [".include iin_measure.inc"],
+    "recovery": ["run", "set inner = xa.xana.xcore.in", ".include recovery_measure.inc"],
+}
+
+
+def control(path):
+    text = open(path).read()
+    found = re.findall(r"(?ms)^\.control\n(.*?)^\.endc", text)
+    assert len(found) == 1, f"{path} needs exactly one control section"
+    return [line.strip() for line in found[0].split("\n") if line.strip() and not line.startswith("*")]
+
+
+@pytest.mark.parametrize("bench", sorted(MEASURES))
+def test_bench_measures_with_its_include_alone(bench):
+    assert control(os.path.join(BENCHES, f"{bench}.sp")) == MEASURES[bench]
+
+
+@pytest.mark.parametrize("bench", sorted(MEASURES))
+def test_check_deck_runs_the_same_include(bench):
+    lines = control(os.path.join(CHECKS, f"{bench}_stand.inc"))
+    assert f".include ../{bench}_measure.inc" in lines
+    assert not [line for line in lines if re.match(r"(?i)(meas|echo|let|print)\b", line)]
+
+
+def test_every_check_deck_is_tested():
+    decks = {name for name in os.listdir(CHECKS) if name.endswith("_check.sp")}
+    assert decks == {f"{bench}_check.sp" for bench in MEASURES}
