@@ -4,8 +4,10 @@ iin: static input current change between output states, both ranges
 * clamps see one voltage and only the pair's current changes.  The first
 * run is one-to-one and moves thr0 (route 0); the second is five-way and
 * moves thr1 (the T-switch route 1) while the other thresholds sit 200 mV
-* above the input.  Each state lasts 60 ns and the current is averaged
-* over its last 20 ns.
+* above the input.  Each state lasts 100 ns and the current is averaged
+* over its last 20 ns; the change from the 20 ns before is printed as
+* settle_na.  After a decision the replica's off half shuts through its
+* 1 uA dead zone, so the input current settles over tens of ns.
 * ----------------------------------------------------------------------------
 .include analog_fixture.inc
 .param five=0
@@ -15,14 +17,14 @@ vddl   vddl  0 {vddl}
 
 * thresholds: +200, -200, +50, -50, +10, -10 mV about the input, then
 * the 1/3 pe threshold for the quiescent pair of states
-vtm    tm    0 pwl(0 1.8 60n 1.8 62n 1.4 120n 1.4 122n 1.65 180n 1.65 182n 1.55
-+                  240n 1.55 242n 1.61 300n 1.61 302n 1.59 360n 1.59 362n {1.8-0.04/3})
+vtm    tm    0 pwl(0 1.8 100n 1.8 102n 1.4 200n 1.4 202n 1.65 300n 1.65 302n 1.55
++                  400n 1.55 402n 1.61 500n 1.61 502n 1.59 600n 1.59 602n {1.8-0.04/3})
 vtf    tf    0 1.8
 bt0    t0    0 v = v(tm)*(1 - {five}) + v(tf)*{five}
 
-* from 360 ns the input goes to the 1.8 V baseline, then to the peak of
+* from 600 ns the input goes to the 1.8 V baseline, then to the peak of
 * an 11 pe pulse
-vemf   emf   0 pwl(0 1.6 360n 1.6 362n 1.8 420n 1.8 422n 1.36)
+vemf   emf   0 pwl(0 1.6 600n 1.6 602n 1.8 700n 1.8 702n 1.36)
 rsrc   emf   pad 50
 rt0    t0    thr0 1k
 rt1    tm    thr1 1k
@@ -58,7 +60,7 @@ xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog 
 +        v(xa.xana.xd4.hp)={vdd}  v(xa.xana.xd4.hn)={vdd-0.31*five}
 
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p 480n 0 100p
+.tran 50p 800n 0 100p
 
 .control
 .include iin_measure.inc

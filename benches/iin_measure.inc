@@ -7,7 +7,7 @@ set route = 0
 .include iin_run.inc
 alterparam five=1
 reset
-tran 50p 360n 0 100p
+tran 50p 600n 0 100p
 set route = 1
 .include iin_run.inc
 
@@ -22,6 +22,11 @@ if ($iin_bad0 = 0) and ($iin_bad1 = 0)
   end
   echo "delta_quiescent_na = $iin_quiescent"
   echo "iin_na = $iin_static"
+  if $iin_settle1 gt $iin_settle0
+    echo "settle_na = $iin_settle1"
+  else
+    echo "settle_na = $iin_settle0"
+  end
 else
   echo "iin: a state off its level, so no figure"
 end

@@ -10,14 +10,15 @@ let half   = v(vddl)[0]/2
 let im_end = time[length(time)-1]
 let im_bad = 0
 let dmax   = 0
+let drift  = 0
 
 * states: window end, distance of the threshold from the input (V), side
-compose im_to   values 60n  120n 180n 240n 300n 360n
+compose im_to   values 100n 200n 300n 400n 500n 600n
 compose im_mag  values 0.2  0.2  0.05 0.05 0.01 0.01
 compose im_side values 1    0    1    0    1    0
 let im_state = vector(6)*0
 
-if im_end lt 360n
+if im_end lt 599n
   echo "iin: route $route: the run ends at $&im_end s, before its last state"
   let im_bad = 1
 else
@@ -27,7 +28,9 @@ else
     let to   = im_to[$s]
     let from = to - 20n
     let want = im_mag[$s]*(2*im_side[$s] - 1)
+    let early = from - 20n
     meas tran im_i$s avg i(vemf) from=$&from to=$&to
+    meas tran im_e$s avg i(vemf) from=$&early to=$&from
     meas tran im_v$s avg sep from=$&from to=$&to
     meas tran im_o$s avg out from=$&from to=$&to
     let got  = im_v$s
@@ -37,6 +40,9 @@ else
       let im_bad = im_bad + 1
     end
     let im_state[$s] = im_i$s
+    if abs(im_i$s - im_e$s) gt drift
+      let drift = abs(im_i$s - im_e$s)
+    end
   end
 
   * every pair on opposite sides
@@ -59,13 +65,13 @@ end
 * quiescent, route 0 only: 1/3 pe threshold, input at the baseline and
 * at the peak of an 11 pe pulse
 if ($route = 0) and (im_bad = 0)
-  if im_end lt 480n
+  if im_end lt 799n
     let im_bad = 1
   else
-    meas tran im_qa  avg i(vemf) from=400n to=420n
-    meas tran im_qb  avg i(vemf) from=460n to=480n
-    meas tran im_qoa avg v(o0)   from=400n to=420n
-    meas tran im_qob avg v(o0)   from=460n to=480n
+    meas tran im_qa  avg i(vemf) from=680n to=700n
+    meas tran im_qb  avg i(vemf) from=780n to=800n
+    meas tran im_qoa avg v(o0)   from=680n to=700n
+    meas tran im_qob avg v(o0)   from=780n to=800n
     if (im_qoa gt half) or (im_qob lt half)
       echo "iin: the quiescent states do not reach their output levels"
       let im_bad = 1
@@ -76,6 +82,8 @@ if ($route = 0) and (im_bad = 0)
     set iin_static = "$&iin"
   end
 end
-let dmax = 1e9*dmax
+let dmax  = 1e9*dmax
+let drift = 1e9*drift
 set iin_delta$route = "$&dmax"
+set iin_settle$route = "$&drift"
 set iin_bad$route = "$&im_bad"

@@ -129,7 +129,9 @@ def test_iin_breaks_down_each_level():
     found = run("benches/checks/iin_check.sp")
     assert found["delta_200mv_route0"] == pytest.approx(25, abs=0.05)
     assert found["delta_50mv_route0"] == pytest.approx(14, abs=0.05)
-    assert found["delta_10mv_route0"] == pytest.approx(16, abs=0.05)
+    # the sixth state drifts 2 nA over its last 40 ns, and averages 115 nA at its end
+    assert found["delta_10mv_route0"] == pytest.approx(19, abs=0.1)
+    assert found["settle_na"] == pytest.approx(2, abs=0.1)
 
 
 @pytest.mark.parametrize("deck", ["iin_stuck.sp", "iin_inverted.sp", "iin_short.sp"])
