@@ -4,10 +4,11 @@ iin: static input current change between output states, both ranges
 * clamps see one voltage and only the pair's current changes.  The first
 * run is one-to-one and moves thr0 (route 0); the second is five-way and
 * moves thr1 (the T-switch route 1) while the other thresholds sit 200 mV
-* above the input.  Each state lasts 100 ns and the current is averaged
+* above the input.  Each state lasts 80 ns and the current is averaged
 * over its last 20 ns; the change from the 20 ns before is printed as
-* settle_na.  After a decision the replica's off half shuts through its
-* 1 uA dead zone, so the input current settles over tens of ns.
+* settle_na.  The first decision after the operating point drifted by
+* 3 nA for 100 ns at tt, where later ones settle within 60 ns, so the
+* states are measured after one unmeasured toggle (0 to 120 ns).
 * ----------------------------------------------------------------------------
 .include analog_fixture.inc
 .param five=0
@@ -15,10 +16,11 @@ iin: static input current change between output states, both ranges
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
 
-* thresholds: +200, -200, +50, -50, +10, -10 mV about the input, then
-* the 1/3 pe threshold for the quiescent pair of states
-vtm    tm    0 pwl(0 1.8 100n 1.8 102n 1.4 200n 1.4 202n 1.65 300n 1.65 302n 1.55
-+                  400n 1.55 402n 1.61 500n 1.61 502n 1.59 600n 1.59 602n {1.8-0.04/3})
+* thresholds: the toggle, then +200, -200, +50, -50, +10, -10 mV about
+* the input, then the 1/3 pe threshold for the quiescent pair of states
+vtm    tm    0 pwl(0 1.8 40n 1.8 42n 1.4 120n 1.4 122n 1.8 200n 1.8 202n 1.4 280n 1.4
++                  282n 1.65 360n 1.65 362n 1.55 440n 1.55 442n 1.61 520n 1.61 522n 1.59
++                  600n 1.59 602n {1.8-0.04/3})
 vtf    tf    0 1.8
 bt0    t0    0 v = v(tm)*(1 - {five}) + v(tf)*{five}
 
