@@ -2,10 +2,10 @@
 * disp_measure.inc : delay dispersion from the source EMF
 * ============================================================================
 * Control lines after the disp run.  Nodes: emf and thr (the source's and
-* the threshold's EMF), t0..t4 (thr_k), o0..o4 (out_k) and, with the
-* variable inner, the discriminator inputs ${inner}0..4.  The out_k edge of
-* each step must be the window's only crossing of vddl/2 and have the right
-* sense, or no figure is printed.
+* the threshold's EMF), t0..t4 (thr_k) and o0..o4 (out_k); the variable
+* inner names the discriminator inputs less their index.  The out_k edge
+* of each step must be the window's only crossing of vddl/2 and have the
+* right sense, or no figure is printed.
 let half     = v(vddl)[0]/2
 
 * windows: 100 mV fall of the EMF, 100 mV rise, 5 mV fall, 5 mV rise

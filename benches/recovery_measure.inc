@@ -1,12 +1,12 @@
 * ============================================================================
 * recovery_measure.inc : return of each discriminator after an overdrive
 * ============================================================================
-* Control lines after the recovery run.  Nodes thr0..thr4 (thr_k), o0..o4
-* and, with the variable inner, the discriminator inputs ${inner}0..4.
-* In each pulse's window in_k must cross thr_k exactly once down and then
-* once up, and out_k exactly once up and then once down, or no figure is
-* printed.  Recovery is the time from in_k recrossing thr_k to out_k at
-* vddl/2 on the pulse's tail.
+* Control lines after the recovery run.  Nodes thr0..thr4 (thr_k) and
+* o0..o4; the variable inner names the discriminator inputs less their
+* index.  In each pulse's window in_k must cross thr_k exactly once down
+* and then once up, and out_k exactly once up and then once down, or no
+* figure is printed.  Recovery is the time from in_k recrossing thr_k to
+* out_k at vddl/2 on the pulse's tail.
 let half    = v(vddl)[0]/2
 
 * windows: the 1.5 pe pulse (channel 0 only), the 10 pe pulse
