@@ -179,17 +179,4 @@ xp2   in2 thr2 a1p2 a1n2 nb2 pb vdda vss dfo_core_pair
 xp3   in3 thr3 a1p3 a1n3 nb3 pb vdda vss dfo_core_pair
 xp4   in4 thr4 a1p4 a1n4 nb4 pb vdda vss dfo_core_pair
 
-* wire loads
-xwf   fan  vss cparasitic c=40f                                             $ fan-out star
-xw1   m1   vss cparasitic c=10f
-xw2   m2   vss cparasitic c=10f
-xw3   m3   vss cparasitic c=10f
-xw4   m4   vss cparasitic c=10f
-xwi0  in0  vss cparasitic c=15f                                             $ route to pair
-xwi1  in1  vss cparasitic c=15f
-xwi2  in2  vss cparasitic c=15f
-xwi3  in3  vss cparasitic c=15f
-xwi4  in4  vss cparasitic c=15f
-xwpb  pb   vss cparasitic c=60f                                             $ bias line
-
 .ends dfo_core
