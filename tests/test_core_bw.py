@@ -15,17 +15,19 @@ CHECK = os.path.join(ROOT, "tests", "cases", "core_bw_check.sp")
 
 def control(path):
     text = open(path).read()
-    return text[text.index(".control"):text.index(".endc")]
+    return text[text.index(".control"):text.index(".endc")].replace("../../benches/", "")
 
 
-def run(tmp_path, **params):
+def run(tmp_path, rename=None, **params):
     """Runs the check deck with some .params changed; returns the figure or None."""
     text = open(CHECK).read()
+    if rename:
+        text = re.sub(rf"\b{rename[0]}\b", rename[1], text)
     for key, value in params.items():
         text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text, count=1)
         assert count == 1, key
     deck = tmp_path / "check.sp"
-    deck.write_text(text)
+    deck.write_text(text.replace("../../benches/", os.path.join(ROOT, "benches") + os.sep))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
     found = re.findall(r"^bw_core_mhz = (\S+)", result.stdout, re.M)
     return float(found[0]) if found else None
@@ -62,3 +64,7 @@ def test_open_route_prints_nothing(tmp_path):
 
 def test_route_without_corner_prints_nothing(tmp_path):
     assert run(tmp_path, c1="1e-20") is None
+
+
+def test_missing_route_node_prints_nothing(tmp_path):
+    assert run(tmp_path, rename=("in3", "inx3")) is None
