@@ -52,11 +52,24 @@ proc band {name y0 nets} {
     return [expr {$y0 + 1.0 + [llength $nets] * $trunk_pitch}]
 }
 
+# a net named on adjacent tracks gets one trunk as wide as all of them
+proc trunk_slots {name net} {
+    global bands
+    set found [lsearch -all -exact [dict get $bands $name nets] $net]
+    if {![llength $found]} { error "net $net has no trunk in band $name" }
+    return [list [lindex $found 0] [lindex $found end]]
+}
+
 proc trunk_y {name net} {
     global bands trunk_pitch trunk_width
-    set index [lsearch -exact [dict get $bands $name nets] $net]
-    if {$index < 0} { error "net $net has no trunk in band $name" }
-    return [expr {[dict get $bands $name y0] + 1.0 + $index * $trunk_pitch + $trunk_width / 2}]
+    lassign [trunk_slots $name $net] first last
+    return [expr {[dict get $bands $name y0] + 1.0 + ($first + $last) / 2.0 * $trunk_pitch + $trunk_width / 2}]
+}
+
+proc trunk_half {name net} {
+    global trunk_pitch trunk_width
+    lassign [trunk_slots $name $net] first last
+    return [expr {(($last - $first) * $trunk_pitch + $trunk_width) / 2}]
 }
 
 # row context: the band its drops reach and their direction
@@ -210,8 +223,9 @@ proc trunks {x2 ports links full} {
     # each trunk ends past its last drop; the supplies and the capacitor's
     # thr trunk run on to the right margin
     dict for {name info} $bands {
-        foreach net [dict get $info nets] {
+        foreach net [lsort -unique [dict get $info nets]] {
             set yt [trunk_y $name $net]
+            set half [trunk_half $name $net]
             if {[lsearch -exact $ports $net] >= 0} {
                 set x1 0
             } elseif {[dict exists $link_x $net]} {
@@ -244,13 +258,13 @@ proc draw_pair {} {
 
     # vertical plan, bottom up
     set yF 0.5
-    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p a1n vdda pb d3 d4 s3 s4 bi bt in thr vss}]
+    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p a1n vdda vdda pb d3 d4 s3 s4 bi bt in thr vss vss}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n bi bt vdda vss e e3 e4 c1 c2 c3 c4}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n bi bt vdda vdda vdda vss vss vss e e3 e4 c1 c2 c3 c4}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
-    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in thr e e3 e4 c1 c2 c3 c4 vss}]
+    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in thr e e3 e4 c1 c2 c3 c4 vss vss}]
     set yAo [expr {$top1 + 1.2 + 3.33}]
 
     # npn rows
@@ -330,6 +344,24 @@ proc draw_pair {} {
 
     foreach name {b1 b2 b3} { ptap_strip $name $x0 [expr {$xr + 0.4}] }
     trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b2 vdda} {b3 vdda}}
+
+    # supply spines: 4 um of Metal5 at the port edge over every supply trunk,
+    # so that no tail's source sits behind a long narrow wire
+    set top [expr {$yAo + 3.78}]
+    foreach {net x1 x2} {vss 0.2 4.2 vdda 4.6 8.6} {
+        rect metal5 $x1 0 $x2 $top
+        dict for {name info} $bands {
+            if {[lsearch -exact [dict get $info nets] $net] < 0} continue
+            set yt [trunk_y $name $net]
+            set rows [expr {int(([trunk_half $name $net] * 2 - 0.3) / 0.6) + 1}]
+            for {set r 0} {$r < $rows} {incr r} {
+                set yv [expr {$yt + ($r - ($rows - 1) / 2.0) * 0.6}]
+                for {set xv [expr {$x1 + 0.45}]} {$xv < $x2 - 0.3} {set xv [expr {$xv + 0.6}]} {
+                    pad via4 $xv $yv 0.3 0.3
+                }
+            }
+        }
+    }
     foreach net $ports {
         dict for {name info} $bands {
             if {[lsearch -exact [dict get $info nets] $net] >= 0} {
@@ -339,7 +371,7 @@ proc draw_pair {} {
         }
     }
     save dfo_core_pair
-    return [list $xr $bands]
+    return [list $xr $bands $top]
 }
 
 # hv PMOS in a well of its own with a tie above it, on vdda
@@ -366,6 +398,7 @@ proc trunks_fit {x1 x2 left right} {
             if {[lsearch -exact $left  $net] >= 0} { set lo $x1 }
             if {[lsearch -exact $right $net] >= 0} { set hi $x2 }
             if {$hi <= $lo} continue
+            set half [trunk_half $name $net]
             rect metal4 $lo [expr {[trunk_y $name $net] - $half}] $hi [expr {[trunk_y $name $net] + $half}]
         }
     }
@@ -499,7 +532,7 @@ proc threshold_cap {k} {
 
 proc draw_core {} {
     global places pair_bands pair_right bands reach tswitch_nets
-    lassign [draw_pair] pair_right pair_bands
+    lassign [draw_pair] pair_right pair_bands pair_top
     load dfo_core_pair
     select top cell
     set pair_box [box values]
@@ -669,6 +702,41 @@ proc draw_core {} {
         }
     }
 
+    # supply spines joined down each column of pairs, vss across the top on
+    # Metal5, vdda across the bottom on TopMetal1
+    set spans [dict create]
+    foreach {net x1 x2} {vss 0.2 4.2 vdda 4.6 8.6} {
+        foreach {side pairs} {left {1 2} right {3 4 0}} {
+            set xs {}
+            set ys {}
+            foreach k $pairs {
+                foreach {x y} [concat [at_pair $k $x1 0] [at_pair $k $x2 $pair_top]] {
+                    lappend xs $x
+                    lappend ys $y
+                }
+            }
+            set box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                          [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+            rect metal5 {*}$box
+            dict set spans $net $side $box
+        }
+    }
+    lassign [dict get $spans vss left] lx1 ly1 lx2 ly2
+    lassign [dict get $spans vss right] rx1 ry1 rx2 ry2
+    set ytop [expr {min($ly2, $ry2)}]
+    rect metal5 $lx1 [expr {$ytop - 4.0}] $rx2 $ytop
+    port_label vss 0 [expr {$ytop - 2.0}] metal5
+    lassign [dict get $spans vdda left] lx1 ly1 lx2 ly2
+    lassign [dict get $spans vdda right] rx1 ry1 rx2 ry2
+    set ybot [expr {max($ly1, [lindex [at_pair 4 0 $pair_top] 1])}]
+    rect metal6 $lx1 $ybot $rx2 [expr {$ybot + 4.0}]
+    foreach {x1 x2} [list $lx1 $lx2 $rx1 $rx2] {
+        for {set xv [expr {$x1 + 0.8}]} {$xv < $x2 - 0.5} {set xv [expr {$xv + 1.2}]} {
+            foreach dy {0.8 2.0 3.2} { pad via5 $xv [expr {$ybot + $dy}] 0.62 0.62 }
+        }
+    }
+    port_label vdda [expr {($lx1 + $lx2) / 2}] [expr {$ybot + 2.0}] metal5
+
     # threshold capacitors
     foreach k {0 1 2 3 4} { threshold_cap $k }
 
@@ -691,8 +759,6 @@ proc draw_core {} {
         }
     }
     core_label fan  0 0
-    core_label vdda 0 [trunk_y axis vdda]
-    core_label vss  0 [trunk_y axis vss]
     set bands [dict create core [dict get $::route0_band]]
     foreach net {ser0 serb0 iso0 thr0} {
         core_label $net [lindex [dict get $route0_reach "core $net"] 0] [trunk_y core $net]

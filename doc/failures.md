@@ -335,3 +335,14 @@ rppd body a node of its own that only capacitors reach, so the operating
 point of the core bench needed dynamic gmin stepping: 83 s at ff_cold
 against 4 s on the schematic. Fix: the bench runs with rshunt=1e12
 (benches/core_bw.sp, 10 s at ff_cold, the same 1332 MHz).
+
+**Narrow supply wiring.** The first complete core fed each pair's vss and
+vdda through 0.4 um trunks and 0.3 um gutter lines, up to 150 um of them,
+so that the tails of pair 0 would sit 30 to 50 mV above the bias
+generator's ground (estimated from 0.1 ohm/sq and about 0.4 mA a pair).
+With the nb mirrors referred to that ground, the tail currents would fall
+by a third; the capacitance-only extraction cannot show it. Fix: the
+supply trunks of each pair span two or three tracks, a 4 um Metal5 spine
+at each pair's port edge takes every supply trunk, the spines run down
+each column of pairs, and vss joins them across the top on Metal5 and vdda
+across the bottom on TopMetal1.
