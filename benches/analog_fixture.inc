@@ -45,6 +45,18 @@ xana   pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
 +      bias_en en0 en1 en2 en3 en4 ser0 ser1 ser2 ser3 ser4 iso0 iso1 iso2 iso3 iso4
 +      oe0 oe1 oe2 oe3 oe4 vdda vddl vss dfo_analog
 
+* starting levels of the pad for the operating point
+* The whole netlist's Newton iteration diverges at ss_hot (and fails gmin
+* stepping at tt) from its default start; the pad's bias nodes and the
+* secondary clamp's emitters are set near their own levels: fan at the 1.8 V
+* baseline, vb at two Vbe plus 0.1 V, the taps at their divider ratios.
+.nodeset v(xana.fan)=1.8 v(xana.xpad.vb)=1.5
++ v(xana.xpad.vcg)={1.5+0.503*(vdd-1.5)} v(xana.xpad.vcp)={1.5+0.252*(vdd-1.5)}
++ v(xana.xpad.stack)={1.5+0.252*(vdd-1.5)} v(xana.xpad.nc)={0.8+0.503*(vdd-1.5)}
+.nodeset v(xana.xpad.e0)=1.8 v(xana.xpad.e1)=1.8 v(xana.xpad.e2)=1.8 v(xana.xpad.e3)=1.8
++ v(xana.xpad.e4)=1.8 v(xana.xpad.e5)=1.8 v(xana.xpad.e6)=1.8 v(xana.xpad.e7)=1.8
++ v(xana.xpad.e8)=1.8 v(xana.xpad.e9)=1.8 v(xana.xpad.e10)=1.8 v(xana.xpad.e11)=1.8
+
 * loads: one flip-flop D input and 20 fF of wire on each output
 xff0   q0 vss out0 vddl vddl vss sg13g2_dfrbpq_1
 xff1   q1 vss out1 vddl vddl vss sg13g2_dfrbpq_1

@@ -86,5 +86,5 @@ xrr   vr    vss   vss   rppd   w=1u    l=19u                                    
 xcb   vb    vss   cap_cmim  w=56u  l=56u                                                               $ base charge, 4.7 pF
 xcg   vcg   vss   cap_cmim  w=40u  l=40u                                                               $ holds the cascode gate
 xcs   vcp   vss   cap_cmim  w=26u  l=26u                                                               $ 1 pF, holds vcp against the pad's swing
-xrk   stack vcp   vss   rhigh  w=0.5u  l=309u                                                          $ 1 M keeper, stack at vcp
+xrk   stack vcp   vss   rhigh  w=0.5u  l=30.9u                                                         $ 100 k keeper, stack at vcp
 .ends dfo_pad
