@@ -10,29 +10,41 @@
 *   vddl        logic supply, 1.08 to 1.32 V
 *   vss         ground
 *
-* hv NMOS pull-downs gated by in and by its lv inverse, cross-coupled hv PMOS
-* loads.  Each load has a series hv PMOS gated from the same side as the
-* pull-down below it, so it is left with only vdda - vddl of drive while that
-* node is pulled down, and full drive while the node rises.  The hv NMOS sees
-* 1.08 V of gate drive at ss_cold, and the latch flips near 0.83 V there.
-* Each internal node drives a two-stage hv buffer sized for 250 fF.  Nothing
+* hv NMOS pull-downs, each driven by its own lv inverter, under cross-coupled
+* hv PMOS loads.  Each load has a series hv PMOS gated from the same side as
+* the pull-down below it, so it is left with only vdda - vddl of drive while
+* that node is pulled down, and full drive while the node rises.  Each
+* internal node drives a two-stage hv buffer sized for 250 fF.  Nothing
 * conducts once the latch has flipped.
+*
+* A latch node must never fall below vss: the PMOS it drives then sees more
+* than vdda across its oxide.  The falling side's edge couples into the other
+* node through the latch PMOS's gate, so the node being held must still be
+* held while the other falls.  The pull-downs' drivers therefore turn on fast
+* and off slowly (weak lv NMOS), so the two pull-downs overlap at each edge,
+* and the latch PMOS are narrow to couple little.
 
 .subckt dfo_ls in out outb vdda vddl vss
 
 * lv inverse of the input
-xinp  inb  in   vddl vddl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives xmn2's gate
-xinn  inb  in   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinp  inb  in   vddl vddl sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xinn  inb  in   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* pull-down drivers: on fast, off slowly
+xg1p  g1   inb  vddl vddl sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ g1 follows in
+xg1n  g1   inb  vss  vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.05p  ad=0.05p  ps=0.98u pd=0.98u $ weak: g1 falls in about 1 ns
+xg2p  g2   in   vddl vddl sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ g2 follows inb
+xg2n  g2   in   vss  vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.05p  ad=0.05p  ps=0.98u pd=0.98u
 
 * pull-downs
-xmn1  a    in   vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u $ wins near Vth at ss
-xmn2  b    inb  vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xmn1  a    g1   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u $ holds a while b falls
+xmn2  b    g2   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u
 
 * cross-coupled loads with series limiters
-xms1  a1   in   vdda vdda sg13_hv_pmos w=0.6u l=0.6u  ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u $ limits the fight
-xmp1  a    b    a1   vdda sg13_hv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch, fast rise
-xms2  b1   inb  vdda vdda sg13_hv_pmos w=0.6u l=0.6u  ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
-xmp2  b    a    b1   vdda sg13_hv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1  a1   in   vdda vdda sg13_hv_pmos w=0.6u  l=0.6u  ng=1 as=0.2p   ad=0.2p   ps=1.88u pd=1.88u $ limits the fight
+xmp1  a    b    a1   vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u $ narrow: little gate-drain charge
+xms2  b1   inb  vdda vdda sg13_hv_pmos w=0.6u  l=0.6u  ng=1 as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+xmp2  b    a    b1   vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
 * out follows b
 xo1n  ob   b    vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on b
