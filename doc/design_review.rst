@@ -110,6 +110,66 @@ section 2.
        (route 0 and the four T-switch routes) and reports the largest.
      - trip (hyst_mv)
 
+   * - DR-11
+     - disp timed each delay from in_k crossing thr_k, after the route, so
+       any route, however slow, printed 30 to 40 ps; from the source the
+       dispersion at tt was 486 to 528 ps.
+     - a broken route passes
+     - Every delay is timed from the source EMF crossing the threshold's
+       EMF; the in_k-referred spread is printed only as a breakdown.  The
+       transmission gates' PMOS wells sit at 0.7 vdda (about 2.1 V), which
+       cuts their on-resistance and lifts the five-way route.
+     - disp (dispersion_ps, every corner); the check deck of its measure
+       lines (a known RC route)
+   * - DR-12
+     - trip, disp and recovery paired the first edges from t = 0 and
+       started each worst at 0: a chattering or inverted output printed 0.
+     - a chattering or inverted output passes
+     - Each crossing is measured in its own window and gives a figure only
+       if it is the only one there; each worst starts from the first
+       channel.
+     - check decks with chattering, inverted and unequal channels in both
+       orders
+   * - DR-13
+     - iin judged only +-200 mV on channel 0, where the change is smallest.
+     - the row is judged at its best point
+     - The largest change over +-10, +-50 and +-200 mV, on route 0
+       (one-to-one) and on a T-switch route (five-way).
+     - iin (delta_na, every corner); fault ``replica_polarity``
+   * - DR-14
+     - edges.py accepted one rise and one fall anywhere in the pulse's
+       window, in either order.
+     - a late or inverted discriminator passes
+     - The rise must come first, within a few ns of the EMF crossing the
+       threshold, and the fall after the EMF crosses back.
+     - tests of edges.py with inverted and late outputs
+   * - DR-15
+     - The measure lines of bw, disp, trip, iin and recovery had no
+       known-answer check.
+     - measures without tests
+     - Each bench's measure lines live in an include file that a check
+       deck of known answer also runs.
+     - tests/ (check decks and the test that each bench includes them)
+   * - DR-16
+     - At ff_cold under a 100 pe pulse the replica Q4 of channels 3 and 4
+       reached Vce 1.47 V; the pad clamp's cascode gate rose with vdda.
+     - device past its rating
+     - See section 2.
+     - stress (vce_max_v, every corner)
+   * - DR-17
+     - A level shifter's latch node fell to -0.48 V when its input fell:
+       3.78 V (tt) and 4.11 V (ff_cold) of PMOS Vgs.
+     - device over its rating
+     - See section 2.
+     - stress (hv_vgs_max_v, every corner)
+   * - DR-18
+     - One whole-circuit transient took 13 minutes; CI took 55 to 68
+       minutes.
+     - degrades (CI)
+     - Whole-circuit decks keep a short wake, a step ceiling only around
+       the edges and only the measured nodes.
+     - CI's time, printed by .ci/run; the README's table of bench times
+
 2. Runs
 =======
 

@@ -287,6 +287,33 @@ The PMOS that a drives then sees 3.78 V from gate to source (3.6 V allowed);
 at ff_cold, with vdda at 3.6 V, any undershoot at all exceeds the row. Not
 yet fixed; hv_vgs_max stands in signoff/pending.
 
+## Corners and mismatch
+
+**Five-way route short of the dispersion budget.** Timed from the source
+EMF, the dispersion at tt was 528 ps (disp, schematic, old gates), and the
+plan asks the five-way route for 600 MHz or more at ss_hot. bw at ss_cold
+(schematic) answered how the route's time constant is made up: gates 1.5
+times wider gave 690 MHz against 755, gates 0.75 times as wide 769 MHz, a
+pad clamp a quarter as wide 756 MHz, no secondary clamp 762 MHz. The gates'
+own on-resistance times their terminal capacitance sets the route, so size
+cannot help. Fix: the PMOS wells of every gate sit at vw, 0.7 vdda (about
+2.1 V), from an rhigh divider held by 1.35 pF, which lowers |Vth| from
+about 1.0 to 0.7 V at the 1.8 V baseline. bw at ss_cold rose to 868 MHz
+and disp at tt fell to 469 ps (schematic).
+
+**Mismatch samples without an operating point.** Of the first 11 samples
+of trip at tt, 5 stopped before the transient, 'trouble with' the pad's
+first secondary-clamp follower, the same failure as every whole-analog
+deck at ss_hot. With the pad's start levels in the analog fixture (see the
+operating point at ss_hot above) every sample ran to its end.
+
+**Hysteresis stage's fold.** The cross-coupled pair of dfo_hyst had a loop
+gain of 2.2 to 2.7, so the stage snapped over 25 to 35 mV at its input,
+where a slow ramp stopped ngspice. Its tail is now 4 units (44 uA), a loop
+gain of 1.5 to 1.8: still regenerative, with a narrower fold. The chain's
+hysteresis at its input is 0.08 to 0.11 mV over the eight crossed corners
+(benches/blocks/disc_trip.sp), and disp at tt moved by 1 ps.
+
 ## Drawn core (dfo_core)
 
 **Resistor pieces short by 6 %.** The first layout drew each rppd as
