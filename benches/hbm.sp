@@ -4,12 +4,15 @@ hbm: 1 kV human-body model on the pad, chip unpowered
 * ==========================================================================
 *
 * The tester is 100 pF charged to +-1 kV, discharged through 5 uH and
-* 1.5 kohm (10-90 % rise about 7 ns, 0.67 A peak).  Four copies of the pad
-* and the rail clamp take the four zaps at once: pad to vss, positive and
+* 1.5 kohm (10-90 % rise about 7 ns, 0.67 A peak).  Six copies of the pad
+* and the rail clamp take six zaps at once: pad to vss, positive and
 * negative, with vdda floating, and pad to vdda, positive and negative,
-* with vss floating.  Every node starts at 0 V (uic), as in handling; the
-* floating rail carries 10 pF for the rest of the chip, and fan the five
-* routes' 0.4 pF.
+* with vss floating, as in handling; and pad to vss, positive and negative,
+* with vdda held at the corner's supply through 1 ohm, as on a powered board.
+* A floating rail carries 10 pF for the rest of the chip, and fan the five
+* routes' 0.4 pF.  The charged capacitor is drawn as an uncharged one behind
+* a 1 kV step at 100 ns, which gives the same discharge and lets every copy
+* start from its operating point.
 *
 * Behind the secondary clamp, fan reaches hv gates (transmission gates,
 * their gates held at vss or vdda by unpowered drivers) and, through a
@@ -21,7 +24,8 @@ hbm: 1 kV human-body model on the pad, chip unpowered
 * Tester and device under test, one copy per zap
 * --------------------------------------------------------------------------
 .subckt zap pad vdda vss polarity=1
-chbm  src   0     100p  ic={polarity*1000}
+vzap  chg   0     pwl(0 0 100n 0 100.1n {polarity*1000})
+chbm  chg   src   100p
 lhbm  src   ser   5u
 rhbm  ser   pad   1.5k
 xpad  pad   fan   vdda  vss  dfo_pad
@@ -36,11 +40,19 @@ xz2    p2  d2  0   zap  polarity=-1
 * pad to vdda, vss floating
 xz3    p3  0   s3  zap  polarity=1
 xz4    p4  0   s4  zap  polarity=-1
+* pad to vss, vdda powered
+vsup   sup 0   {vdd}
+rsup5  sup d5  1
+rsup6  sup d6  1
+xz5    p5  d5  0   zap  polarity=1
+xz6    p6  d6  0   zap  polarity=-1
 
-.options method=gear reltol=1e-3
+* A floating rail has no DC path but its junctions; 1 Tohm to ground on
+* every node gives it one (3.6 pA at most).
+.options method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
-tran 0.1n 1u 0 0.5n uic
+tran 0.1n 1.1u 0 0.5n
 
 * worst over each zap of the three stresses
 let worst = 0
@@ -56,7 +68,13 @@ let vbe3  = (v(s3) - v(xz3.fan))/1.0
 let gate7 = abs(v(xz4.fan) - v(s4))/3.6
 let gate8 = abs(v(xz4.fan))/3.6
 let vbe4  = (v(s4) - v(xz4.fan))/1.0
-foreach s gate1 gate2 vbe1 gate3 gate4 vbe2 gate5 gate6 vbe3 gate7 gate8 vbe4
+let gate9  = abs(v(xz5.fan))/3.6
+let gate10 = abs(v(xz5.fan) - v(d5))/3.6
+let vbe5   = -v(xz5.fan)/1.0
+let gate11 = abs(v(xz6.fan))/3.6
+let gate12 = abs(v(xz6.fan) - v(d6))/3.6
+let vbe6   = -v(xz6.fan)/1.0
+foreach s gate1 gate2 vbe1 gate3 gate4 vbe2 gate5 gate6 vbe3 gate7 gate8 vbe4 gate9 gate10 vbe5 gate11 gate12 vbe6
   let m = vecmax($s)
   echo "ratio_$s = $&m"
   if m gt worst
