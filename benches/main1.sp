@@ -34,6 +34,7 @@ vt4    t4    0 1.6
 
 .options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 50p {tstop} 0 100p
+.save emf vddl t0 out0 t1 out1 t2 out2 t3 out3 t4 out4 vdda i(vdda) i(vddl)
 
 .meas tran power_mw  avg par('-1e3*(v(vdda)*i(vdda) + v(vddl)*i(vddl))') from=760n to=795n
 
