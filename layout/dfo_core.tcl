@@ -44,7 +44,9 @@ proc stack {x y lo hi {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
 # Each row of devices drops its terminals to one horizontal Metal4 trunk a
 # net in the band beside it.  Rows above a band drop on Metal3, rows below
 # it on Metal5, so no two drops of a band can meet.  Trunks of one net in
-# different bands are joined by Metal3 links at the cell's left.
+# different bands are joined by Metal3 links at the cell's left.  A track
+# written =vss or =vdda is a shield: a supply trunk that takes no drop and
+# runs the band's whole length between a threshold net and its neighbours.
 # band NAME y0 NETS: trunks bottom to top above a substrate-tie strip
 proc band {name y0 nets} {
     global bands trunk_pitch
@@ -66,6 +68,24 @@ proc trunk_y {name net} {
     return [expr {[dict get $bands $name y0] + 1.0 + ($first + $last) / 2.0 * $trunk_pitch + $trunk_width / 2}]
 }
 
+# heights of the shield tracks of a supply in a band
+proc shield_ys {name net} {
+    global bands trunk_pitch trunk_width
+    set ys {}
+    foreach i [lsearch -all -exact [dict get $bands $name nets] =$net] {
+        lappend ys [expr {[dict get $bands $name y0] + 1.0 + $i * $trunk_pitch + $trunk_width / 2}]
+    }
+    return $ys
+}
+
+# the trunk and the shields of a net in a band
+proc all_ys {name net} {
+    global bands
+    set ys [shield_ys $name $net]
+    if {[lsearch -exact [dict get $bands $name nets] $net] >= 0} { lappend ys [trunk_y $name $net] }
+    return $ys
+}
+
 proc trunk_half {name net} {
     global trunk_pitch trunk_width
     lassign [trunk_slots $name $net] first last
@@ -79,20 +99,26 @@ proc row {name dir} {
     set row_dir  $dir
 }
 
-# terminal on metal lvl at (x, y) to its net's trunk
-proc term {net x y lvl {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
+# terminal on metal lvl at (x, y) to its net's trunk; a drop that would run
+# beside its neighbour's steps dx aside first
+proc term {net x y lvl {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4} {dx 0}} {
     global row_band row_dir drop_width reach
     set yt [trunk_y $row_band $net]
-    dict lappend reach "$row_band $net" $x
+    set xd [expr {$x + $dx}]
+    dict lappend reach "$row_band $net" $xd
     set half [expr {$drop_width / 2}]
+    set metal [expr {$row_dir eq "down" ? "metal3" : "metal5"}]
     if {$row_dir eq "down"} {
         if {$lvl < 3} { stack $x $y $lvl 3 $vw $vh $m2w $m2h }
-        rect metal3 [expr {$x - $half}] [expr {$yt - 0.2}] [expr {$x + $half}] [expr {$y + 0.15}]
-        pad via3 $x $yt 0.3 0.3
+        rect metal3 [expr {$xd - $half}] [expr {$yt - 0.2}] [expr {$xd + $half}] [expr {$y + 0.15}]
+        pad via3 $xd $yt 0.3 0.3
     } else {
         stack $x $y $lvl 5 $vw $vh $m2w $m2h
-        rect metal5 [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$yt + 0.2}]
-        pad via4 $x $yt 0.3 0.3
+        rect metal5 [expr {$xd - $half}] [expr {$y - 0.15}] [expr {$xd + $half}] [expr {$yt + 0.2}]
+        pad via4 $xd $yt 0.3 0.3
+    }
+    if {$dx != 0} {
+        rect $metal [expr {min($x, $xd) - $half}] [expr {$y - 0.15}] [expr {max($x, $xd) + $half}] [expr {$y + 0.15}]
     }
 }
 
@@ -104,8 +130,8 @@ proc port_label {net x y layer} {
 
 # ---------------------------------------------------------------- devices
 # hv MOS of nf fingers of width w at origin (x, y); even stripes are D.
-# Returns the x just past the device.
-proc mos {name type w l nf x y d g s} {
+# The source's drop may step sjog aside.  Returns the x just past the device.
+proc mos {name type w l nf x y d g s {sjog 0}} {
     global row_dir
     set p [sg13g2::${type}_defaults]
     foreach {key value} [list w $w l $l nf $nf guard 0 conn_gates 1 \
@@ -143,7 +169,7 @@ proc mos {name type w l nf x y d g s} {
         }
     }
     term $d [expr {$x + $x0}] $ya 1
-    term $s [expr {$x + $x0 + $pitch}] $yb 1
+    term $s [expr {$x + $x0 + $pitch}] $yb 1 0.3 0.3 0.4 0.4 $sjog
 
     # gate: strip nearest the band, carried out past the first stripe
     set yg [expr {$row_dir eq "down" ? $y + $gb : $y + $gt}]
@@ -185,7 +211,10 @@ proc poly_res {type name w l n x y a b} {
 proc npn {cx cy c b e} {
     box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
     getcell npn13G2 child 0 0 parent [snap $cx] [snap $cy]
-    term $b [expr {$cx - 0.7}] [expr {$cy - 1.14}] 1 0.3 0.22 0.7 0.22
+    # base strip carried 1 um out on Metal1, its via stack clear of the
+    # emitter's Metal2, and its drop 2.2 um from the emitter's
+    rect metal1 [expr {$cx - 1.95}] [expr {$cy - 1.26}] [expr {$cx - 0.9}] [expr {$cy - 1.02}]
+    term $b [expr {$cx - 1.75}] [expr {$cy - 1.14}] 1 0.3 0.22 0.7 0.22 -0.45
     term $e $cx [expr {$cy - 0.005}] 2
     term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22
 }
@@ -212,9 +241,7 @@ proc trunks {x2 ports links full} {
         set xs [expr {0.6 + $column * $link_pitch}]
         dict set link_x $net $xs
         set ys {}
-        dict for {name info} $bands {
-            if {[lsearch -exact [dict get $info nets] $net] >= 0} { lappend ys [trunk_y $name $net] }
-        }
+        dict for {name info} $bands { lappend ys {*}[all_ys $name $net] }
         set ys [lsort -real $ys]
         rect metal3 [expr {$xs - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$xs + 0.15}] [expr {[lindex $ys end] + 0.2}]
         foreach yt $ys { pad via3 $xs $yt 0.3 0.3 }
@@ -224,6 +251,13 @@ proc trunks {x2 ports links full} {
     # thr trunk run on to the right margin
     dict for {name info} $bands {
         foreach net [lsort -unique [dict get $info nets]] {
+            if {[string index $net 0] eq "="} {
+                set x1 [expr {[dict get $link_x [string range $net 1 end]] - 0.2}]
+                foreach yt [shield_ys $name [string range $net 1 end]] {
+                    rect metal4 $x1 [expr {$yt - $trunk_width / 2}] $x2 [expr {$yt + $trunk_width / 2}]
+                }
+                continue
+            }
             set yt [trunk_y $name $net]
             set half [trunk_half $name $net]
             if {[lsearch -exact $ports $net] >= 0} {
@@ -253,18 +287,18 @@ proc draw_pair {} {
     select top cell
 
     set ports {in thr a1p a1n nb pb vdda vss}
-    set links {in thr vss vdda a1p a1n c1 c2 c3 c4 e e3 e4 bi bt d3 d4 s3 s4 r3 r4 ds}
+    set links {thr vss bt vdda in bi e e3 e4 c1 c4 c2 c3 a1p a1n d3 d4 s3 s4 r3 r4 ds}
     set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
 
     # vertical plan, bottom up
     set yF 0.5
-    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p a1n vdda vdda pb d3 d4 s3 s4 bi bt in thr vss vss}]
+    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n bi bt vdda vdda vdda vss vss vss e e3 e4 c1 c2 c3 c4}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n vdda vdda vdda bt vss vss vss bi e e3 e4 c1 c4 c2 c3}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
-    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in thr e e3 e4 c1 c2 c3 c4 vss vss}]
+    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in e e3 e4 c1 c4 c2 c3 vss vss thr vdda}]
     set yAo [expr {$top1 + 1.2 + 3.33}]
 
     # npn rows
@@ -343,7 +377,7 @@ proc draw_pair {} {
     term vdda [expr {$xr - 1.2}] $yt 1
 
     foreach name {b1 b2 b3} { ptap_strip $name $x0 [expr {$xr + 0.4}] }
-    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b2 vdda} {b3 vdda}}
+    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b1 vdda} {b2 vdda} {b3 vdda}}
 
     # supply spines: 4 um of Metal5 at the port edge over every supply trunk,
     # so that no tail's source sits behind a long narrow wire
@@ -351,11 +385,13 @@ proc draw_pair {} {
     foreach {net x1 x2} {vss 0.2 4.2 vdda 4.6 8.6} {
         rect metal5 $x1 0 $x2 $top
         dict for {name info} $bands {
-            if {[lsearch -exact [dict get $info nets] $net] < 0} continue
-            set yt [trunk_y $name $net]
-            set rows [expr {int(([trunk_half $name $net] * 2 - 0.3) / 0.6) + 1}]
-            for {set r 0} {$r < $rows} {incr r} {
-                set yv [expr {$yt + ($r - ($rows - 1) / 2.0) * 0.6}]
+            set yvs [shield_ys $name $net]
+            if {[lsearch -exact [dict get $info nets] $net] >= 0} {
+                set yt [trunk_y $name $net]
+                set rows [expr {int(([trunk_half $name $net] * 2 - 0.3) / 0.6) + 1}]
+                for {set r 0} {$r < $rows} {incr r} { lappend yvs [expr {$yt + ($r - ($rows - 1) / 2.0) * 0.6}] }
+            }
+            foreach yv $yvs {
                 for {set xv [expr {$x1 + 0.45}]} {$xv < $x2 - 0.3} {set xv [expr {$xv + 0.6}]} {
                     pad via4 $xv $yv 0.3 0.3
                 }
@@ -391,6 +427,12 @@ proc trunks_fit {x1 x2 left right} {
     set half [expr {$trunk_width / 2}]
     dict for {name info} $bands {
         foreach net [dict get $info nets] {
+            if {[string index $net 0] eq "="} {
+                foreach yt [shield_ys $name [string range $net 1 end]] {
+                    rect metal4 $x1 [expr {$yt - $trunk_width / 2}] $x2 [expr {$yt + $trunk_width / 2}]
+                }
+                continue
+            }
             set xs {}
             if {[dict exists $reach "$name $net"]} { set xs [dict get $reach "$name $net"] }
             set lo [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] - 0.3 : $x2}]
@@ -406,9 +448,10 @@ proc trunks_fit {x1 x2 left right} {
 
 # ---------------------------------------------------------------- switches
 # One T-switch, drawn once with its trunks: fan on the axis y = 0, three
-# tracks above it left free for route 0, then its own.  Routes 2 to 4 are
-# its mirror images about the fan-out node, so all four have equal wiring.
-set tswitch_nets {fan free1 free2 free3 serb ser iso m in thr vw pb vdda vss}
+# tracks above it for route 0 (in0, a vss shield, thr0), then its own, thr
+# between vdda and vss.  Routes 2 to 4 are its mirror images about the
+# fan-out node, so all four have equal wiring.
+set tswitch_nets {fan free1 =vss free3 serb ser iso m in vdda thr vss vw pb}
 
 proc draw_tswitch {} {
     global bands reach tswitch_nets
@@ -421,17 +464,17 @@ proc draw_tswitch {} {
     row axis down
     set x 1.0
     foreach spec {
-        {park  sg13_hv_nmos 2 0.45 1 in  iso  thr}
+        {park  sg13_hv_nmos 2 0.45 1 in  iso  thr 1.0}
         {tgb_p sg13_hv_pmos 2 0.4  9 m   serb in }
         {tgb_n sg13_hv_nmos 2 0.45 3 m   ser  in }
         {shunt sg13_hv_nmos 2 0.45 1 m   iso  vss}
         {tga_n sg13_hv_nmos 2 0.45 3 fan ser  m  }
         {tga_p sg13_hv_pmos 2 0.4  9 fan serb m  }} {
-        lassign $spec part type w l nf d g s
+        lassign $spec part type w l nf d g s sjog
         if {$type eq "sg13_hv_pmos"} {
             set x [expr {[pmos_tied $part $w $l $nf $x $y $d $g $s vw] + 2.0}]
         } else {
-            set x [expr {[mos $part $type $w $l $nf $x $y $d $g $s] + 1.6}]
+            set x [expr {[mos $part $type $w $l $nf $x $y $d $g $s [expr {$sjog eq "" ? 0 : $sjog}]] + 1.6}]
         }
     }
     set width [expr {$x + 1.0}]
@@ -563,8 +606,9 @@ proc draw_core {} {
     }
 
     # pairs beside their switches, gutters between
-    set left_nets  {in1 thr1 in2 thr2 pb vdda vss}
-    set right_nets {in3 thr3 in4 thr4 in0 thr0 pb vdda vss}
+    # threshold gutters apart from the inputs', past the supplies
+    set left_nets  {in1 in2 pb vdda thr1 thr2 vss}
+    set right_nets {in3 in4 in0 pb vdda thr3 thr4 vss thr0 vss}
     set xl [expr {-$half - $sw - (0.8 + [llength $left_nets] * 0.7 + 1.0) - $pw}]
     set xr [expr {$half + $sw + 0.8 + [llength $right_nets] * 0.7 + 1.0}]
     dict set places p1 [list $xl 1.0 1 0 $pair_box]
@@ -586,9 +630,9 @@ proc draw_core {} {
         set net [lindex $tswitch_nets $i]
         if {$i == 1} {
             set net in0
-        } elseif {$i == 2} {
+        } elseif {$i == 3} {
             set net thr0
-        } elseif {[lsearch -exact {vw pb vdda vss} $net] < 0} {
+        } elseif {[lsearch -exact {vw pb vdda vss =vss} $net] < 0} {
             set net spare$i
         }
         lappend lower $net
@@ -602,7 +646,7 @@ proc draw_core {} {
     set x [expr {-$half + 1.2}]
     set x [expr {[mos r0_tg_n sg13_hv_nmos 2 0.45 3 $x $y0 fan ser0 in0] + 1.6}]
     set x [expr {[pmos_tied r0_tg_p 2 0.4 9 $x $y0 fan serb0 in0 vw] + 2.0}]
-    set x [expr {[mos r0_park sg13_hv_nmos 2 0.45 1 $x $y0 in0 iso0 thr0] + 1.6}]
+    set x [expr {[mos r0_park sg13_hv_nmos 2 0.45 1 $x $y0 in0 iso0 thr0 1.5] + 1.6}]
     if {$x > $half - 3.5} { error "route 0 is wider than the gap between the switches" }
     ptap_strip core [expr {-$half + 1.0}] [expr {$half - 1.0}] [expr {-($band_top + 0.3)}]
     set right_edge [expr {$half + $sw}]
@@ -615,6 +659,9 @@ proc draw_core {} {
         set xs [dict get $reach "core $net"]
         rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[trunk_y core $net] - 0.2}] \
                     $right_edge [expr {[trunk_y core $net] + 0.2}]
+    }
+    foreach y [shield_ys core vss] {
+        rect metal4 [expr {-$half - 0.1}] [expr {$y - 0.2}] [expr {$half + 0.1}] [expr {$y + 0.2}]
     }
     set route0_reach $reach
 
@@ -688,7 +735,9 @@ proc draw_core {} {
                     lappend points [list $right_edge [trunk_y core $base$r]]
                 } else {
                     set bands $switch_bands
-                    lappend points [at_cell [dict get $places s$r] 0 [trunk_y axis $base]]
+                    foreach y [concat [trunk_y axis $base] [shield_ys axis $base]] {
+                        lappend points [at_cell [dict get $places s$r] 0 $y]
+                    }
                 }
             }
             set bands $pair_bands
