@@ -209,12 +209,23 @@ proc poly_res {type name w l n x y a b} {
 
 # one npn13G2 of the kit at its centre (cx, cy); c b e nets
 proc npn {cx cy c b e} {
+    global row_band row_dir
     box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
     getcell npn13G2 child 0 0 parent [snap $cx] [snap $cy]
     # base strip carried 1 um out on Metal1, its via stack clear of the
     # emitter's Metal2, and its drop 2.2 um from the emitter's
     rect metal1 [expr {$cx - 1.95}] [expr {$cy - 1.26}] [expr {$cx - 0.9}] [expr {$cy - 1.02}]
     term $b [expr {$cx - 1.75}] [expr {$cy - 1.14}] 1 0.3 0.22 0.7 0.22 -0.45
+    # vss shield between the base's drop and the emitter's, to the vss trunk
+    set xs [expr {$cx - 1.1}]
+    set yv [trunk_y $row_band vss]
+    if {$row_dir eq "down"} {
+        rect metal3 [expr {$xs - 0.15}] [expr {$yv - 0.2}] [expr {$xs + 0.15}] [expr {$cy + 0.15}]
+        pad via3 $xs $yv 0.3 0.3
+    } else {
+        rect metal5 [expr {$xs - 0.15}] [expr {$cy - 1.3}] [expr {$xs + 0.15}] [expr {$yv + 0.2}]
+        pad via4 $xs $yv 0.3 0.3
+    }
     term $e $cx [expr {$cy - 0.005}] 2
     term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22
 }
@@ -464,7 +475,7 @@ proc draw_tswitch {} {
     row axis down
     set x 1.0
     foreach spec {
-        {park  sg13_hv_nmos 2 0.45 1 in  iso  thr 1.0}
+        {park  sg13_hv_nmos 2 0.45 1 in  iso  thr 0.6}
         {tgb_p sg13_hv_pmos 2 0.4  9 m   serb in }
         {tgb_n sg13_hv_nmos 2 0.45 3 m   ser  in }
         {shunt sg13_hv_nmos 2 0.45 1 m   iso  vss}
