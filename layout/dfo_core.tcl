@@ -298,6 +298,9 @@ proc draw_pair {} {
     select top cell
 
     set ports {in thr a1p a1n nb pb vdda vss}
+    # thr and its follower bt run between supplies in every band and among
+    # the links, apart from in and the nets that follow it (e, e3, e4, c1,
+    # c4, bi): the threshold node is held only by its capacitor
     set links {thr vss bt vdda in bi e e3 e4 c1 c4 c2 c3 a1p a1n d3 d4 s3 s4 r3 r4 ds}
     set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
 
