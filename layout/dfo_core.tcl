@@ -263,7 +263,8 @@ proc trunks {x2 ports links full} {
     dict for {name info} $bands {
         foreach net [lsort -unique [dict get $info nets]] {
             if {[string index $net 0] eq "="} {
-                set x1 [expr {[dict get $link_x [string range $net 1 end]] - 0.2}]
+                set x1 [expr {[lsearch -exact $ports [string range $net 1 end]] >= 0 ? 0 :
+                              [dict get $link_x [string range $net 1 end]] - 0.2}]
                 foreach yt [shield_ys $name [string range $net 1 end]] {
                     rect metal4 $x1 [expr {$yt - $trunk_width / 2}] $x2 [expr {$yt + $trunk_width / 2}]
                 }
@@ -301,18 +302,18 @@ proc draw_pair {} {
     # thr and its follower bt run between supplies in every band and among
     # the links, apart from in and the nets that follow it (e, e3, e4, c1,
     # c4, bi): the threshold node is held only by its capacitor
-    set links {thr vss bt vdda in bi e e3 e4 c1 c4 c2 c3 a1p a1n d3 d4 s3 s4 r3 r4 ds}
+    set links {thr vss bt vdda in bi e e3 e4 c1 a1p c3 c4 a1n c2 d3 d4 s3 s4 r3 r4 ds}
     set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
 
     # vertical plan, bottom up
     set yF 0.5
-    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
+    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p =vdda a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb a1p a1n vdda vdda vdda bt vss vss vss bi e e3 e4 c1 c4 c2 c3}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi e e3 e4 c1 c3 =vss c4 c2}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
-    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in e e3 e4 c1 c4 c2 c3 vss vss thr vdda}]
+    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in e e3 e4 c1 c3 =vss c4 c2 vss vss thr vdda}]
     set yAo [expr {$top1 + 1.2 + 3.33}]
 
     # npn rows
