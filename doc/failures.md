@@ -346,3 +346,23 @@ supply trunks of each pair span two or three tracks, a 4 um Metal5 spine
 at each pair's port edge takes every supply trunk, the spines run down
 each column of pairs, and vss joins them across the top on Metal5 and vdda
 across the bottom on TopMetal1.
+
+**Threshold trunks beside the input.** Each band drew its trunks in the
+order the nets came up, so thr_k ran beside in_k in the npn band, the
+followers' band and the T-switch band, and beside the common emitter e
+over the whole pair; the gutters and the left links put thr_k and in_k on
+adjacent lines, and the park switches' in and thr drops ran side by side.
+The extracted core (`signoff extract`) coupled thr0 to in0 by 42 fF, thr1
+to thr4 to their inputs by 26 fF, and every thr_k to e by 20 fF and to e3
+by 8 fF. The threshold node is held only by its 0.6 pF capacitor and
+1 kohm outside, so an input step kicked it, and the disp bench at tt gave
+853 ps on the extracted core (700 ps allowed; channel 0 worst). Fix:
+thr and its follower bt run between a vss and a vdda trunk in every band
+and among the links, with shield tracks (=vss, =vdda) where a band has no
+supply beside them; the gutters take thr_k past the supplies; each npn's
+base drop steps 2.2 um clear of its emitter's with a vss drop between; the
+park switches' thr drops step aside. The coupling of thr_k to in_k, e,
+e3, e4, c1, c4, bi, fan or m_k is now 1.5 fF or less for every channel,
+and a1p and a1n, which coupled by 15 fF, have a vdda track between them.
+The disp bench at tt on the extracted core then gave 618 ps (111 ps from
+in_k crossing thr_k, chain_dispersion_ps; 853 and 81 ps before).
