@@ -46,7 +46,7 @@ proc stack {x y lo hi {vw 0.3} {vh 0.3} {m2w 0.4} {m2h 0.4}} {
 # it on Metal5, so no two drops of a band can meet.  Trunks of one net in
 # different bands are joined by Metal3 links at the cell's left.  A track
 # written =vss or =vdda is a shield: a supply trunk that takes no drop and
-# runs the band's whole length between a threshold net and its neighbours.
+# runs the band's whole length between two nets that must not couple.
 # band NAME y0 NETS: trunks bottom to top above a substrate-tie strip
 proc band {name y0 nets} {
     global bands trunk_pitch
@@ -305,7 +305,8 @@ proc draw_pair {} {
     set links {thr vss bt vdda in bi e e3 e4 c1 a1p c3 c4 a1n c2 d3 d4 s3 s4 r3 r4 ds}
     set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
 
-    # vertical plan, bottom up
+    # vertical plan, bottom up; a supply track also parts a1p from a1n, and
+    # the collectors of one phase (c1 c3) from the other's (c4 c2)
     set yF 0.5
     set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p =vdda a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
