@@ -5,10 +5,10 @@ iin: static input current change between output states, both ranges
 * run is one-to-one and moves thr0 (route 0); the second is five-way and
 * moves thr1 (the T-switch route 1) while the other thresholds sit 200 mV
 * above the input.  Each state lasts 80 ns and the current is averaged
-* over its last 20 ns; the change from the 20 ns before is printed as
-* settle_na.  The first decision after the operating point drifted by
-* 3 nA for 100 ns at tt, where later ones settle within 60 ns, so the
-* states are measured after one unmeasured toggle (0 to 120 ns).
+* over its last 20 ns; the largest change from the 20 ns before is
+* printed as settle_na.  The -200 mV state lasts 200 ns: after the 400 mV
+* step into it the input current was still moving by 25 nA in 20 ns at
+* 60 to 80 ns (tt).
 * ----------------------------------------------------------------------------
 .include analog_fixture.inc
 .param five=0
@@ -16,11 +16,10 @@ iin: static input current change between output states, both ranges
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
 
-* thresholds: the toggle, then +200, -200, +50, -50, +10, -10 mV about
-* the input, then the 1/3 pe threshold for the quiescent pair of states
-vtm    tm    0 pwl(0 1.8 40n 1.8 42n 1.4 120n 1.4 122n 1.8 200n 1.8 202n 1.4 280n 1.4
-+                  282n 1.65 360n 1.65 362n 1.55 440n 1.55 442n 1.61 520n 1.61 522n 1.59
-+                  600n 1.59 602n {1.8-0.04/3})
+* thresholds: +200, -200, +50, -50, +10, -10 mV about the input, then
+* the 1/3 pe threshold for the quiescent pair of states
+vtm    tm    0 pwl(0 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55
++                  442n 1.61 520n 1.61 522n 1.59 600n 1.59 602n {1.8-0.04/3})
 vtf    tf    0 1.8
 bt0    t0    0 v = v(tm)*(1 - {five}) + v(tf)*{five}
 
@@ -37,26 +36,27 @@ xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog 
 
 * Each run starts with every threshold above the input, where each chain's
 * p side sits at vdda and its n side one load drop (0.31 V) below, and a
-* channel powered down sits at vdda.  These levels seed the operating
-* point, which with the replica steered the wrong way did not converge at
-* ss_cold without them.
-.nodeset v(xa.xana.a1p0)={vdd} v(xa.xana.a1n0)={vdd-0.31}
+* channel powered down sits at vdda.  The operating point is found with
+* these nodes held there, and they are let go at the start: with the
+* replica steered the wrong way it did not converge at ss_cold and
+* ff_cold otherwise, nor at ff_cold with them only as .nodeset.
+.ic v(xa.xana.a1p0)={vdd} v(xa.xana.a1n0)={vdd-0.31}
 +        v(xa.xana.xd0.g1p)={vdd} v(xa.xana.xd0.g1n)={vdd-0.31}
 +        v(xa.xana.xd0.g2p)={vdd} v(xa.xana.xd0.g2n)={vdd-0.31}
 +        v(xa.xana.xd0.hp)={vdd}  v(xa.xana.xd0.hn)={vdd-0.31}
-.nodeset v(xa.xana.a1p1)={vdd} v(xa.xana.a1n1)={vdd-0.31*five}
+.ic v(xa.xana.a1p1)={vdd} v(xa.xana.a1n1)={vdd-0.31*five}
 +        v(xa.xana.xd1.g1p)={vdd} v(xa.xana.xd1.g1n)={vdd-0.31*five}
 +        v(xa.xana.xd1.g2p)={vdd} v(xa.xana.xd1.g2n)={vdd-0.31*five}
 +        v(xa.xana.xd1.hp)={vdd}  v(xa.xana.xd1.hn)={vdd-0.31*five}
-.nodeset v(xa.xana.a1p2)={vdd} v(xa.xana.a1n2)={vdd-0.31*five}
+.ic v(xa.xana.a1p2)={vdd} v(xa.xana.a1n2)={vdd-0.31*five}
 +        v(xa.xana.xd2.g1p)={vdd} v(xa.xana.xd2.g1n)={vdd-0.31*five}
 +        v(xa.xana.xd2.g2p)={vdd} v(xa.xana.xd2.g2n)={vdd-0.31*five}
 +        v(xa.xana.xd2.hp)={vdd}  v(xa.xana.xd2.hn)={vdd-0.31*five}
-.nodeset v(xa.xana.a1p3)={vdd} v(xa.xana.a1n3)={vdd-0.31*five}
+.ic v(xa.xana.a1p3)={vdd} v(xa.xana.a1n3)={vdd-0.31*five}
 +        v(xa.xana.xd3.g1p)={vdd} v(xa.xana.xd3.g1n)={vdd-0.31*five}
 +        v(xa.xana.xd3.g2p)={vdd} v(xa.xana.xd3.g2n)={vdd-0.31*five}
 +        v(xa.xana.xd3.hp)={vdd}  v(xa.xana.xd3.hn)={vdd-0.31*five}
-.nodeset v(xa.xana.a1p4)={vdd} v(xa.xana.a1n4)={vdd-0.31*five}
+.ic v(xa.xana.a1p4)={vdd} v(xa.xana.a1n4)={vdd-0.31*five}
 +        v(xa.xana.xd4.g1p)={vdd} v(xa.xana.xd4.g1n)={vdd-0.31*five}
 +        v(xa.xana.xd4.g2p)={vdd} v(xa.xana.xd4.g2n)={vdd-0.31*five}
 +        v(xa.xana.xd4.hp)={vdd}  v(xa.xana.xd4.hn)={vdd-0.31*five}

@@ -13,7 +13,7 @@ let dmax   = 0
 let drift  = 0
 
 * states: window end, distance of the threshold from the input (V), side
-compose im_to   values 200n 280n 360n 440n 520n 600n
+compose im_to   values 80n  280n 360n 440n 520n 600n
 compose im_mag  values 0.2  0.2  0.05 0.05 0.01 0.01
 compose im_side values 1    0    1    0    1    0
 let im_state = vector(6)*0

@@ -3,8 +3,7 @@
 * ============================================================================
 * The iin bench's sources and timing.  In place of the circuit a current
 * source draws a1..a8 nA in the one-to-one run's states and b1..b6 nA in
-* the five-way run's (the second and first state's currents in the toggle
-* before them), and PWLs stand for out0 and out1.  The states alternate
+* the five-way run's, and PWLs stand for out0 and out1.  The states alternate
 * threshold above, below, above ... the input, so each run's answer is the
 * largest |a_i - a_j| with i odd and j even.  The first run's sixth state
 * ramps by d6 nA over its last 40 ns, so its mean over the last 20 ns is
@@ -17,27 +16,23 @@
 .param hi0=1.2 lo0=0 hi1=1.2 lo1=0 d6=4 tstop=800n five=0
 
 vddl   vddl  0 1.2
-vtm    tm    0 pwl(0 1.8 40n 1.8 42n 1.4 120n 1.4 122n 1.8 200n 1.8 202n 1.4 280n 1.4
-+                  282n 1.65 360n 1.65 362n 1.55 440n 1.55 442n 1.61 520n 1.61 522n 1.59
-+                  600n 1.59 602n {1.8-0.04/3})
+vtm    tm    0 pwl(0 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55
++                  442n 1.61 520n 1.61 522n 1.59 600n 1.59 602n {1.8-0.04/3})
 vemf   emf   0 pwl(0 1.6 600n 1.6 602n 1.8 700n 1.8 702n 1.36)
 rsrc   emf   pad 50
 
 * input current, nA
-iin    pad   0   pwl(0 {ia(a2,b2)} 40n {ia(a2,b2)} 42n {ia(a1,b1)} 120n {ia(a1,b1)}
-+                    122n {ia(a1,b1)} 200n {ia(a1,b1)} 202n {ia(a2,b2)} 280n {ia(a2,b2)}
+iin    pad   0   pwl(0 {ia(a1,b1)} 80n {ia(a1,b1)} 82n {ia(a2,b2)} 280n {ia(a2,b2)}
 +                    282n {ia(a3,b3)} 360n {ia(a3,b3)} 362n {ia(a4,b4)} 440n {ia(a4,b4)}
 +                    442n {ia(a5,b5)} 520n {ia(a5,b5)} 522n {ia(a6,b6)} 560n {ia(a6,b6)}
 +                    600n {ia(a6+d6,b6)} 602n {ia(a7,b6)} 700n {ia(a7,b6)} 702n {ia(a8,b6)})
 .func ia(one, all) {1n*(one*(1 - five) + all*five)}
 
 * outputs: high while the threshold is above the input
-vo0    o0    0   pwl(0 {hi0} 40n {hi0} 41n {lo0} 120n {lo0} 121n {hi0} 200n {hi0} 201n {lo0}
-+                    280n {lo0} 281n {hi0} 360n {hi0} 361n {lo0} 440n {lo0} 441n {hi0}
-+                    520n {hi0} 521n {lo0} 701n {lo0} 702n {hi0})
-vo1    o1    0   pwl(0 {hi1} 40n {hi1} 41n {lo1} 120n {lo1} 121n {hi1} 200n {hi1} 201n {lo1}
-+                    280n {lo1} 281n {hi1} 360n {hi1} 361n {lo1} 440n {lo1} 441n {hi1}
-+                    520n {hi1} 521n {lo1})
+vo0    o0    0   pwl(0 {hi0} 80n {hi0} 81n {lo0} 280n {lo0} 281n {hi0} 360n {hi0} 361n {lo0}
++                    440n {lo0} 441n {hi0} 520n {hi0} 521n {lo0} 701n {lo0} 702n {hi0})
+vo1    o1    0   pwl(0 {hi1} 80n {hi1} 81n {lo1} 280n {lo1} 281n {hi1} 360n {hi1} 361n {lo1}
++                    440n {lo1} 441n {hi1} 520n {hi1} 521n {lo1})
 
 .tran 1n {tstop} 0 1n
 
