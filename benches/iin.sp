@@ -61,8 +61,11 @@ xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog 
 +        v(xa.xana.xd4.g2p)={vdd} v(xa.xana.xd4.g2n)={vdd-0.31*five}
 +        v(xa.xana.xd4.hp)={vdd}  v(xa.xana.xd4.hn)={vdd-0.31*five}
 
+* The time step may grow to 1 ns between the threshold's steps: against a
+* 100 ps ceiling every figure moved by under 0.02 nA at tt, and the run
+* took 7 minutes instead of 22.
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p 800n 0 100p
+.tran 50p 800n 0 1n
 
 .control
 .include iin_measure.inc

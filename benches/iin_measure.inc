@@ -7,7 +7,7 @@ set route = 0
 .include iin_run.inc
 alterparam five=1
 reset
-tran 50p 600n 0 100p
+tran 50p 600n 0 1n
 set route = 1
 .include iin_run.inc
 
