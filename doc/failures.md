@@ -365,4 +365,6 @@ park switches' thr drops step aside. The coupling of thr_k to in_k, e,
 e3, e4, c1, c4, bi, fan or m_k is now 1.5 fF or less for every channel,
 and a1p and a1n, which coupled by 15 fF, have a vdda track between them.
 The disp bench at tt on the extracted core then gave 618 ps (111 ps from
-in_k crossing thr_k, chain_dispersion_ps; 853 and 81 ps before).
+in_k crossing thr_k, chain_dispersion_ps; 853 and 81 ps before), 672 ps
+at ss_cold and 504 ps at ff_cold; at ss_hot its operating point does not
+converge, with the layout before as with this one.
