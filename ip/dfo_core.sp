@@ -54,13 +54,9 @@ xq2f  c2  thr e   vss npn13G2 Nx=1 selft=0
 xmt   e   nb  vss vss sg13_hv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=66u pd=66u   $ 16 units of the bias unit, Vdsat 0.2 V
 
 * base followers: gate levels one Vgs above each base
-* Each follower sits in its own n-well tied to its source.  With the well at
-* vdda, a 100 pe pulse that takes in to 0.6 V raised Vsg by 0.3 V, and the
-* replica's idle collector then stood 1.5 V above its emitter.  Half the
-* width gives back the quiescent levels of a follower with its well at vdda.
-xfi   vss in  bi  bi   sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ own well on its source: Vsg does not grow as in falls
+xfi   vss in  bi  vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ Vsg matches the cascode's Vgs
 xfis  bi  pb  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u  $ 10 uA
-xft   vss thr bt  bt   sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xft   vss thr bt  vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 xfts  bt  pb  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
 * cascodes: collectors sit at their bases
