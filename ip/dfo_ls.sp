@@ -11,17 +11,18 @@
 *   vss         ground
 *
 * hv NMOS pull-downs, each driven by its own lv inverter, under cross-coupled
-* hv PMOS loads.  Each internal node drives a two-stage hv buffer sized for
-* 250 fF.  Nothing conducts once the latch has flipped.
+* hv PMOS loads.  Each load has a series hv PMOS gated from the same side as
+* the pull-down below it, so it is left with only vdda - vddl of drive while
+* that node is pulled down, and full drive while the node rises.  Each
+* internal node drives a two-stage hv buffer sized for 250 fF.  Nothing
+* conducts once the latch has flipped.
 *
-* A latch node must stay between vss and vdda: the PMOS it drives sees any
-* excursion beyond them on top of vdda across its oxide.  The falling node
-* couples into the held one through the latch PMOS's gate, so the pull-down
-* drivers turn on fast and off slowly, and the two pull-downs overlap at each
-* edge; the latch PMOS are narrow, and pull-downs this wide need no series
-* limiter in the loads.  Each pull-down reaches its latch node through a
-* cascode whose gate sits at vddl, which takes the kick of the pull-down's
-* own gate edge on its source rather than on the latch node.
+* A latch node must never fall below vss: the PMOS it drives then sees more
+* than vdda across its oxide.  The falling side's edge couples into the other
+* node through the latch PMOS's gate, so the node being held must still be
+* held while the other falls.  The pull-downs' drivers therefore turn on fast
+* and off slowly (weak lv NMOS), so the two pull-downs overlap at each edge,
+* and the latch PMOS are narrow to couple little.
 
 .subckt dfo_ls in out outb vdda vddl vss
 
@@ -36,14 +37,14 @@ xg2p  g2   in   vddl vddl sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  
 xg2n  g2   in   vss  vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.05p  ad=0.05p  ps=0.98u pd=0.98u
 
 * pull-downs
-xmn1  na   g1   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u $ holds a while b falls
-xmn2  nb   g2   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u
-xmk1  a    vddl na   vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u $ cascode at vddl
-xmk2  b    vddl nb   vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u
+xmn1  a    g1   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u $ holds a while b falls
+xmn2  b    g2   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u
 
-* cross-coupled loads
-xmp1  a    b    vdda vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u $ narrow: little gate-drain charge
-xmp2  b    a    vdda vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+* cross-coupled loads with series limiters
+xms1  a1   in   vdda vdda sg13_hv_pmos w=0.6u  l=0.6u  ng=1 as=0.2p   ad=0.2p   ps=1.88u pd=1.88u $ limits the fight
+xmp1  a    b    a1   vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u $ narrow: little gate-drain charge
+xms2  b1   inb  vdda vdda sg13_hv_pmos w=0.6u  l=0.6u  ng=1 as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+xmp2  b    a    b1   vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
 * out follows b
 xo1n  ob   b    vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on b

@@ -307,7 +307,7 @@ each four times the single clamp's width so that a positive zap still finds
 its way (ip/dfo_pad.sp). The stress run at tt then gave 0.89 V of reverse Vbe
 and 1.37 V of Vce at most, and 2.62 V at most across any pad device's oxide.
 
-**Level shifter's latch node below ground.** In main5 and stress at tt
+**Level shifter's latch node below ground (open).** In main5 and stress at tt
 the node a of every level shifter falls to about -0.48 V at 490.6 ns, when the
 sequencer's iso lines fall, and the PMOS that a drives sees 3.78 V from gate
 to source (4.11 V at ff_cold; the row allows 3.6 V). A block deck of one
@@ -319,8 +319,28 @@ through xmp1's gate. Tried in that deck at ff_cold: cascodes alone -0.14 V;
 both pull-downs -0.026 V, with 16 um pull-downs -0.016 V, with 0.3 um latch
 PMOS -0.006 V. stress at ff_cold with that version gave 3.865 V: the held
 high node was now kicked 0.25 V above vdda by the wide pull-down's gate
-edge. Fix: each pull-down reaches its latch node through a cascode gated at
-vddl, and the loads' series limiters (whose gates also kicked the high node)
-are gone. The block deck then gives 3.63 V at most between the latch nodes
-at ff_cold (3.32 V at tt, 3.0 V at ss_cold and ss_hot), the lowest node
--6 mV, and a trip level of 0.60 V at ss_cold against vddl = 1.08 V.
+edge. A further version, with each pull-down reaching its latch node through
+a cascode gated at vddl and no series limiters in the loads, gave 3.63 V at
+most between the latch nodes at ff_cold in the block deck; with it the
+stress run at ff_cold gave 3.83 V, now at the T-switches' middle nodes (0.23
+V below vss at 510 ns, under TG PMOS gates at vdda), but bw at ss_hot lost
+its operating point again (source stepping failed), so it was not kept. The level shifter is the version with slow-off drivers, 16 um
+pull-downs and 0.3 um latch PMOS; its trip level is 0.62 V at ss_cold
+against vddl = 1.08 V, and its worst delay 3.4 ns at ss_hot (block deck).
+hv_vgs_max stays in signoff/pending.
+
+**Replica's Vce under a 100 pe pulse (open).** In stress at ff_cold the
+replica Q4 of channels 3 and 4 reaches 1.47 V of Vce at 950 ns (the plan
+allows 1.3 V). A five-way copy of the analog fixture at ff_cold (supplies
+ramped, 100 pe) showed how: while in_k sits near 0.6 V the steered replica
+tail cannot flow in Q4, and as in_k recovers the tail pulls e4 to 0.15 V
+within 1 ns, while c4 stays at about 1.6 V, because the base follower's
+well at vdda has raised its Vsg from 1.09 V to 1.39 V (body effect) and the
+cascode above Q4 carries almost no current. With the base followers in
+their own n-wells tied to their sources, and half as wide so that the
+quiescent levels stay (in core_iin at ss_hot: bi 2.655 V against 2.664 V,
+and 8.1 nA of input current change between thr = in +- 200 mV, as before),
+that deck gave 1.28 V at most on any npn of the
+pairs, against 1.50 V before. The whole circuit's operating point then
+failed in stress at ff_cold, so the change was taken back; the row stays
+in signoff/pending.
