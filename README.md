@@ -71,8 +71,22 @@ finish: its operating point did not converge, or ngspice stopped with
 not fully switched. (2) Five channels five-way, the largest; the ramp adds
 about 0.14 mV.
 
-The model's rows and the logic's OpenROAD flow rows have no figure yet; the
-hbm stretch row is not measured.
+The model's rows and the logic's OpenROAD flow rows have no figure yet.
+
+Later single-bench runs (`signoff sim`, schematic, one core each) of the
+pad with its 100 kohm keeper, the operating-point start levels of the analog
+fixture and the slow-off level shifter gave bw at every corner: 664 MHz
+five-way and 1970 MHz one-to-one at ss_hot, and the figures above at tt,
+ss_cold and ff_cold. They also measured the hbm row, now fed from the
+corner's supply: 5.53 at tt (stretch, not met). Their wall-clock times, with
+signoff's own preparation, are listed below; the whole-circuit decks are
+still far above the 5 minutes aimed at.
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bw, min | 1.7 | 5.1 | 1.1 | 1.8 |
+| hbm, min | 0.9 | | | |
+| main5, min | 10.0 | | | |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of that CI run, schematic) shows the source EMF of an 11 pe
