@@ -168,14 +168,42 @@ proc mos {name type w l nf x y d g s {sjog 0}} {
             rect metal2 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$last + 0.15}] [expr {$ys + 0.15}]
         }
     }
-    term $d [expr {$x + $x0}] $ya 1
-    term $s [expr {$x + $x0 + $pitch}] $yb 1 0.3 0.3 0.4 0.4 $sjog
+    foreach {net parity ys} [list $d 0 $ya $s 1 $yb] {
+        if {[dict exists $::risers $net]} {
+            riser $net [expr {$x + $x0}] $ys $nf $parity [expr {2 * $pitch}]
+        } elseif {$parity == 0} {
+            term $d [expr {$x + $x0}] $ya 1
+        } else {
+            term $s [expr {$x + $x0 + $pitch}] $yb 1 0.3 0.3 0.4 0.4 $sjog
+        }
+    }
 
     # gate: strip nearest the band, carried out past the first stripe
     set yg [expr {$row_dir eq "down" ? $y + $gb : $y + $gt}]
     rect metal1 [expr {$x + $gx - 0.2}] $yg [expr {$x + $x0 + 0.15}] [expr {$yg + 0.16}]
     term $g [expr {$x + $gx}] [expr {$yg + 0.08}] 1
     return $right
+}
+
+# A net of the npn rows leaves its MOS by a Metal5 riser straight up to its
+# trunk in the npn band, over the gap between two npn units of the row
+# below that band, instead of by a trunk in the MOS row's band
+set risers [dict create]
+proc riser {net xs0 ys nf parity step} {
+    global reach npn_cx0
+    set band [dict get $::risers $net]
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set xr [expr {$xs0 + $i / 2 * $step + $parity * $step / 2}]
+        set off [expr {fmod($xr - $npn_cx0 + 67.0, 6.7)}]
+        if {$off >= 1.25 && $off <= 3.95} break
+        set xr ""
+    }
+    if {$xr eq ""} { error "no stripe of $net clears the npn row" }
+    set yt [trunk_y $band $net]
+    stack $xr $ys 1 5
+    rect metal5 [expr {$xr - 0.15}] [expr {$ys - 0.15}] [expr {$xr + 0.15}] [expr {$yt + 0.2}]
+    pad via4 $xr $yt 0.3 0.3
+    dict lappend reach "$band $net" $xr
 }
 
 # poly resistor (rppd or rhigh) of total length l in n series pieces,
@@ -243,8 +271,9 @@ proc ptap_strip {band_name x1 x2 {y ""}} {
     pad via3 $xc $yt 0.3 0.3
 }
 
-# trunks of every band from the left edge (ports) or their link to x2
-proc trunks {x2 ports links full} {
+# trunks of every band from the left edge (ports), their link or their
+# first drop to x2; the nets in narrow are drawn at Metal4's least width
+proc trunks {x2 ports links full {narrow {}}} {
     global bands reach link_pitch trunk_width
     set half [expr {$trunk_width / 2}]
     set column 0
@@ -262,6 +291,7 @@ proc trunks {x2 ports links full} {
     # thr trunk run on to the right margin
     dict for {name info} $bands {
         foreach net [lsort -unique [dict get $info nets]] {
+            if {$net eq "."} continue
             if {[string index $net 0] eq "="} {
                 set x1 [expr {[lsearch -exact $ports [string range $net 1 end]] >= 0 ? 0 :
                               [dict get $link_x [string range $net 1 end]] - 0.2}]
@@ -272,12 +302,13 @@ proc trunks {x2 ports links full} {
             }
             set yt [trunk_y $name $net]
             set half [trunk_half $name $net]
+            if {[lsearch -exact $narrow $net] >= 0} { set half 0.1 }
             if {[lsearch -exact $ports $net] >= 0} {
                 set x1 0
             } elseif {[dict exists $link_x $net]} {
                 set x1 [expr {[dict get $link_x $net] - 0.2}]
             } else {
-                set x1 [expr {0.6 + [llength $links] * $link_pitch}]
+                set x1 [expr {[tcl::mathfunc::min {*}[dict get $reach "$name $net"]] - 0.3}]
             }
             set hi $x2
             if {[lsearch -exact $full "$name $net"] < 0 && [dict exists $reach "$name $net"]} {
@@ -300,21 +331,23 @@ proc draw_pair {} {
 
     set ports {in thr a1p a1n nb pb vdda vss}
     # thr and its follower bt run between supplies in every band and among
-    # the links, apart from in and the nets that follow it (e, e3, e4, c1,
-    # c4, bi): the threshold node is held only by its capacitor
-    set links {thr vss bt vdda in bi e e3 e4 c1 a1p c3 c4 a1n c2 d3 d4 s3 s4 r3 r4 ds}
+    # the links, apart from in and the nets that follow it (e3, e4, bi): the
+    # threshold node is held only by its capacitor.  e and c1..c4 rise
+    # straight to b1 and need no link
+    set links {thr vss bt vdda in bi e3 a1p e4 a1n d3 d4 s3 s4 r3 r4 ds}
     set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
 
     # vertical plan, bottom up; a supply track also parts a1p from a1n, and
-    # the collectors of one phase (c1 c3) from the other's (c4 c2)
+    # the collectors of one phase (c1 c3) from the other's (c4 c2).  An
+    # empty track (.) between two signal trunks of b1 halves their coupling
     set yF 0.5
     set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p =vdda a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi e e3 e4 c1 c3 =vss c4 c2}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi e3 e4}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
-    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in e e3 e4 c1 c3 =vss c4 c2 vss vss thr vdda}]
+    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in . e . e3 . e4 . c1 . c3 =vss c4 . c2 vss vss thr vdda}]
     set yAo [expr {$top1 + 1.2 + 3.33}]
 
     # npn rows
@@ -332,7 +365,9 @@ proc draw_pair {} {
     }
     set xmax [expr {$cx - 3.35}]
 
-    # row C: cascodes and tails, drops down to b2
+    # row C: cascodes and tails, drops down to b2, the npn rows' nets up to b1
+    set ::npn_cx0 [expr {$x0 + 3.35}]
+    set ::risers [dict create e b1 c1 b1 c2 b1 c3 b1 c4 b1]
     row b2 down
     set x $x0
     set x [expr {[mos xmt  sg13_hv_nmos 2 1    16 $x $yC e    nb vss] + 1.6}]
@@ -342,6 +377,8 @@ proc draw_pair {} {
     set x [expr {[mos xmc4 sg13_hv_nmos 2 0.45 10 $x $yC vdda bi c4 ] + 1.6}]
     set x [expr {[mos xmst sg13_hv_nmos 2 1    17 $x $yC vs   nb vss] + 1.6}]
     set xmax [expr {max($xmax, $x)}]
+
+    set ::risers [dict create]
 
     # row D: steering, drops up to b2
     row b2 up
@@ -395,7 +432,8 @@ proc draw_pair {} {
     term vdda [expr {$xr - 1.2}] $yt 1
 
     foreach name {b1 b2 b3} { ptap_strip $name $x0 [expr {$xr + 0.4}] }
-    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b1 vdda} {b2 vdda} {b3 vdda}}
+    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b1 vdda} {b2 vdda} {b3 vdda}} \
+        {a1p a1n c1 c2 c3 c4 e e3 e4 bi bt d3 d4 s3 s4 vs f3 f4 r3 r4 ds}
 
     # supply spines: 4 um of Metal5 at the port edge over every supply trunk,
     # so that no tail's source sits behind a long narrow wire
