@@ -189,15 +189,19 @@ proc mos {name type w l nf x y d g s {sjog 0}} {
 # trunk in the npn band, over the gap between two npn units of the row
 # below that band, instead of by a trunk in the MOS row's band
 set risers [dict create]
+set riser_xs {}
 proc riser {net xs0 ys nf parity step} {
-    global reach npn_cx0
+    global reach npn_cx0 riser_xs
     set band [dict get $::risers $net]
     for {set i $parity} {$i <= $nf} {incr i 2} {
         set xr [expr {$xs0 + $i / 2 * $step + $parity * $step / 2}]
         set off [expr {fmod($xr - $npn_cx0 + 67.0, 6.7)}]
-        if {$off >= 1.25 && $off <= 3.95} break
+        set clear [expr {$off >= 2.05 && $off <= 3.95}]
+        foreach xo $riser_xs { if {abs($xo - $xr) < 0.6} { set clear 0 } }
+        if {$clear} break
         set xr ""
     }
+    lappend riser_xs $xr
     if {$xr eq ""} { error "no stripe of $net clears the npn row" }
     set yt [trunk_y $band $net]
     stack $xr $ys 1 5
@@ -255,7 +259,8 @@ proc npn {cx cy c b e} {
         pad via4 $xs $yv 0.3 0.3
     }
     term $e $cx [expr {$cy - 0.005}] 2
-    term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22
+    # collector's drop 1.5 um from the emitter's
+    term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22 0.8
 }
 
 # substrate tie along a band, to its vss trunk at the right margin
@@ -331,10 +336,11 @@ proc draw_pair {} {
 
     set ports {in thr a1p a1n nb pb vdda vss}
     # thr and its follower bt run between supplies in every band and among
-    # the links, apart from in and the nets that follow it (e3, e4, bi): the
-    # threshold node is held only by its capacitor.  e and c1..c4 rise
-    # straight to b1 and need no link
-    set links {thr vss bt vdda in bi e3 a1p e4 a1n d3 d4 s3 s4 r3 r4 ds}
+    # the links, apart from in and the net that follows it (bi): the
+    # threshold node is held only by its capacitor.  e, e3, e4 and c1..c4
+    # rise straight to b1 and need no link; a second vss link parts a1p
+    # from a1n
+    set links {thr vss bt vdda in bi a1p vss a1n d3 d4 s3 s4 r3 r4 ds}
     set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
 
     # vertical plan, bottom up; a supply track also parts a1p from a1n, and
@@ -344,7 +350,7 @@ proc draw_pair {} {
     set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p =vdda a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi e3 e4}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
     set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in . e . e3 . e4 . c1 . c3 =vss c4 . c2 vss vss thr vdda}]
@@ -378,9 +384,8 @@ proc draw_pair {} {
     set x [expr {[mos xmst sg13_hv_nmos 2 1    17 $x $yC vs   nb vss] + 1.6}]
     set xmax [expr {max($xmax, $x)}]
 
-    set ::risers [dict create]
-
-    # row D: steering, drops up to b2
+    # row D: steering, drops up to b2, e3 and e4 up to b1
+    set ::risers [dict create e3 b1 e4 b1]
     row b2 up
     set x $x0
     set x [expr {[mos xms3 sg13_hv_nmos 2   0.5  20 $x $yD e3   s3  vs ] + 1.6}]
@@ -396,6 +401,7 @@ proc draw_pair {} {
     set x [expr {[mos xmk4 sg13_hv_nmos 2   1     1 $x $yD f4   nb  vss] + 1.6}]
     set x [expr {[mos xmd4 sg13_hv_nmos 2   0.45  5 $x $yD d4   f4  r4 ] + 1.6}]
     set x [expr {[mos xmdt sg13_hv_nmos 2   1     1 $x $yD ds   nb  vss] + 1.6}]
+    set ::risers [dict create]
     set xmax [expr {max($xmax, $x)}]
 
     # row E: followers each in a well on its source, then the sources and
