@@ -16,7 +16,7 @@ gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set trunk_pitch  0.8
 set trunk_width  0.4
 set drop_width   0.3
-set link_pitch   0.7
+set link_pitch   1.1
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -341,16 +341,17 @@ proc draw_pair {} {
     # rise straight to b1 and need no link; a second vss link parts a1p
     # from a1n
     set links {thr vss bt vdda in bi a1p vss a1n d3 d4 s3 s4 r3 r4 ds}
-    set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
+    set x0 [expr {0.6 + [llength $links] * $::link_pitch + 1.0}]
 
     # vertical plan, bottom up; a supply track also parts a1p from a1n, and
     # the collectors of one phase (c1 c3) from the other's (c4 c2).  An
-    # empty track (.) between two signal trunks of b1 halves their coupling
+    # empty track (.) between two signal trunks of b1 halves their coupling,
+    # and one on each side of a1p, a1n, bi and bt keeps supplies off them
     set yF 0.5
-    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p =vdda a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
+    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds . a1p . =vdda . a1n . d3 d4 s3 s4 bi in pb vss vss . bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss . a1p . =vdda . a1n . vdda vdda vdda . bt . vss vss vss . bi}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
     set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in . e . e3 . e4 . c1 . c3 =vss c4 . c2 vss vss thr vdda}]
