@@ -405,14 +405,12 @@ proc draw_pair {} {
     set ::risers [dict create]
     set xmax [expr {max($xmax, $x)}]
 
-    # row E: followers each in a well on its source, then the sources and
-    # mirrors in one well on vdda, drops down to b3
+    # row E: followers and mirrors in one well, drops down to b3
     row b3 down
     set x $x0
-    set x [expr {[pmos_tied xfi 2 0.5 1 $x $yE vss in  bi bi] + 2.0}]
-    set x [expr {[pmos_tied xft 2 0.5 1 $x $yE vss thr bt bt] + 2.0}]
-    set xw $x
+    set x [expr {[mos xfi  sg13_hv_pmos 2 0.5 2 $x $yE vss in  bi  ] + 1.6}]
     set x [expr {[mos xfis sg13_hv_pmos 2 1   2 $x $yE bi  pb  vdda] + 1.6}]
+    set x [expr {[mos xft  sg13_hv_pmos 2 0.5 2 $x $yE vss thr bt  ] + 1.6}]
     set x [expr {[mos xfts sg13_hv_pmos 2 1   2 $x $yE bt  pb  vdda] + 1.6}]
     set x [expr {[mos xpd3 sg13_hv_pmos 2 1   2 $x $yE d3  d3  vdda] + 1.6}]
     set x [expr {[mos xpm3 sg13_hv_pmos 2 1   2 $x $yE s3  d3  vdda] + 1.6}]
@@ -430,11 +428,11 @@ proc draw_pair {} {
 
     set xr [expr {$xmax + 1.0}]
 
-    # vdda well of row E with its tie along the top, to the vdda trunk
+    # well of row E with its tie along the top, to the vdda trunk
     set yt [expr {$yE + 3.24 + 0.7}]
-    rect nwell [expr {$xw - 0.2}] $yE [expr {$xr - 0.2}] [expr {$yt + 0.3 + 0.62}]
-    rect hvnsd [expr {$xw + 0.42}] [expr {$yt - 0.3}] [expr {$xr - 0.82}] [expr {$yt + 0.3}]
-    rect hvnsc [expr {$xw + 0.52}] [expr {$yt - 0.15}] [expr {$xr - 0.92}] [expr {$yt + 0.15}]
+    rect nwell [expr {$x0 - 0.2}] $yE [expr {$xr - 0.2}] [expr {$yt + 0.3 + 0.62}]
+    rect hvnsd [expr {$x0 + 0.42}] [expr {$yt - 0.3}] [expr {$xr - 0.82}] [expr {$yt + 0.3}]
+    rect hvnsc [expr {$x0 + 0.52}] [expr {$yt - 0.15}] [expr {$xr - 0.92}] [expr {$yt + 0.15}]
     row b3 down
     term vdda [expr {$xr - 1.2}] $yt 1
 
