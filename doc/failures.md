@@ -433,3 +433,20 @@ The disp bench at tt on the extracted core then gave 618 ps (111 ps from
 in_k crossing thr_k, chain_dispersion_ps; 853 and 81 ps before), 672 ps
 at ss_cold and 504 ps at ff_cold; at ss_hot its operating point does not
 converge, with the layout before as with this one.
+
+**Wide trunks on the pair's signal nodes.** With the threshold shielded,
+the extracted core still ran the discriminator chain three times slower
+than the schematic (disp at tt: chain_dispersion_ps 111 ps against 34).
+Each pair net carried 30 to 70 fF of wiring (`signoff extract`; c1 56,
+c4 60, e 72, e4 64, a1p 40, bt 48 fF): every trunk was 0.4 um wide at a
+0.8 um pitch and began at its link at the pair's left edge, and e, e3, e4
+and c1 to c4 had a second trunk in the MOS band with a Metal3 link
+between the two. Fix: those seven nets rise on Metal5 from their MOS
+straight to the npn band, over the gap between two npn units; signal
+trunks are 0.2 um wide and begin at their first drop; empty tracks part
+the signal trunks of the npn band and keep the supplies off a1p, a1n, bi
+and bt; links at 1.1 um pitch; each collector's drop 1.5 um from its
+emitter's. Now c1 23, c2 25, c3 25, c4 27, e 43, e3 32, e4 32, a1p 25,
+a1n 26, bi 30, bt 31 fF; thr_k to in_k, e, e3, e4, c1, c4 and bi stays
+at 1.5 fF or less. Still above 20 fF: e reaches twelve npn units and
+e3, e4 and c1 to c4 six each, spread over rows 94 um long.
