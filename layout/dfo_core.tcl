@@ -16,7 +16,7 @@ gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set trunk_pitch  0.8
 set trunk_width  0.4
 set drop_width   0.3
-set link_pitch   0.7
+set link_pitch   1.1
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -168,14 +168,46 @@ proc mos {name type w l nf x y d g s {sjog 0}} {
             rect metal2 [expr {$first - 0.15}] [expr {$ys - 0.15}] [expr {$last + 0.15}] [expr {$ys + 0.15}]
         }
     }
-    term $d [expr {$x + $x0}] $ya 1
-    term $s [expr {$x + $x0 + $pitch}] $yb 1 0.3 0.3 0.4 0.4 $sjog
+    foreach {net parity ys} [list $d 0 $ya $s 1 $yb] {
+        if {[dict exists $::risers $net]} {
+            riser $net [expr {$x + $x0}] $ys $nf $parity [expr {2 * $pitch}]
+        } elseif {$parity == 0} {
+            term $d [expr {$x + $x0}] $ya 1
+        } else {
+            term $s [expr {$x + $x0 + $pitch}] $yb 1 0.3 0.3 0.4 0.4 $sjog
+        }
+    }
 
     # gate: strip nearest the band, carried out past the first stripe
     set yg [expr {$row_dir eq "down" ? $y + $gb : $y + $gt}]
     rect metal1 [expr {$x + $gx - 0.2}] $yg [expr {$x + $x0 + 0.15}] [expr {$yg + 0.16}]
     term $g [expr {$x + $gx}] [expr {$yg + 0.08}] 1
     return $right
+}
+
+# A net of the npn rows leaves its MOS by a Metal5 riser straight up to its
+# trunk in the npn band, over the gap between two npn units of the row
+# below that band, instead of by a trunk in the MOS row's band
+set risers [dict create]
+set riser_xs {}
+proc riser {net xs0 ys nf parity step} {
+    global reach npn_cx0 riser_xs
+    set band [dict get $::risers $net]
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set xr [expr {$xs0 + $i / 2 * $step + $parity * $step / 2}]
+        set off [expr {fmod($xr - $npn_cx0 + 67.0, 6.7)}]
+        set clear [expr {$off >= 2.05 && $off <= 3.95}]
+        foreach xo $riser_xs { if {abs($xo - $xr) < 0.6} { set clear 0 } }
+        if {$clear} break
+        set xr ""
+    }
+    lappend riser_xs $xr
+    if {$xr eq ""} { error "no stripe of $net clears the npn row" }
+    set yt [trunk_y $band $net]
+    stack $xr $ys 1 5
+    rect metal5 [expr {$xr - 0.15}] [expr {$ys - 0.15}] [expr {$xr + 0.15}] [expr {$yt + 0.2}]
+    pad via4 $xr $yt 0.3 0.3
+    dict lappend reach "$band $net" $xr
 }
 
 # poly resistor (rppd or rhigh) of total length l in n series pieces,
@@ -227,7 +259,8 @@ proc npn {cx cy c b e} {
         pad via4 $xs $yv 0.3 0.3
     }
     term $e $cx [expr {$cy - 0.005}] 2
-    term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22
+    # collector's drop 1.5 um from the emitter's
+    term $c [expr {$cx + 0.7}] [expr {$cy + 1.13}] 1 0.3 0.22 0.7 0.22 0.8
 }
 
 # substrate tie along a band, to its vss trunk at the right margin
@@ -243,8 +276,9 @@ proc ptap_strip {band_name x1 x2 {y ""}} {
     pad via3 $xc $yt 0.3 0.3
 }
 
-# trunks of every band from the left edge (ports) or their link to x2
-proc trunks {x2 ports links full} {
+# trunks of every band from the left edge (ports), their link or their
+# first drop to x2; the nets in narrow are drawn at Metal4's least width
+proc trunks {x2 ports links full {narrow {}}} {
     global bands reach link_pitch trunk_width
     set half [expr {$trunk_width / 2}]
     set column 0
@@ -262,6 +296,7 @@ proc trunks {x2 ports links full} {
     # thr trunk run on to the right margin
     dict for {name info} $bands {
         foreach net [lsort -unique [dict get $info nets]] {
+            if {$net eq "."} continue
             if {[string index $net 0] eq "="} {
                 set x1 [expr {[lsearch -exact $ports [string range $net 1 end]] >= 0 ? 0 :
                               [dict get $link_x [string range $net 1 end]] - 0.2}]
@@ -272,12 +307,13 @@ proc trunks {x2 ports links full} {
             }
             set yt [trunk_y $name $net]
             set half [trunk_half $name $net]
+            if {[lsearch -exact $narrow $net] >= 0} { set half 0.1 }
             if {[lsearch -exact $ports $net] >= 0} {
                 set x1 0
             } elseif {[dict exists $link_x $net]} {
                 set x1 [expr {[dict get $link_x $net] - 0.2}]
             } else {
-                set x1 [expr {0.6 + [llength $links] * $link_pitch}]
+                set x1 [expr {[tcl::mathfunc::min {*}[dict get $reach "$name $net"]] - 0.3}]
             }
             set hi $x2
             if {[lsearch -exact $full "$name $net"] < 0 && [dict exists $reach "$name $net"]} {
@@ -300,21 +336,25 @@ proc draw_pair {} {
 
     set ports {in thr a1p a1n nb pb vdda vss}
     # thr and its follower bt run between supplies in every band and among
-    # the links, apart from in and the nets that follow it (e, e3, e4, c1,
-    # c4, bi): the threshold node is held only by its capacitor
-    set links {thr vss bt vdda in bi e e3 e4 c1 a1p c3 c4 a1n c2 d3 d4 s3 s4 r3 r4 ds}
-    set x0 [expr {0.6 + [llength $links] * 0.7 + 1.0}]
+    # the links, apart from in and the net that follows it (bi): the
+    # threshold node is held only by its capacitor.  e, e3, e4 and c1..c4
+    # rise straight to b1 and need no link; a second vss link parts a1p
+    # from a1n
+    set links {thr vss bt vdda in bi a1p vss a1n d3 d4 s3 s4 r3 r4 ds}
+    set x0 [expr {0.6 + [llength $links] * $::link_pitch + 1.0}]
 
     # vertical plan, bottom up; a supply track also parts a1p from a1n, and
-    # the collectors of one phase (c1 c3) from the other's (c4 c2)
+    # the collectors of one phase (c1 c3) from the other's (c4 c2).  An
+    # empty track (.) between two signal trunks of b1 halves their coupling,
+    # and one on each side of a1p, a1n, bi and bt keeps supplies off them
     set yF 0.5
-    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds a1p =vdda a1n d3 d4 s3 s4 bi in pb vss vss bt thr vdda vdda}]
+    set top3 [band b3 [expr {$yF + 17.86 + 1.5}] {r3 r4 ds . a1p . =vdda . a1n . d3 d4 s3 s4 bi in pb vss vss . bt thr vdda vdda}]
     set yE [expr {$top3 + 1.2}]
     set yD [expr {$yE + 3.24 + 1.0 + 0.62 + 2.0}]
-    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss a1p =vdda a1n vdda vdda vdda bt vss vss vss bi e e3 e4 c1 c3 =vss c4 c2}]
+    set top2 [band b2 [expr {$yD + 2.74 + 1.0}] {s3 s4 vs f3 f4 d3 d4 r3 r4 ds nb =vss . a1p . =vdda . a1n . vdda vdda vdda . bt . vss vss vss . bi}]
     set yC [expr {$top2 + 1.0}]
     set yBo [expr {$yC + 2.74 + 2.0 + 3.33}]
-    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in e e3 e4 c1 c3 =vss c4 c2 vss vss thr vdda}]
+    set top1 [band b1 [expr {$yBo + 3.78 + 1.0}] {in . e . e3 . e4 . c1 . c3 =vss c4 . c2 vss vss thr vdda}]
     set yAo [expr {$top1 + 1.2 + 3.33}]
 
     # npn rows
@@ -332,7 +372,9 @@ proc draw_pair {} {
     }
     set xmax [expr {$cx - 3.35}]
 
-    # row C: cascodes and tails, drops down to b2
+    # row C: cascodes and tails, drops down to b2, the npn rows' nets up to b1
+    set ::npn_cx0 [expr {$x0 + 3.35}]
+    set ::risers [dict create e b1 c1 b1 c2 b1 c3 b1 c4 b1]
     row b2 down
     set x $x0
     set x [expr {[mos xmt  sg13_hv_nmos 2 1    16 $x $yC e    nb vss] + 1.6}]
@@ -343,7 +385,8 @@ proc draw_pair {} {
     set x [expr {[mos xmst sg13_hv_nmos 2 1    17 $x $yC vs   nb vss] + 1.6}]
     set xmax [expr {max($xmax, $x)}]
 
-    # row D: steering, drops up to b2
+    # row D: steering, drops up to b2, e3 and e4 up to b1
+    set ::risers [dict create e3 b1 e4 b1]
     row b2 up
     set x $x0
     set x [expr {[mos xms3 sg13_hv_nmos 2   0.5  20 $x $yD e3   s3  vs ] + 1.6}]
@@ -359,6 +402,7 @@ proc draw_pair {} {
     set x [expr {[mos xmk4 sg13_hv_nmos 2   1     1 $x $yD f4   nb  vss] + 1.6}]
     set x [expr {[mos xmd4 sg13_hv_nmos 2   0.45  5 $x $yD d4   f4  r4 ] + 1.6}]
     set x [expr {[mos xmdt sg13_hv_nmos 2   1     1 $x $yD ds   nb  vss] + 1.6}]
+    set ::risers [dict create]
     set xmax [expr {max($xmax, $x)}]
 
     # row E: followers and mirrors in one well, drops down to b3
@@ -393,7 +437,8 @@ proc draw_pair {} {
     term vdda [expr {$xr - 1.2}] $yt 1
 
     foreach name {b1 b2 b3} { ptap_strip $name $x0 [expr {$xr + 0.4}] }
-    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b1 vdda} {b2 vdda} {b3 vdda}}
+    trunks [expr {$xr + 0.8}] $ports $links {{b1 thr} {b1 vss} {b2 vss} {b3 vss} {b1 vdda} {b2 vdda} {b3 vdda}} \
+        {a1p a1n c1 c2 c3 c4 e e3 e4 bi bt d3 d4 s3 s4 vs f3 f4 r3 r4 ds}
 
     # supply spines: 4 um of Metal5 at the port edge over every supply trunk,
     # so that no tail's source sits behind a long narrow wire
