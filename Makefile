@@ -73,7 +73,7 @@ $(BUILD):
 
 # Each block's shortest bench at the crossed corners of corners/crossed.toml
 CROSSED_CORNERS := ff_hot_low,ss_hot_high,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ss_bcs_cold,ff_wcs_cold
-CROSSED_BENCHES := ls_check disc_trip padpulse startup loop iin bw
+CROSSED_BENCHES := ls_check disc_trip padpulse startup loop core_bw
 JOBS            ?= 4
 
 crossed: all
