@@ -78,7 +78,8 @@ pad with its 100 kohm keeper, the operating-point start levels of the analog
 fixture and the slow-off level shifter gave bw at every corner: 664 MHz
 five-way and 1970 MHz one-to-one at ss_hot, and the figures above at tt,
 ss_cold and ff_cold. They also measured the hbm row, now fed from the
-corner's supply: 5.53 at tt (stretch, not met). Their wall-clock times, with
+corner's supply: 5.53 at tt (stretch, not met), and stress at tt: 3.567 V of
+hv |Vgs| at most, against 3.78 V before. Their wall-clock times, with
 signoff's own preparation, are listed below; the whole-circuit decks are
 still far above the 5 minutes aimed at.
 
@@ -87,6 +88,7 @@ still far above the 5 minutes aimed at.
 | bw, min | 1.7 | 5.1 | 1.1 | 1.8 |
 | hbm, min | 0.9 | | | |
 | main5, min | 10.0 | | | |
+| stress, min | 21.6 | | | 21.1 |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of that CI run, schematic) shows the source EMF of an 11 pe
