@@ -25,6 +25,31 @@ rt3    thr   t3  1k
 rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 
+* held start: the EMF starts 15 mV above the threshold, so each chain
+* starts with its input side low; the levels are held for the operating
+* point and released at t = 0
+.ic v(xa.xana.a1p0)={vdd-0.31} v(xa.xana.a1n0)={vdd}
++   v(xa.xana.xd0.g1p)={vdd-0.31} v(xa.xana.xd0.g1n)={vdd}
++   v(xa.xana.xd0.g2p)={vdd-0.31} v(xa.xana.xd0.g2n)={vdd}
++   v(xa.xana.xd0.hp)={vdd-0.31}  v(xa.xana.xd0.hn)={vdd}
+.ic v(xa.xana.a1p1)={vdd-0.31} v(xa.xana.a1n1)={vdd}
++   v(xa.xana.xd1.g1p)={vdd-0.31} v(xa.xana.xd1.g1n)={vdd}
++   v(xa.xana.xd1.g2p)={vdd-0.31} v(xa.xana.xd1.g2n)={vdd}
++   v(xa.xana.xd1.hp)={vdd-0.31}  v(xa.xana.xd1.hn)={vdd}
+.ic v(xa.xana.a1p2)={vdd-0.31} v(xa.xana.a1n2)={vdd}
++   v(xa.xana.xd2.g1p)={vdd-0.31} v(xa.xana.xd2.g1n)={vdd}
++   v(xa.xana.xd2.g2p)={vdd-0.31} v(xa.xana.xd2.g2n)={vdd}
++   v(xa.xana.xd2.hp)={vdd-0.31}  v(xa.xana.xd2.hn)={vdd}
+.ic v(xa.xana.a1p3)={vdd-0.31} v(xa.xana.a1n3)={vdd}
++   v(xa.xana.xd3.g1p)={vdd-0.31} v(xa.xana.xd3.g1n)={vdd}
++   v(xa.xana.xd3.g2p)={vdd-0.31} v(xa.xana.xd3.g2n)={vdd}
++   v(xa.xana.xd3.hp)={vdd-0.31}  v(xa.xana.xd3.hn)={vdd}
+.ic v(xa.xana.a1p4)={vdd-0.31} v(xa.xana.a1n4)={vdd}
++   v(xa.xana.xd4.g1p)={vdd-0.31} v(xa.xana.xd4.g1n)={vdd}
++   v(xa.xana.xd4.g2p)={vdd-0.31} v(xa.xana.xd4.g2n)={vdd}
++   v(xa.xana.xd4.hp)={vdd-0.31}  v(xa.xana.xd4.hn)={vdd}
+
+
 .options method=gear reltol=1e-4 trtol=1 gmin=1e-10
 .tran 1n 280n 0 100p
 .save emf thr vddl o0 o1 o2 o3 o4

@@ -154,13 +154,22 @@ section 2.
      - At ff_cold under a 100 pe pulse the replica Q4 of channels 3 and 4
        reached Vce 1.47 V; the pad clamp's cascode gate rose with vdda.
      - device past its rating
-     - See section 2.
+     - Open.  Base followers in their own wells (Vsg no longer grows as
+       in_k falls) held the replica at 1.28 V in a block deck, but cost the
+       whole circuit its operating point at ff_cold and were taken back;
+       the clamp cascode's gate is still a tap from vdda.  Listed in
+       signoff/pending.
      - stress (vce_max_v, every corner)
    * - DR-17
      - A level shifter's latch node fell to -0.48 V when its input fell:
        3.78 V (tt) and 4.11 V (ff_cold) of PMOS Vgs.
      - device over its rating
-     - See section 2.
+     - Each pull-down is driven by its own lv inverter that turns on fast
+       and off slowly, so the held node stays held while the other falls:
+       the latch node stays within 6 mV of vss.  At ff_cold the held node
+       is still kicked 0.25 V above vdda, the T-switch middle nodes dip
+       0.23 V below vss when their gates close, and the bias channels'
+       switch sees 3.81 V; listed in signoff/pending.
      - stress (hv_vgs_max_v, every corner)
    * - DR-18
      - One whole-circuit transient took 13 minutes; CI took 55 to 68
