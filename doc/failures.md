@@ -372,6 +372,25 @@ gain of 1.5 to 1.8: still regenerative, with a narrower fold. The chain's
 hysteresis at its input is 0.08 to 0.11 mV over the eight crossed corners
 (benches/blocks/disc_trip.sp), and disp at tt moved by 1 ps.
 
+**Operating point that depends on the netlist's order.** The drawn core's
+extraction lists the same devices and capacitors in another order after a
+change of wiring, and disp's operating point at tt then failed (gmin and
+source stepping, then the transient fallback), where the same circuit in the
+former order converged. Seeds that hold each chain at its known state make
+the answer independent of that order: disp, iin and trip find their
+operating point with a1p/a1n, g1, g2 and hp/hn of every chain held by .ic
+until t = 0 (disp at tt then ran, 562 ps).
+
+**Chatter on the T-switch routes (open).** trip at tt on the drawn core,
+with the held start, gave channels 1 to 4 two rising output edges and one
+falling edge as the EMF fell through the threshold at 0.1 mV/ns, while
+channel 0 switched once (hysteresis 0.28 mV); the hysteresis row then has no
+figure. The T-switch routes see about 700 ohm of source resistance against
+route 0's 400, and a transient imbalance of one base current (about 0.5 uA)
+while the replica's steering follows the decision is 0.35 mV there, more
+than the stage's hysteresis at the input. Not fixed: a larger hysteresis
+(the row allows 1 mV) or faster steering are the candidates.
+
 ## Drawn core (dfo_core)
 
 **Resistor pieces short by 6 %.** The first layout drew each rppd as
