@@ -385,11 +385,12 @@ until t = 0 (disp at tt then ran, 562 ps).
 with the held start, gave channels 1 to 4 two rising output edges and one
 falling edge as the EMF fell through the threshold at 0.1 mV/ns, while
 channel 0 switched once (hysteresis 0.28 mV); the hysteresis row then has no
-figure. The T-switch routes see about 700 ohm of source resistance against
-route 0's 400, and a transient imbalance of one base current (about 0.5 uA)
-while the replica's steering follows the decision is 0.35 mV there, more
-than the stage's hysteresis at the input. Not fixed: a larger hysteresis
-(the row allows 1 mV) or faster steering are the candidates.
+figure. A likely cause, estimated by hand and not simulated: the T-switch
+routes see about 700 ohm of source resistance against route 0's 400, and a
+transient imbalance of one base current (about 0.5 uA) while the replica's
+steering follows the decision is 0.35 mV there, more than the hysteresis at
+the input. Not fixed: a larger hysteresis (the row allows 1 mV) or faster
+steering are the candidates.
 
 ## Drawn core (dfo_core)
 
