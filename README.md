@@ -116,16 +116,19 @@ Two commands do everything, from a clone on a machine with the tools below.
 | command | what it does |
 |---|---|
 | `make waves` | runs the whole circuit (`dfo_top`, logic included) at typical in the five-way range and plots its waveforms to `build/main5_tt.png` |
-| `make test` | builds the co-simulated logic and the stress measures, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the co-simulated logic, the stress measures and the drawn core, runs the tests, then `signoff run` on every configuration in `signoff/` |
 
-`make test` is what CI runs (`.ci/run`). The project needs:
+`make test` is what CI runs (`.ci/run`). Outside CI, `make crossed` runs each
+block's shortest bench at the crossed corners of `corners/crossed.toml`
+(results in `doc/crossed_corners.md`), and `make doc/dfo_core_layout.png`
+redraws the picture of the core. The project needs:
 
 - `signoff`, the sign-off command installed on the machine. It runs the benches at
   every corner and with mismatch and holds each figure to the specification. Only a
   last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the IHP SG13G2 kit under
-  `$PDK_ROOT`.
+- ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and KLayout, and the
+  IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with pytest, numpy, scipy and matplotlib (`.ci/run` installs them).
 
 ## 5. Files
@@ -133,9 +136,12 @@ Two commands do everything, from a clone on a machine with the tools below.
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block; `dfo_disc`, `dfo_analog` and `dfo_top` are hierarchy only |
+| `layout/` | the Magic script that draws `dfo_core`, and the scripts that finish its GDS and draw its picture |
 | `rtl/` | the sequencer, `dfo_ctrl.sv` |
-| `benches/` | the ngspice decks that signoff runs, and the scripts that measure their output |
+| `benches/` | the ngspice decks that signoff runs, their measure lines (`*_measure.inc`), and the scripts that measure their output |
+| `benches/checks/` | stand-ins of known answer that run each bench's measure lines |
 | `benches/blocks/` | block-level decks used while designing |
-| `signoff/` | `dfo.toml`, the locked limits `dfo.limits.toml`, and the open items in `pending` |
-| `tests/` | tests of the measurement scripts, the sequencer's bench, cases and planted faults |
-| `doc/` | the design review, design failures and plots |
+| `corners/` | the crossed corners, outside CI |
+| `signoff/` | `dfo.toml`, `dfo_core.toml` (the drawn core), the locked limits `dfo.limits.toml`, and the open items in `pending` |
+| `tests/` | tests of the measures and scripts, the sequencer's bench, cases and planted faults |
+| `doc/` | the design review, design failures, attempts at unmet rows, crossed corners and plots |
