@@ -58,7 +58,10 @@ def read(paths):
     return found
 
 
-def flatten(circuits, name, path, nets, devices):
+def flatten(circuits, name, path, nets, devices, drawn=(), root=None):
+    """A drawn cell is simulated as its flat extracted netlist, where a net n
+    of an inner instance x1 is named x1_n: below such a cell (root), inner
+    net names join their path with '_'."""
     if name not in circuits:
         raise SystemExit(f"soa: no subcircuit {name}")
     ports, instances = circuits[name]
@@ -70,7 +73,11 @@ def flatten(circuits, name, path, nets, devices):
         word = word.lower()
         if word in GROUNDS:
             return "0"
-        return mapping.get(word, f"{path}.{word}")
+        if word in mapping:
+            return mapping[word]
+        if root is None or path == root:
+            return f"{path}.{word}"
+        return f"{root}.{path[len(root) + 1:].replace('.', '_')}_{word}"
 
     for words in instances:
         master, nodes = words[-1], [net(word) for word in words[1:-1]]
@@ -80,7 +87,8 @@ def flatten(circuits, name, path, nets, devices):
         elif HV.match(master):
             devices.append(("hv", here, nodes[:4]))
         elif master.lower() in circuits:
-            flatten(circuits, master.lower(), here, nodes, devices)
+            inner = here if root is None and master.lower() in drawn else root
+            flatten(circuits, master.lower(), here, nodes, devices, drawn, inner)
     return devices
 
 
@@ -123,6 +131,7 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--deck", required=True, help="the file that instantiates TOP")
     parser.add_argument("--instance", required=True, help="TOP's instance name in the deck")
+    parser.add_argument("--drawn", action="append", default=[], help="a cell simulated as its extracted layout")
     parser.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
     circuits = read(args.files)
@@ -130,7 +139,11 @@ def main(argv=None):
     if len(lines) != 1 or lines[0][-1].lower() != args.top.lower():
         raise SystemExit(f"soa: {args.deck} must instantiate {args.top} once as {args.instance}")
     nets = [word.lower() for word in lines[0][1:-1]]
-    devices = flatten(circuits, args.top.lower(), args.instance.lower(), nets, [])
+    drawn = {cell.lower() for cell in args.drawn}
+    missing = drawn - set(circuits)
+    if missing:
+        raise SystemExit(f"soa: no subcircuit {', '.join(sorted(missing))}")
+    devices = flatten(circuits, args.top.lower(), args.instance.lower(), nets, [], drawn)
     npn = sum(kind == "npn" for kind, _, _ in devices)
     if not npn or npn == len(devices):
         raise SystemExit(f"soa: {args.top} holds {npn} npn13G2 of {len(devices)} devices; expected both kinds")

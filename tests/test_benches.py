@@ -130,6 +130,20 @@ def test_flatten_maps_ports_and_grounds():
     assert devices[2][2] == ["xdut.n1", "out", "0"]
 
 
+def test_drawn_cell_joins_inner_nets_with_underscores():
+    circuits = soa.read([os.path.join(CASES, "soa_small.sp")])
+    devices = soa.flatten(circuits, "top", "xdut", ["in", "out", "0"], [], {"top"})
+    assert devices[0][2] == ["in", "out", "xdut.n1"]
+    devices = soa.flatten(circuits, "top", "xdut", ["in", "out", "0"], [], {"leaf"})
+    assert devices[0][2] == ["in", "out", "xdut.n1"]
+    circuits = soa.read([os.path.join(CASES, "soa_deep.sp")])
+    devices = soa.flatten(circuits, "outer", "xo", ["p", "0"], [], {"mid"})
+    assert devices[0][2] == ["p", "xo.xm.xl_b", "xo.xm.xl_c"]
+    assert devices[2][2] == ["p", "xo.xm.k", "xo.xm.c"]
+    devices = soa.flatten(circuits, "outer", "xo", ["p", "0"], [])
+    assert devices[0][2] == ["p", "xo.xm.xl.b", "xo.xm.xl.c"]
+
+
 def test_measures_name_every_device():
     lines = soa.measures([("npn", "x.q", ["c", "b", "0"]), ("hv", "x.m", ["d", "g", "s", "0"]),
                           ("hv", "x.n", ["p", "0", "0", "0"])])
