@@ -392,6 +392,16 @@ steering follows the decision is 0.35 mV there, more than the hysteresis at
 the input. Not fixed: a larger hysteresis (the row allows 1 mV) or faster
 steering are the candidates.
 
+**Stress measures on inner nets that the drawn core renames.** benches/soa.py
+wrote each device's measures with the schematic's hierarchical nets
+(xtop.xana.xcore.xp0.e), but the extracted core is flat and names that net
+xp0_e, so every run of main5 on the drawn core ended in an ngspice error at
+its stress measures, after the transient had run (clean-clone CI run of
+1e56ea4, all four corners; its edges gave 0 errors at each). Fix: soa.py takes
+the drawn cells (--drawn dfo_core) and joins their inner paths with '_', as
+the extraction does; every net that the measures name was checked against
+the extracted netlist.
+
 ## Drawn core (dfo_core)
 
 **Resistor pieces short by 6 %.** The first layout drew each rppd as
