@@ -208,3 +208,35 @@ The figures quoted for the findings come from the schematic, in the
   main5 vce_max_v 1.09 V at tt.
 - R2-2: trip hyst_mv, channels 1 to 4 (T-switch routes) 0.36 mV and
   channel 0 0.34 mV at tt.
+
+Runs for the review of the first cut (DR-11 to DR-18), each a
+``signoff sim signoff/dfo.toml`` of one bench at one corner on the drawn,
+extracted core unless a line says otherwise:
+
+- DR-11: disp 562 ps at tt (commit 48bdc82) and 748 ps at ss_hot (commit
+  278e493), row 700 ps; the route's share is about 490 and 675 ps.  The
+  attempts are in ``doc/attempts/dispersion.md``; ss_hot stays in
+  signoff/pending.  The check deck ``benches/checks/disp_check.sp`` times a
+  known RC route.
+- DR-12: ``tests/test_measures.py`` runs the check decks of trip, disp and
+  recovery with chattering, inverted and reversed channels; no figure comes
+  from a window without exactly one edge.  On the drawn core trip at tt
+  found channels 1 to 4 chattering once at the falling EMF (doc/failures.md),
+  so its hysteresis has no figure there.
+- DR-13: iin on the drawn core, largest change over +-10, +-50 and +-200 mV on
+  route 0 and on route 1: 13.9 nA at tt, 36.7 at ss_hot, 32.3 at ss_cold, 6.8
+  at ff_cold; with the planted replica_polarity fault 402, 1423, 277 and
+  104 nA, every run complete.
+- DR-14: tests of edges.py with inverted, late and early outputs; main5 on the
+  drawn core gave 0 edge errors at all four corners (clean-clone CI run of
+  commit 1e56ea4, read from its edges files).
+- DR-15: ``tests/test_measures.py`` and ``tests/test_core_bw.py``, with the
+  test that each bench's control section is its measure include.
+- DR-16: stress at ff_cold (schematic core) 1.468 V of Vce; open.
+- DR-17: stress (schematic core) 3.567 V of hv |Vgs| at tt and 3.865 V at
+  ff_cold; open at ff_cold.
+- DR-18: whole-circuit decks still take 10 to 21 minutes alone (main5 10,
+  stress 21 at tt); trip now ramps at 0.25 mV/ns and saves only its
+  measured nodes, and iin lets its step grow between states.  The clean-clone
+  CI run of commit 1e56ea4 had not finished when this was written; CI is over
+  the 45 minutes aimed at.
