@@ -15,8 +15,8 @@ let tm_e0    = tm_emf[0,tm_n-2]
 let tm_e1    = tm_emf[1,tm_n-1]
 
 * windows: the EMF falls through the threshold, then rises back
-compose tm_from values 15n 78n
-compose tm_to   values 78n 136n
+compose tm_from values 0    150n
+compose tm_to   values 150n 280n
 let tm_trip  = vector(10)*0
 let tm_good  = vector(5)*0
 

@@ -236,7 +236,8 @@ extracted core unless a line says otherwise:
 - DR-17: stress (schematic core) 3.567 V of hv |Vgs| at tt and 3.865 V at
   ff_cold; open at ff_cold.
 - DR-18: whole-circuit decks still take 10 to 21 minutes alone (main5 10,
-  stress 21 at tt); trip now ramps at 0.25 mV/ns and saves only its
-  measured nodes, and iin lets its step grow between states.  The clean-clone
-  CI run of commit 1e56ea4 had not finished when this was written; CI is over
-  the 45 minutes aimed at.
+  stress 21 at tt); trip saves only its measured nodes and iin lets its step
+  grow between states.  In the clean-clone CI run of commit 1e56ea4 under
+  full load, main1 ran past signoff's 30 minutes at every corner and was
+  stopped; that run had not finished when this was written.  CI is over the
+  45 minutes aimed at (open).

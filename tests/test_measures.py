@@ -81,14 +81,14 @@ def test_disp_gives_no_figure_without_clean_edges(deck):
 
 # ---------------------------------------------------------------- trip
 def trip_level(down_ns, up_ns):
-    falling = 1.605 - 2.5e-4 * (down_ns + 0.05 - 26)
-    rising = 1.595 + 2.5e-4 * (up_ns + 0.05 - 90)
+    falling = 1.605 - 1e-4 * (down_ns + 0.05 - 30)
+    rising = 1.595 + 1e-4 * (up_ns + 0.05 - 170)
     return (rising - falling) * 1e3, ((rising + falling) / 2 - 1.6) * 1e3
 
 
 @pytest.mark.parametrize("deck, edges", [
-    ("benches/checks/trip_check.sp", [(46, 112.4), (45.2, 111.6), (47.6, 110.4), (44.4, 112.4), (48.4, 111.2)]),
-    ("tests/cases/trip_reversed.sp", [(48.4, 111.2), (45.2, 111.6), (47.6, 110.4), (44.4, 112.4), (46, 112.4)]),
+    ("benches/checks/trip_check.sp", [(80, 226), (78, 224), (84, 221), (76, 226), (86, 223)]),
+    ("tests/cases/trip_reversed.sp", [(86, 223), (78, 224), (84, 221), (76, 226), (80, 226)]),
 ])
 def test_trip_reads_offset_from_route_zero_and_the_widest_hysteresis(deck, edges):
     found = run(deck)

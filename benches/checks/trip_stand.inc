@@ -3,26 +3,26 @@
 * ============================================================================
 * The trip bench's source EMF, and outputs that switch at set times:
 * out_k rises at dn_k ns, on the falling ramp where the EMF is
-* 1.605 V - 0.25 mV/ns x (t - 26 ns), and falls at up_k ns, on the rising
-* ramp where it is 1.595 V + 0.25 mV/ns x (t - 90 ns).  Each edge takes
+* 1.605 V - 0.1 mV/ns x (t - 30 ns), and falls at up_k ns, on the rising
+* ramp where it is 1.595 V + 0.1 mV/ns x (t - 170 ns).  Each edge takes
 * 0.1 ns, so it crosses vddl/2 0.05 ns after its start.  inv_k inverts
-* out_k; chat_k adds a 1 ns low glitch at 60 ns, after the rise.
+* out_k; chat_k adds a 1 ns low glitch at 120 ns, after the rise.
 
-.param dn0=46 dn1=45.2 dn2=47.6 dn3=44.4 dn4=48.4
-.param up0=112.4 up1=111.6 up2=110.4 up3=112.4 up4=111.2
+.param dn0=80 dn1=78 dn2=84 dn3=76 dn4=86
+.param up0=226 up1=224 up2=221 up3=226 up4=223
 .param inv0=0 inv1=0 inv2=0 inv3=0 inv4=0
 .param chat0=0 chat1=0 chat2=0 chat3=0 chat4=0
 
 vddl   vddl  0 1.2
-vemf   emf   0 pwl(0 1.615 20n 1.615 26n 1.605 66n 1.595 72n 1.585 84n 1.585
-+                  90n 1.595 130n 1.605 136n 1.615)
+vemf   emf   0 pwl(0 1.615 20n 1.615 30n 1.605 130n 1.595 140n 1.585 160n 1.585
++                  170n 1.595 270n 1.605 280n 1.615)
 vthr   thr   0 1.6
 
-.subckt stand_out o dn=46 up=112 inv=0 chat=0
+.subckt stand_out o dn=80 up=220 inv=0 chat=0
 vlvl   o  a   {1.2*inv}
 vedge  a  b   pwl(0 0 {dn*1n} 0 {dn*1n+0.1n} {1.2*(1-2*inv)} {up*1n} {1.2*(1-2*inv)}
 +                 {up*1n+0.1n} 0)
-vglit  b  0   pwl(0 0 60n 0 60.1n {-1.2*chat} 61n {-1.2*chat} 61.1n 0)
+vglit  b  0   pwl(0 0 120n 0 120.1n {-1.2*chat} 121n {-1.2*chat} 121.1n 0)
 .ends stand_out
 
 x0     o0 stand_out dn={dn0} up={up0} inv={inv0} chat={chat0}
@@ -36,7 +36,7 @@ rl2    o2 0 1meg
 rl3    o3 0 1meg
 rl4    o4 0 1meg
 
-.tran 0.1n 136n 0 0.1n
+.tran 0.1n 280n 0 0.1n
 
 .control
 run

@@ -376,16 +376,22 @@ hysteresis at its input is 0.08 to 0.11 mV over the eight crossed corners
 extraction lists the same devices and capacitors in another order after a
 change of wiring, and disp's operating point at tt then failed (gmin and
 source stepping, then the transient fallback), where the same circuit in the
-former order converged. Seeds that hold each chain at its known state make
-the answer independent of that order: disp, iin and trip find their
-operating point with a1p/a1n, g1, g2 and hp/hn of every chain held by .ic
-until t = 0 (disp at tt then ran, 562 ps).
+former order converged. disp and iin now find their operating point with
+a1p/a1n, g1, g2 and hp/hn of every chain held by .ic until t = 0. This is
+not a cure: in the clean-clone CI run of 1e56ea4, disp at tt still failed its
+operating point with the held start (it converged at the other three
+corners: 748 ps at ss_hot, 606 at ss_cold, 458 at ff_cold), and trip with the
+same held start failed it on its first five mismatch samples at tt, so trip
+keeps its plain start. The whole netlist's operating point stays fragile
+(open).
 
 **Chatter on the T-switch routes (open).** trip at tt on the drawn core,
 with the held start, gave channels 1 to 4 two rising output edges and one
 falling edge as the EMF fell through the threshold at 0.1 mV/ns, while
 channel 0 switched once (hysteresis 0.28 mV); the hysteresis row then has no
-figure. A likely cause, estimated by hand and not simulated: the T-switch
+figure. With a ramp of 0.25 mV/ns, tried to shorten the run, every channel
+chattered at tt (0.79 mV of hysteresis and no chatter at ss_hot), so the
+ramp stays at 0.1 mV/ns. A likely cause, estimated by hand and not simulated: the T-switch
 routes see about 700 ohm of source resistance against route 0's 400, and a
 transient imbalance of one base current (about 0.5 uA) while the replica's
 steering follows the decision is 0.35 mV there, more than the hysteresis at
