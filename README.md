@@ -36,64 +36,63 @@ the replica's emitters over supply or temperature.
 
 ## 2. Results
 
-Every figure below comes from the schematic (nothing is drawn yet), with the
-kit's wire-load estimates, from the `signoff run signoff/dfo.toml` of a clean
-clone's `.ci/run` on 2026-12-20 unless marked. A dash is a run that did not
-finish: its operating point did not converge, or ngspice stopped with
-'timestep too small'. Those rows and everything not built yet stand in
-`signoff/pending` with their reasons.
+The core (`dfo_core`: routes, parking switches and the five compensated
+pairs) is drawn; every bench of `signoff/dfo.toml` simulates its extracted
+netlist (capacitance only), and the other blocks as schematics with the
+kit's wire-load estimates. signoff's own tables label these rows "on the
+schematic", although its netlist folder holds the extracted core. The
+figures below come from the clean-clone CI run of commit 1e56ea4, which was
+cut short, marked (C), or from single `signoff sim` runs, marked (S) and
+named in `doc/design_review.rst`. A dash is a run that did not finish: its
+operating point did not converge, or it passed signoff's 30 minutes under
+CI's load. Every unmet row stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| quiet_fifth, edge errors | 0 | 0 | | | | quiet |
-| function_5way, edge errors | 0 | 0 | - | 0 | 0 | main5 |
-| function_1to1, edge errors | 0 | 0 | - | 0 | 0 | main1 |
-| vce_max (main5), V | <= 1.5 | 1.09 | - | 1.09 | 1.24 | main5 |
-| power_5way, mW | <= 25 | 17.3 | | | | main5 |
-| power_1to1, mW | <= 6 | 3.99 | | | | main1 |
-| bw_5way, MHz | >= 300 | 939 | - | 755 | 1201 | bw |
-| bw_1to1, MHz | >= 600 | 2886 | - | 2255 | 3803 | bw |
-| dispersion, ps | <= 700 | 30.8 | 41.4 | 33.5 | 25.9 | disp |
-| iin_change, nA | <= 50 | 1.61 (1) | 8.30 (1) | 0.49 (1) | 0.01 (1) | iin |
-| hysteresis, mV | <= 1.0 | 0.36 (2) | - | - | 0.28 (2) | trip |
-| noise, uV | <= 500 | - | 178 | 130 | 119 | noise |
-| offset sigma, mV | <= 2.5 | 12 of 30 samples ran | | | | trip |
-| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup |
-| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | ctrl |
-| vbe_rev_max (stress), V | <= 1.0 | 0.89 | - | 0.69 | 0.71 | stress |
-| vce_max_stress, V | <= 1.5 | 1.37 | - | 1.29 | 1.47 | stress |
-| hv_vgs_max (stress), V | <= 3.6 | 3.78 | - | 3.44 | 4.11 | stress |
-| recovery (stretch), ns | <= 2 | 0.63 | 0.77 | - | - | recovery |
+| quiet_fifth, edge errors | 0 | 0 (C) | | | | quiet |
+| function_5way, edge errors | 0 | 0 (C) | 0 (C) | 0 (C) | 0 (C) | main5 |
+| function_1to1, edge errors | 0 | - | - | - | - | main1 |
+| power_5way, mW | <= 25 | 17.0 (C) | | | | main5 |
+| bw_5way, MHz | >= 300 | 975 (C) | - | 865 (C) | - | bw |
+| bw_1to1, MHz | >= 600 | 2409 (C) | - | 2072 (C) | - | bw |
+| dispersion, ps | <= 700 | - (C), 562 (S) | 748 (C) | 606 (C) | 458 (C) | disp |
+| iin_change, nA | <= 50 | 13.9 (S) | 36.7 (S) | 32.3 (S) | 6.8 (S) | iin |
+| hysteresis, mV | <= 1.0 | - (S) | 0.37 (S) | | | trip |
+| core_bw_5way (core alone), MHz | >= 300 | | 774 (2) | | | dfo_core.toml |
+| vce_max_stress, V | <= 1.5 | 1.371 (1) | - | | 1.468 (1) | stress |
+| hv_vgs_max, V | <= 3.6 | 3.567 (1) | - | | 3.865 (1) | stress |
 
-(1) With the input at +-200 mV from its threshold; the same run prints
-0.87 nA at +-50 mV at tt and 34 nA at ss_hot, where the main pair itself is
-not fully switched. (2) Five channels five-way, the largest; the ramp adds
-about 0.14 mV.
+(1) Single runs on the schematic core, before it was drawn. (2) The worst
+corner, from `signoff run signoff/dfo_core.toml` at commit 9e81413. The edge counts
+of main5 were read from the run's edges files: its stress measures then
+named inner nets of the schematic core and voided the runs, which is mended
+since. The core's own row comes from `signoff run signoff/dfo_core.toml`
+(DRC clean, LVS match, extracted); its planted layout fault is caught.
 
-The model's rows and the logic's OpenROAD flow rows have no figure yet.
+Untrimmed offset over 17 mismatch samples at tt that ran (an earlier layout)
+had a sigma of 1.5 mV; not all 30 samples find their operating point. The
+block benches at eight crossed corners are in `doc/crossed_corners.md`; no
+block failed there. The model's rows and the logic's OpenROAD flow rows have
+no figure yet.
 
-Later single-bench runs (`signoff sim`, schematic, one core each) of the
-pad with its 100 kohm keeper, the operating-point start levels of the analog
-fixture and the slow-off level shifter gave bw at every corner: 664 MHz
-five-way and 1970 MHz one-to-one at ss_hot, and the figures above at tt,
-ss_cold and ff_cold. They also measured the hbm row, now fed from the
-corner's supply: 5.53 at tt (stretch, not met), and stress at tt: 3.567 V of
-hv |Vgs| at most, against 3.78 V before. Their wall-clock times, with
-signoff's own preparation, are listed below; the whole-circuit decks are
-still far above the 5 minutes aimed at.
+Run times of single benches under CI's full load (clean-clone run of
+1e56ea4), in minutes:
 
-| bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| bw, min | 1.7 | 5.1 | 1.1 | 1.8 |
-| hbm, min | 0.9 | | | |
-| main5, min | 10.0 | | | |
-| stress, min | 21.6 | | | 21.1 |
+| bench | time |
+|---|---|
+| main1 | over 30 (stopped) |
+| main5 | 27 to 29 |
+| quiet | 22 |
+| bw | 1 to 2 at tt and ss_cold; over 30 at ss_hot and ff_cold (stopped) |
+| disp | 5 to 9 |
+| trip, one sample | 6 to 10 |
+| dfo_core.toml, whole | under 1 (alone) |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
-quiet bench at tt of that CI run, schematic) shows the source EMF of an 11 pe
-pulse with the five thresholds, and the five outputs: four toggle, and out4,
-whose threshold lies 2 mV beyond the peak, stays low.
+quiet bench at tt of an earlier CI run, schematic) shows the source EMF of
+an 11 pe pulse with the five thresholds, and the five outputs: four toggle,
+and out4, whose threshold lies 2 mV beyond the peak, stays low.
+`doc/dfo_core_layout.png` (from `layout/plot_layout.py`) shows the drawn core.
 
 ## 3. Ports
 
