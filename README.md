@@ -58,6 +58,7 @@ CI's load. Every unmet row stands in `signoff/pending` with its reason.
 | dispersion, ps | <= 700 | - (C), 562 (S) | 748 (C) | 606 (C) | 458 (C) | disp |
 | iin_change, nA | <= 50 | 13.9 (S) | 36.7 (S) | 32.3 (S) | 6.8 (S) | iin |
 | hysteresis, mV | <= 1.0 | - (S) | 0.37 (S) | | | trip |
+| noise, uV | <= 500 | 131.8 (S) | - (S) | | | noise |
 | core_bw_5way (core alone), MHz | >= 300 | | 774 (2) | | | dfo_core.toml |
 | vce_max_stress, V | <= 1.5 | 1.371 (1) | - | | 1.468 (1) | stress |
 | hv_vgs_max, V | <= 3.6 | 3.567 (1) | - | | 3.865 (1) | stress |
