@@ -28,12 +28,17 @@ ctrl:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Drawn core for signoff/dfo_core.toml; Magic's rppd cells get their EXTBlock
-layout: $(BUILD)/layout/dfo_core.gds
+layout: $(BUILD)/layout/dfo_core.gds $(BUILD)/layout/dfo_core_ext.spice
 
 $(BUILD)/layout/dfo_core.gds: layout/dfo_core.tcl layout/extblock.py | $(BUILD)
 	rm -rf $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dfo_core.tcl > $(BUILD)/layout.log 2>&1
 	$(PYTHON) layout/extblock.py $(BUILD)/layout/dfo_core_magic.gds $@
+
+# Magic's extraction of the core, reduced for the whole-circuit benches of dfo.toml
+$(BUILD)/layout/dfo_core_ext.spice: $(BUILD)/layout/dfo_core.gds layout/reduce.py ip/dfo_core.sp
+	signoff extract signoff/dfo_core.toml dfo_core
+	$(PYTHON) layout/reduce.py $(BUILD)/extracted/dfo_core.spice $@ ip/dfo_core.sp
 
 # Picture of the drawn core for the datasheet
 doc/dfo_core_layout.png: $(BUILD)/layout/dfo_core.gds layout/plot_layout.py
