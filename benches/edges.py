@@ -49,6 +49,14 @@ def read(path):
     return [[row[0]] + row[1::2] for row in rows]
 
 
+def after(rows, start):
+    """The rows from start on; the baseline and vddl are read at the first of them."""
+    kept = [row for row in rows if row[0] >= start]
+    if not kept:
+        raise SystemExit(f"edges: no row at or after {start * 1e9:g} ns")
+    return kept
+
+
 def crossings(times, values, level):
     """Times of upward and downward crossings of level."""
     rises, falls = [], []
@@ -136,11 +144,12 @@ def main(argv=None):
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.txt"))
     parser.add_argument("--channels", default="0,1,2,3,4", help="channels whose range is on")
     parser.add_argument("--name", default="edge_errors")
+    parser.add_argument("--start", type=float, default=0.0, help="seconds: rows before it (the power-up) are left out")
     args = parser.parse_args(argv)
     if not os.path.exists(args.file):
         raise SystemExit(f"edges: {args.file} is missing")
     active = {int(word) for word in args.channels.split(",")}
-    errors, report = count(read(args.file), active)
+    errors, report = count(after(read(args.file), args.start), active)
     for line in report:
         print(f"* {line}")
     print(f"{args.name} = {errors}")

@@ -10,7 +10,7 @@ main1: one-to-one range, thr0 stepped through the five thresholds
 vrng   rng   0 0
 vpd    pd    0 0
 
-bemf   emf   0 v = 1.8 - (1.5*pmt(time-800n)
+bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - (1.5*pmt(time-800n)
 + + 11*pmt(time-870n)
 + + 1.5*pmt(time-940n)
 + + 11*pmt(time-1010n)
@@ -22,21 +22,24 @@ bemf   emf   0 v = 1.8 - (1.5*pmt(time-800n)
 + + 11*pmt(time-1430n))
 
 * thr0 steps 1/3, 2/3, 1, 3, 8 pe; the idle channels' thresholds at 1.6 V
-vt0    t0    0 pwl(0 {1.8-0.04/3}
+vt0    t0    0 pwl(0 0 {tramp} {1.8-0.04/3}
 + 910n {1.8-0.04/3} 911n {1.8-0.08/3}
 + 1050n {1.8-0.08/3} 1051n {1.8-0.04}
 + 1190n {1.8-0.04} 1191n {1.8-0.12}
 + 1330n {1.8-0.12} 1331n {1.8-0.32})
-vt1    t1    0 1.6
-vt2    t2    0 1.6
-vt3    t3    0 1.6
-vt4    t4    0 1.6
+vt1    t1    0 pwl(0 0 {tramp} 1.6)
+vt2    t2    0 pwl(0 0 {tramp} 1.6)
+vt3    t3    0 pwl(0 0 {tramp} 1.6)
+vt4    t4    0 pwl(0 0 {tramp} 1.6)
 
 .options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p {tstop} 0 100p
-.save emf vddl t0 out0 t1 out1 t2 out2 t3 out3 t4 out4 vdda i(vdda) i(vddl)
+* the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
+.tran 1n {tstop} 0 1n
+* power drawn from both supplies, 1 V per mW
+bpow   pw    0 v = -1e3*(v(vdda)*i(vdda) + v(vddl)*i(vddl))
+.save emf vddl t0 out0 t1 out1 t2 out2 t3 out3 t4 out4 pw
 
-.meas tran power_mw  avg par('-1e3*(v(vdda)*i(vdda) + v(vddl)*i(vddl))') from=760n to=795n
+.meas tran power_mw  avg v(pw) from=760n to=795n
 
 .control
 run

@@ -6,21 +6,22 @@ main5: five-way range, 1.5 pe and 11 pe pulses after reset and wake
 .include top_fixture.inc
 .include pulse.inc
 
-vrng   rng   0 {vddl}
+vrng   rng   0 pwl(0 0 {tramp} {vddl})
 vpd    pd    0 0
 
-bemf   emf   0 v = 1.8 - (1.5*pmt(time-{tp1})
+bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - (1.5*pmt(time-{tp1})
 +                              + 11*pmt(time-{tp2}))
 
 * thresholds 1/3, 2/3, 1, 3 and 8 pe
-vt0    t0    0 {1.8-0.04/3}
-vt1    t1    0 {1.8-0.08/3}
-vt2    t2    0 {1.8-0.04}
-vt3    t3    0 {1.8-0.12}
-vt4    t4    0 {1.8-0.32}
+vt0    t0    0 pwl(0 0 {tramp} {1.8-0.04/3})
+vt1    t1    0 pwl(0 0 {tramp} {1.8-0.08/3})
+vt2    t2    0 pwl(0 0 {tramp} {1.8-0.04})
+vt3    t3    0 pwl(0 0 {tramp} {1.8-0.12})
+vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
 .options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p {tstop} 0 100p
+* the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
+.tran 1n {tstop} 0 1n
 
 .meas tran ready_s   when v(ready)={vddl/2} rise=1
 .meas tran power_mw  avg par('-1e3*(v(vdda)*i(vdda) + v(vddl)*i(vddl))') from=760n to=795n

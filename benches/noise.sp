@@ -25,10 +25,13 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 .options method=gear reltol=1e-4 rshunt=1e10 gmin=1e-10
 
 .control
-* The source EMF sits 0.5 mV above the common 1.6 V threshold.  Without
+* The source EMF sits 0.5 mV below the common 1.6 V threshold.  Without
 * mismatch the trip points lie within 0.1 mV of 1.6 V (trip bench), so this
-* is outside every channel's hysteresis window of about 0.4 mV and the
-* operating point is unique.  A dc sweep to find the trip points first is
+* is outside every channel's hysteresis window of about 0.3 mV and the
+* operating point is unique.  At 0.5 mV above, the operating point of the
+* drawn core's netlist failed at ss_hot (gmin and source stepping), where
+* 0.5 mV below, 1 mV above and the threshold itself converged at all four
+* corners (op runs of this deck's circuit).  A dc sweep to find the trip points first is
 * not used: it stops at the hysteresis stage's fold, and an operating point
 * that starts from a previous analysis's solution does not converge here,
 * so each channel's analysis starts from zero after a reset.
@@ -36,7 +39,7 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 * noise density there, both in V/sqrt(Hz) (point 60 of 20 a decade from
 * 1 kHz).  benches/blocks/noise_check.sp runs the same lines on a circuit
 * whose answer is known.
-alter vemf dc = 1.6005
+alter vemf dc = 1.5995
 noise v(xa.xana.xd0.g2p, xa.xana.xd0.g2n) vemf dec 20 1k 1g
 let tot = onoise_total
 let gain = noise1.onoise_spectrum[60]/noise1.inoise_spectrum[60]
@@ -47,7 +50,7 @@ echo "noise_ch0 = $&in0"
 set noise0 = $&in0
 * channel 4
 reset
-alter vemf dc = 1.6005
+alter vemf dc = 1.5995
 noise v(xa.xana.xd4.g2p, xa.xana.xd4.g2n) vemf dec 20 1k 1g
 let tot = onoise_total
 let gain = noise3.onoise_spectrum[60]/noise3.inoise_spectrum[60]

@@ -6,20 +6,21 @@ quiet: 11 pe pulse, four discriminators toggle, the fifth stays quiet
 .include top_fixture.inc
 .include pulse.inc
 
-vrng   rng   0 {vddl}
+vrng   rng   0 pwl(0 0 {tramp} {vddl})
 vpd    pd    0 0
 
-bemf   emf   0 v = 1.8 - 11*pmt(time-{tp1})
+bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - 11*pmt(time-{tp1})
 
 * thresholds 1/3, 2/3, 1, 3 pe and 2 mV beyond the peak
-vt0    t0    0 {1.8-0.04/3}
-vt1    t1    0 {1.8-0.08/3}
-vt2    t2    0 {1.8-0.04}
-vt3    t3    0 {1.8-0.12}
-vt4    t4    0 1.358
+vt0    t0    0 pwl(0 0 {tramp} {1.8-0.04/3})
+vt1    t1    0 pwl(0 0 {tramp} {1.8-0.08/3})
+vt2    t2    0 pwl(0 0 {tramp} {1.8-0.04})
+vt3    t3    0 pwl(0 0 {tramp} {1.8-0.12})
+vt4    t4    0 pwl(0 0 {tramp} 1.358)
 
 .options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p {tstop} 0 100p
+* the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
+.tran 1n {tstop} 0 1n
 .save emf vddl t0 out0 t1 out1 t2 out2 t3 out3 t4 out4
 
 

@@ -10,10 +10,10 @@ stress: device stress under 10, 30 and 100 pe pulses, range change and power-dow
 .include top_fixture.inc
 .include pulse.inc
 
-vrng   rng   0 pwl(0 {vddl} 1000n {vddl} 1000.1n 0)
+vrng   rng   0 pwl(0 0 {tramp} {vddl} 1000n {vddl} 1000.1n 0)
 vpd    pd    0 pwl(0 0 1400n 0 1400.1n {vddl})
 
-bemf   emf   0 v = 1.8 - (10*pmt(time-800n)
+bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - (10*pmt(time-800n)
 + + 30*pmt(time-870n)
 + + 100*pmt(time-940n)
 + + 30*pmt(time-1010n)
@@ -21,14 +21,15 @@ bemf   emf   0 v = 1.8 - (10*pmt(time-800n)
 + + 100*pmt(time-1440n))
 
 * thresholds 1/3, 2/3, 1, 3 and 8 pe
-vt0    t0    0 {1.8-0.04/3}
-vt1    t1    0 {1.8-0.08/3}
-vt2    t2    0 {1.8-0.04}
-vt3    t3    0 {1.8-0.12}
-vt4    t4    0 {1.8-0.32}
+vt0    t0    0 pwl(0 0 {tramp} {1.8-0.04/3})
+vt1    t1    0 pwl(0 0 {tramp} {1.8-0.08/3})
+vt2    t2    0 pwl(0 0 {tramp} {1.8-0.04})
+vt3    t3    0 pwl(0 0 {tramp} {1.8-0.12})
+vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
 .options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
-.tran 50p {tstop} 0 100p
+* the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
+.tran 1n {tstop} 0 1n
 
 .meas tran fan_min_v min v(xtop.xana.fan)
 

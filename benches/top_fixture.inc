@@ -1,18 +1,21 @@
 * ============================================================================
 * top_fixture.inc : supplies, sequencer inputs and output loads of dfo_top
 * ============================================================================
-* The including deck defines the .param values trst, rng_level, and the
-* sources emf (PMT EMF) and t0..t4 (threshold EMFs).  Those decks run with
+* The including deck defines the .param values trst and tstop, and the
+* sources emf (PMT EMF), rng, pd and t0..t4 (threshold EMFs), each rising
+* from 0 in tramp.  Those decks run with
 * rshunt=1e10 (10 Gohm from every node to ground, 0.36 nA at most) and
 * gmin=1e-10 (across every junction, 0.1 nA at 1 V): in the reset state every
 * in_k floats, and without them the operating point fails.
 
 .include ../ip/dfo_top.sp
 
-* supplies
-vdda   vdda  0 {vdd}
-vddl   vddl  0 {vddl}
-vload  vload 0 {vddl}
+* power-up: supplies, source and thresholds rise together in tramp, under
+* reset; the operating point is then the unpowered one, which always exists
+.param tramp=20n
+vdda   vdda  0 pwl(0 0 {tramp} {vdd})
+vddl   vddl  0 pwl(0 0 {tramp} {vddl})
+vload  vload 0 pwl(0 0 {tramp} {vddl})
 
 * sequencer inputs, 50 MHz clock with 100 ps edges
 vclk   clk   0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)

@@ -26,7 +26,9 @@ rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 
 .options method=gear reltol=1e-4 trtol=1 gmin=1e-10
-.tran 1n 280n 0 100p
+* a 1 ns step ceiling (0.1 mV of ramp) gave the figures of a 100 ps one
+* within 1 uV at tt, in a third of the time
+.tran 1n 280n 0 1n
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control

@@ -54,6 +54,32 @@ def test_clean_pulse_has_no_errors(tmp_path):
     assert edges.count(rows, set(range(5)))[0] == 0
 
 
+def powered_up(rows, ramp=20e-9, glitch=(24e-9, 25e-9)):
+    """Supplies, source and thresholds rise from 0 in ramp; out0 glitches during it."""
+    up = []
+    for row in rows:
+        share = min(row[0] / ramp, 1.0)
+        values = [row[0], row[1] * share, row[2] * share]
+        for channel in range(5):
+            high = channel == 0 and glitch[0] <= row[0] < glitch[1]
+            values += [row[3 + 2 * channel] * share, row[2] if high else row[4 + 2 * channel] * share]
+        up.append(values)
+    return up
+
+
+def test_power_up_is_left_out_from_start(tmp_path):
+    rows = edges.read(write(tmp_path, powered_up(pulse_rows(0.060, THRESHOLDS, GOOD))))
+    assert edges.count(edges.after(rows, 30e-9), set(range(5)))[0] == 0
+    # from the ramp's end on, the glitch at 24 ns is two stray edges
+    assert edges.count(edges.after(rows, 20e-9), set(range(5)))[0] == 2
+
+
+def test_start_after_the_last_row_fails(tmp_path):
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, GOOD)))
+    with pytest.raises(SystemExit):
+        edges.after(rows, 1e-6)
+
+
 def test_toggle_beyond_reach_is_two_errors(tmp_path):
     outputs = GOOD[:3] + [[(101e-9, 121e-9)], []]
     rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))

@@ -506,3 +506,36 @@ emitter's. Now c1 23, c2 25, c3 25, c4 27, e 43, e3 32, e4 32, a1p 25,
 a1n 26, bi 30, bt 31 fF; thr_k to in_k, e, e3, e4, c1, c4 and bi stays
 at 1.5 fF or less. Still above 20 fF: e reaches twelve npn units and
 e3, e4 and c1 to c4 six each, spread over rows 94 um long.
+
+**Magic's netlist too slow and too hard to solve.** Simulated as Magic
+extracts it, the core carried 1036 devices (every MOS finger apart, 20
+dummy npn13G2 and their MOS dummies with every pin on vss), 33 nets of
+floating metal tied only by capacitors, and its npn13G2 with self-heating
+on (Magic does not carry selft=0). Whole-circuit runs took twice as long
+as on the schematic, and trip at tt lost its operating point. Fix:
+`layout/reduce.py` merges parallel fingers into one device with ng, drops
+the all-vss dummies, removes the floating nets by the Schur complement of
+the capacitance matrix (exact for capacitors) and sets selft=0 as the
+schematic does; signoff checks the result against the schematic as the
+cell's `extracted`. 321 devices, 3668 of Magic's 3762 fF kept between nets.
+trip at tt then found its operating point (dynamic gmin stepping) in a
+run of 3.7 minutes.
+
+**Whole-circuit operating point in the reset state.** main5 on the drawn
+core failed its operating point at tt (gmin and source stepping, then
+ngspice's transient method, NaN on the pad). Fix: the whole-circuit decks
+power up: supplies, source and thresholds rise from 0 in 20 ns under
+reset, so the operating point is the unpowered one, and edges.py judges
+from 30 ns on. With a 1 ns step ceiling (100 ps before) main5 at tt ran in
+6.5 minutes (27 to 29 under CI's load before), with 0 edge errors and
+17.0 mW, as before.
+
+**stress at tt: 'timestep too small' at the last 100 pe pulse.** With the
+1 ns ceiling and the trapezoidal method, stress stopped at 1.463 us, 22 ns
+into the 100 pe pulse after power-down, at the pad's first secondary
+clamp follower.
+
+**noise at ss_hot: no operating point 0.5 mV above the threshold.** The
+same circuit converged with the source 0.5 mV below the threshold, 1 mV
+above, and at it, at all four corners. Fix: the noise deck sets the source
+0.5 mV below.
