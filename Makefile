@@ -50,7 +50,7 @@ doc/dfo_core_layout.png: $(BUILD)/layout/dfo_core.gds layout/plot_layout.py
 soa: $(BUILD)/soa_top.inc
 
 $(BUILD)/soa_top.inc: benches/soa.py benches/top_fixture.inc $(wildcard ip/*.sp) | $(BUILD)
-	$(PYTHON) benches/soa.py --top dfo_top --deck benches/top_fixture.inc --instance xtop --drawn dfo_core ip/*.sp > $@.tmp
+	$(PYTHON) benches/soa.py --top dfo_top --deck benches/top_fixture.inc --instance xtop --drawn dfo_core --start 30e-9 ip/*.sp > $@.tmp
 	mv $@.tmp $@
 
 # Tests of the measurement scripts and the sequencer's log reader

@@ -12,9 +12,12 @@ vddl   vddl  0 {vddl}
 
 * steps of 100 + Vod across a common 1.6 V threshold
 * 20 ns down to -100 mV, 40 ns up to +100 mV, 60 ns down to -5 mV,
-* 80 ns on to -100 mV (no crossing), 100 ns up to +5 mV
-vemf   emf   0 pwl(0 1.7 20n 1.7 20.1n 1.5 40n 1.5 40.1n 1.7 60n 1.7 60.1n 1.595
-+                  80n 1.595 80.1n 1.5 100n 1.5 100.1n 1.605)
+* 80 ns on to -100 mV (no crossing), 100 ns up to +5 mV.  The operating
+* point is found 0.5 mV below the threshold (converged at every corner,
+* where +100 mV did not at ss_hot); the EMF then rises to +100 mV at 3 ns
+* and the chains settle for 17 ns before the first step.
+vemf   emf   0 pwl(0 1.5995 2n 1.5995 3n 1.7 20n 1.7 20.1n 1.5 40n 1.5 40.1n 1.7
++                  60n 1.7 60.1n 1.595 80n 1.595 80.1n 1.5 100n 1.5 100.1n 1.605)
 rsrc   emf   pad 50
 vthr   thr   0 1.6
 rt0    thr   t0  1k
@@ -23,32 +26,6 @@ rt2    thr   t2  1k
 rt3    thr   t3  1k
 rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
-
-* The run starts with the EMF above the threshold, where each chain's n
-* side sits at vdda and its p side one load drop (0.31 V) below.  The
-* operating point is found with these nodes held there and they are let
-* go at the start; on the drawn core it did not converge at ss_hot
-* otherwise.
-.ic v(xa.xana.a1p0)={vdd-0.31} v(xa.xana.a1n0)={vdd}
-+   v(xa.xana.xd0.g1p)={vdd-0.31} v(xa.xana.xd0.g1n)={vdd}
-+   v(xa.xana.xd0.g2p)={vdd-0.31} v(xa.xana.xd0.g2n)={vdd}
-+   v(xa.xana.xd0.hp)={vdd-0.31}  v(xa.xana.xd0.hn)={vdd}
-.ic v(xa.xana.a1p1)={vdd-0.31} v(xa.xana.a1n1)={vdd}
-+   v(xa.xana.xd1.g1p)={vdd-0.31} v(xa.xana.xd1.g1n)={vdd}
-+   v(xa.xana.xd1.g2p)={vdd-0.31} v(xa.xana.xd1.g2n)={vdd}
-+   v(xa.xana.xd1.hp)={vdd-0.31}  v(xa.xana.xd1.hn)={vdd}
-.ic v(xa.xana.a1p2)={vdd-0.31} v(xa.xana.a1n2)={vdd}
-+   v(xa.xana.xd2.g1p)={vdd-0.31} v(xa.xana.xd2.g1n)={vdd}
-+   v(xa.xana.xd2.g2p)={vdd-0.31} v(xa.xana.xd2.g2n)={vdd}
-+   v(xa.xana.xd2.hp)={vdd-0.31}  v(xa.xana.xd2.hn)={vdd}
-.ic v(xa.xana.a1p3)={vdd-0.31} v(xa.xana.a1n3)={vdd}
-+   v(xa.xana.xd3.g1p)={vdd-0.31} v(xa.xana.xd3.g1n)={vdd}
-+   v(xa.xana.xd3.g2p)={vdd-0.31} v(xa.xana.xd3.g2n)={vdd}
-+   v(xa.xana.xd3.hp)={vdd-0.31}  v(xa.xana.xd3.hn)={vdd}
-.ic v(xa.xana.a1p4)={vdd-0.31} v(xa.xana.a1n4)={vdd}
-+   v(xa.xana.xd4.g1p)={vdd-0.31} v(xa.xana.xd4.g1n)={vdd}
-+   v(xa.xana.xd4.g2p)={vdd-0.31} v(xa.xana.xd4.g2n)={vdd}
-+   v(xa.xana.xd4.hp)={vdd-0.31}  v(xa.xana.xd4.hn)={vdd}
 
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 10p 125n 0 100p

@@ -27,11 +27,13 @@ vt2    t2    0 pwl(0 0 {tramp} {1.8-0.04})
 vt3    t3    0 pwl(0 0 {tramp} {1.8-0.12})
 vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
-.options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+* gear: with the trapezoidal rule the 100 pe pulse after power-down stopped
+* the run at tt (timestep too small at the pad's first clamp follower)
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n
 
-.meas tran fan_min_v min v(xtop.xana.fan)
+.meas tran fan_min_v min v(xtop.xana.fan) from=30n
 
 .control
 run

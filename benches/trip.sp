@@ -9,12 +9,15 @@ trip: offset and hysteresis at source levels, five-way
 * fast segment and is less exact.  Offset
 * from route 0, whose DC source resistance is the same in both ranges;
 * hysteresis on every route, T-switch routes included, the largest reported.
+* The operating point is found 0.5 mV below the threshold, as in noise and
+* disp; the EMF rises to the triangle's start at 3 ns, and the windows open
+* at 15 ns.
 * ----------------------------------------------------------------------------
 .include analog_fixture.inc
 
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
-vemf   emf   0 pwl(0 1.615 20n 1.615 30n 1.605 130n 1.595 140n 1.585 160n 1.585
+vemf   emf   0 pwl(0 1.5995 2n 1.5995 3n 1.615 20n 1.615 30n 1.605 130n 1.595 140n 1.585 160n 1.585
 +                  170n 1.595 270n 1.605 280n 1.615)
 rsrc   emf   pad 50
 vthr   thr   0 1.6
@@ -26,9 +29,9 @@ rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 
 .options method=gear reltol=1e-4 trtol=1 gmin=1e-10
-* a 1 ns step ceiling (0.1 mV of ramp) gave the figures of a 100 ps one
-* within 1 uV at tt, in a third of the time
-.tran 1n 280n 0 1n
+* 100 ps step ceiling: with 1 ns or 250 ps the run at ss_hot stopped at a
+* trip ('timestep too small'); at tt 1 ns gave the same figures within 1 uV
+.tran 1n 280n 0 100p
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control

@@ -14,8 +14,9 @@ let tm_n     = length(tm_emf)
 let tm_e0    = tm_emf[0,tm_n-2]
 let tm_e1    = tm_emf[1,tm_n-1]
 
-* windows: the EMF falls through the threshold, then rises back
-compose tm_from values 0    150n
+* windows: the EMF falls through the threshold, then rises back; the first
+* opens at 15 ns, after the start's own settling
+compose tm_from values 15n  150n
 compose tm_to   values 150n 280n
 let tm_trip  = vector(10)*0
 let tm_good  = vector(5)*0

@@ -179,6 +179,18 @@ def test_measures_name_every_device():
     assert lines[12:] == ["let sv = -v(p)", "meas tran sv_gdx_3 max sv", "let sv = -v(p)", "meas tran sv_gdn_3 min sv"]
 
 
+def test_measures_start_after_the_power_up(tmp_path):
+    lines = soa.measures([("npn", "x.q", ["c", "b", "e"])], 30e-9)
+    assert lines[1] == "meas tran sv_vbe_1 max sv from=3e-08"
+    # in ngspice: a 2 V spike at 10 ns is left out, the 0.7 V one at 50 ns is the worst
+    deck = tmp_path / "from.sp"
+    deck.write_text("from\nve e 0 pwl(0 0 9n 0 10n 2 11n 0 49n 0 50n 0.7 51n 0 60n 0)\nvb b 0 0\nvc c 0 1\n"
+                    ".tran 0.1n 60n\n.control\nrun\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    found = [line.split() for line in done.stdout.splitlines() if line.startswith("sv_vbe_1")]
+    assert found and abs(float(found[0][2]) - 0.7) < 1e-6
+
+
 def test_generator_reads_the_deck(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "soa.py"), "--top", "top", "--deck",
                            os.path.join(CASES, "soa_deck.sp"), "--instance", "xdut", os.path.join(CASES, "soa_small.sp")],
