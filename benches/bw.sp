@@ -27,6 +27,10 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={rang
 .ac dec 40 1meg 20g
 
 .control
+* Where gmin and source stepping fail, ngspice's transient method finds the
+* operating point: sources ramped from 0 over 50 ns, 200 ns in 1 ns steps
+* (its default, 10 us in 100 ns steps, ran past 30 minutes)
+optran 1 1 1 1n 200n 50n
 * five-way
 run
 foreach k 0 1 2 3 4
@@ -35,6 +39,7 @@ end
 * one-to-one
 alterparam range=0
 reset
+optran 1 1 1 1n 200n 50n
 run
 foreach k 0 1 2 3 4
   let route$k = ac1.route$k

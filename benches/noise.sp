@@ -35,11 +35,15 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 * not used: it stops at the hysteresis stage's fold, and an operating point
 * that starts from a previous analysis's solution does not converge here,
 * so each channel's analysis starts from zero after a reset.
+* Where gmin and source stepping fail, ngspice's transient method finds the
+* operating point: sources ramped from 0 over 50 ns, 200 ns in 1 ns steps
+* (its default, 10 us in 100 ns steps, ran past 30 minutes)
 * One analysis a channel: the gain at 1 MHz is the output over the input
 * noise density there, both in V/sqrt(Hz) (point 60 of 20 a decade from
 * 1 kHz).  benches/blocks/noise_check.sp runs the same lines on a circuit
 * whose answer is known.
 alter vemf dc = 1.5995
+optran 1 1 1 1n 200n 50n
 noise v(xa.xana.xd0.g2p, xa.xana.xd0.g2n) vemf dec 20 1k 1g
 let tot = onoise_total
 let gain = noise1.onoise_spectrum[60]/noise1.inoise_spectrum[60]
@@ -51,6 +55,7 @@ set noise0 = $&in0
 * channel 4
 reset
 alter vemf dc = 1.5995
+optran 1 1 1 1n 200n 50n
 noise v(xa.xana.xd4.g2p, xa.xana.xd4.g2n) vemf dec 20 1k 1g
 let tot = onoise_total
 let gain = noise3.onoise_spectrum[60]/noise3.inoise_spectrum[60]

@@ -183,13 +183,13 @@ def test_bw_gives_no_five_way_figure_for_a_broken_route(deck):
 
 # ---------------------------------------------------------------- the benches run the same lines
 MEASURES = {
-    "bw": ["run", "foreach k 0 1 2 3 4", "let route$k = v(xa.xana.xcore.in$k)", "end", "alterparam range=0", "reset", "run",
+    "bw": ["optran 1 1 1 1n 200n 50n", "run", "foreach k 0 1 2 3 4", "let route$k = v(xa.xana.xcore.in$k)", "end", "alterparam range=0", "reset", "optran 1 1 1 1n 200n 50n", "run",
            "foreach k 0 1 2 3 4", "let route$k = ac1.route$k", "end", "set five = route", "set one = xa.xana.xcore.in0",
            ".include bw_measure.inc"],
-    "disp": ["run", "set inner = xa.xana.xcore.in", ".include disp_measure.inc"],
-    "trip": ["run", ".include trip_measure.inc"],
+    "disp": ["optran 1 1 1 1n 200n 50n", "run", "set inner = xa.xana.xcore.in", ".include disp_measure.inc"],
+    "trip": ["optran 1 1 1 1n 200n 50n", "run", ".include trip_measure.inc"],
     "iin": [".include iin_measure.inc"],
-    "recovery": ["run", "set inner = xa.xana.xcore.in", ".include recovery_measure.inc"],
+    "recovery": ["optran 1 1 1 1n 200n 50n", "run", "set inner = xa.xana.xcore.in", ".include recovery_measure.inc"],
 }
 
 

@@ -533,7 +533,33 @@ from 30 ns on. With a 1 ns step ceiling (100 ps before) main5 at tt ran in
 **stress at tt: 'timestep too small' at the last 100 pe pulse.** With the
 1 ns ceiling and the trapezoidal method, stress stopped at 1.463 us, 22 ns
 into the 100 pe pulse after power-down, at the pad's first secondary
-clamp follower.
+clamp follower (with a 250 ps ceiling, at 884 ns in a gain stage). Fix:
+Gear's method; the run at tt then finished in 16 minutes under a load of
+seven runs. Its first figures showed the power-up itself: 1.72 V of
+reverse Vbe on the pad's clamp followers at 20 ns, when the source EMF
+had reached 1.8 V and their bases had not; the stress measures now start
+at 30 ns, where the power-up ramp ends.
+
+**trip at ss_hot: 'timestep too small' at a trip.** With a 1 ns or 250 ps
+step ceiling the run stopped where an output turned (77.6 ns and 220.9
+ns); with 100 ps it finished (hysteresis 0.365 mV, offset -0.02 mV). The
+ceiling stays at 100 ps.
+
+**bw: no operating point at ss_hot and ff_cold.** Two whole analog
+circuits in one netlist (five-way and one-to-one) fell back to ngspice's
+transient method at ss_hot and ff_cold and ran past 30 minutes. Fix, in
+part: one circuit, run in the five-way range and then, after alterparam
+and a reset, one-to-one; 10 Mohm shunts (rshunt) in place of 1 Gohm, as
+the powered-down channels of the one-to-one range float. tt and ss_cold
+then converged in both ranges, ss_hot five-way only, ff_cold one-to-one
+only.
+
+**disp at ss_hot: no operating point with the EMF 100 mV above the
+threshold**, with the chain nodes held or not. Fix: the operating point is
+found 0.5 mV below the threshold, where it converged at all four corners,
+and the EMF steps to +100 mV at 3 ns, 17 ns before the first window; trip
+starts the same way and its first window opens at 15 ns. disp at ss_hot
+then gave 740 ps (748 before), at tt 550 ps.
 
 **noise at ss_hot: no operating point 0.5 mV above the threshold.** The
 same circuit converged with the source 0.5 mV below the threshold, 1 mV
