@@ -32,7 +32,9 @@ vt2    t2    0 pwl(0 0 {tramp} 1.6)
 vt3    t3    0 pwl(0 0 {tramp} 1.6)
 vt4    t4    0 pwl(0 0 {tramp} 1.6)
 
-.options method=trap reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+* gear: with the trapezoidal rule and the 1 ns ceiling, main1 and main5 at
+* ss_hot stopped with 'timestep too small' in a pulse
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n
 * power drawn from both supplies, 1 V per mW

@@ -35,10 +35,9 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control
-* Where gmin and source stepping fail, ngspice's transient method finds the
-* operating point: sources ramped from 0 over 50 ns, 200 ns in 1 ns steps
-* (its default, 10 us in 100 ns steps, ran past 30 minutes)
-optran 1 1 1 1n 200n 50n
+* ngspice's transient method is bounded to 1 ns of 1 ns steps: its
+* default ran past 30 minutes, and its figures carry the pad's bias drift
+optran 1 1 1 1n 1n 0
 run
 .include trip_measure.inc
 .endc
