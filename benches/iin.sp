@@ -17,10 +17,13 @@ vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
 
 * thresholds: +200, -200, +50, -50, +10, -10 mV about the input, then
-* the 1/3 pe threshold for the quiescent pair of states
-vtm    tm    0 pwl(0 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55
+* the 1/3 pe threshold for the quiescent pair of states.  Every threshold
+* starts 0.5 mV above the input, where the operating point converged at
+* all four corners (from +200 mV, with the chains held or not, it failed
+* at tt on the drawn core), and reaches +200 mV at 2 ns.
+vtm    tm    0 pwl(0 1.6005 2n 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55
 +                  442n 1.61 520n 1.61 522n 1.59 600n 1.59 602n {1.8-0.04/3})
-vtf    tf    0 1.8
+vtf    tf    0 pwl(0 1.6005 2n 1.8)
 bt0    t0    0 v = v(tm)*(1 - {five}) + v(tf)*{five}
 
 * from 600 ns the input goes to the 1.8 V baseline, then to the peak of
@@ -33,33 +36,6 @@ rt2    tf    thr2 1k
 rt3    tf    thr3 1k
 rt4    tf    thr4 1k
 xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={five}
-
-* Each run starts with every threshold above the input, where each chain's
-* p side sits at vdda and its n side one load drop (0.31 V) below, and a
-* channel powered down sits at vdda.  The operating point is found with
-* these nodes held there, and they are let go at the start: with the
-* replica steered the wrong way it did not converge at ss_cold and
-* ff_cold otherwise, nor at ff_cold with them only as .nodeset.
-.ic v(xa.xana.a1p0)={vdd} v(xa.xana.a1n0)={vdd-0.31}
-+        v(xa.xana.xd0.g1p)={vdd} v(xa.xana.xd0.g1n)={vdd-0.31}
-+        v(xa.xana.xd0.g2p)={vdd} v(xa.xana.xd0.g2n)={vdd-0.31}
-+        v(xa.xana.xd0.hp)={vdd}  v(xa.xana.xd0.hn)={vdd-0.31}
-.ic v(xa.xana.a1p1)={vdd} v(xa.xana.a1n1)={vdd-0.31*five}
-+        v(xa.xana.xd1.g1p)={vdd} v(xa.xana.xd1.g1n)={vdd-0.31*five}
-+        v(xa.xana.xd1.g2p)={vdd} v(xa.xana.xd1.g2n)={vdd-0.31*five}
-+        v(xa.xana.xd1.hp)={vdd}  v(xa.xana.xd1.hn)={vdd-0.31*five}
-.ic v(xa.xana.a1p2)={vdd} v(xa.xana.a1n2)={vdd-0.31*five}
-+        v(xa.xana.xd2.g1p)={vdd} v(xa.xana.xd2.g1n)={vdd-0.31*five}
-+        v(xa.xana.xd2.g2p)={vdd} v(xa.xana.xd2.g2n)={vdd-0.31*five}
-+        v(xa.xana.xd2.hp)={vdd}  v(xa.xana.xd2.hn)={vdd-0.31*five}
-.ic v(xa.xana.a1p3)={vdd} v(xa.xana.a1n3)={vdd-0.31*five}
-+        v(xa.xana.xd3.g1p)={vdd} v(xa.xana.xd3.g1n)={vdd-0.31*five}
-+        v(xa.xana.xd3.g2p)={vdd} v(xa.xana.xd3.g2n)={vdd-0.31*five}
-+        v(xa.xana.xd3.hp)={vdd}  v(xa.xana.xd3.hn)={vdd-0.31*five}
-.ic v(xa.xana.a1p4)={vdd} v(xa.xana.a1n4)={vdd-0.31*five}
-+        v(xa.xana.xd4.g1p)={vdd} v(xa.xana.xd4.g1n)={vdd-0.31*five}
-+        v(xa.xana.xd4.g2p)={vdd} v(xa.xana.xd4.g2n)={vdd-0.31*five}
-+        v(xa.xana.xd4.hp)={vdd}  v(xa.xana.xd4.hn)={vdd-0.31*five}
 
 * The time step may grow to 1 ns between the threshold's steps: against a
 * 100 ps ceiling every figure moved by under 0.02 nA at tt, and the run

@@ -565,3 +565,33 @@ then gave 740 ps (748 before), at tt 550 ps.
 same circuit converged with the source 0.5 mV below the threshold, 1 mV
 above, and at it, at all four corners. Fix: the noise deck sets the source
 0.5 mV below.
+
+**Pad clamp followers reverse-biased through power-up (open).** With the
+whole-circuit decks starting from power-up, the secondary clamp's base
+node vb (4.7 pF, charged through the 90 kohm rhigh divider, a time
+constant of about 0.42 us) is still low when the source EMF already
+stands at its 1.8 V baseline: the twelve followers see 1.70 V of reverse
+Vbe at 30 ns (stress, tt) and 1.70 V at ss_hot (main5), against the 1.0 V
+of the vbe_rev_max row; from a DC start the figure was 0.89 V. The
+sequencer reports ready at 690 ns, when vb has reached about 80% of its
+level, so the first pulses of every whole-circuit deck meet a clamp not
+yet at its bias. Open: vb needs a start-up path (a switch across the
+divider's upper leg until ready, or a smaller base capacitor with a
+stiffer divider); listed in signoff/pending.
+
+**Mismatch samples of trip without an operating point.** Samples 2, 16
+and 20 of 30 at tt (seeds 2, 16, 20) found no operating point from the
+0.5 mV start, nor with ngspice's transient method (1 ns or 100 ps steps).
+Started unpowered (supplies ramped in the deck, 150 ns to settle), sample
+2 found it but stopped at a trip at 365 ns ('timestep too small' at the
+pad's first clamp follower), and the figures of the samples that ran moved
+(hysteresis 0.30 -> 0.35 mV for sample 1, 0.365 -> 0.433 mV at ss_hot):
+the pad's clamp bias (vb, vcp, vcg, time constants near 0.4 us) was still
+settling, and its current drifts through the 50 ohm source. The deck keeps
+its DC start; offset_sigma stays open (listed). The same drift made iin's
+figures wrong under ngspice's transient method (227 nA at +-200 mV on
+route 0 at tt, against 14 from a DC start), so no precision deck uses it.
+
+**iin at tt: no operating point from +200 mV with the chains held.** Fix:
+every threshold starts 0.5 mV above the input, without held nodes, and
+reaches +200 mV at 2 ns, 58 ns before the first state's average.
