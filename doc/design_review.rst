@@ -175,8 +175,12 @@ section 2.
      - One whole-circuit transient took 13 minutes; CI took 55 to 68
        minutes.
      - degrades (CI)
-     - Whole-circuit decks keep a short wake, a step ceiling only around
-       the edges and only the measured nodes.
+     - Whole-circuit decks start unpowered and let the step grow to 1 ns
+       between events (truncation error sets it at the edges); trip and
+       iin save only their measured nodes; the core is simulated as
+       Magic's extraction with fingers merged, dummies and floating metal
+       removed (``layout/reduce.py``).  CI still takes over the 45 minutes
+       aimed at (runs section); open.
      - CI's time, printed by .ci/run; the README's table of bench times
 
 2. Runs
@@ -213,31 +217,40 @@ Runs for the review of the first cut (DR-11 to DR-18), each a
 ``signoff sim signoff/dfo.toml`` of one bench at one corner on the drawn,
 extracted core unless a line says otherwise:
 
-- DR-11: disp 562 ps at tt (commit 48bdc82) and 748 ps at ss_hot (commit
-  278e493), row 700 ps; the route's share is about 490 and 675 ps.  The
-  attempts are in ``doc/attempts/dispersion.md``; ss_hot stays in
-  signoff/pending.  The check deck ``benches/checks/disp_check.sp`` times a
-  known RC route.
+- DR-11: disp 550 ps at tt, 740 at ss_hot, 605 at ss_cold and 448 at
+  ff_cold (clean-clone CI run of commit ee25537, reduced extraction of the
+  drawn core); row 700 ps.  Earlier: 562 ps at tt (commit 48bdc82) and 748
+  at ss_hot (commit 278e493).  The attempts are in
+  ``doc/attempts/dispersion.md``; ss_hot stays in signoff/pending.  The
+  check deck ``benches/checks/disp_check.sp`` times a known RC route.
 - DR-12: ``tests/test_measures.py`` runs the check decks of trip, disp and
   recovery with chattering, inverted and reversed channels; no figure comes
-  from a window without exactly one edge.  On the drawn core trip at tt
-  found channels 1 to 4 chattering once at the falling EMF (doc/failures.md),
-  so its hysteresis has no figure there.
-- DR-13: iin on the drawn core, largest change over +-10, +-50 and +-200 mV on
-  route 0 and on route 1: 13.9 nA at tt, 36.7 at ss_hot, 32.3 at ss_cold, 6.8
-  at ff_cold; with the planted replica_polarity fault 402, 1423, 277 and
-  104 nA, every run complete.
-- DR-14: tests of edges.py with inverted, late and early outputs; main5 on the
-  drawn core gave 0 edge errors at all four corners (clean-clone CI run of
-  commit 1e56ea4, read from its edges files).
+  from a window without exactly one edge.  In the CI run of ee25537 trip
+  gave its hysteresis at all four corners (0.28, 0.37, 0.32 and 0.22 mV; no
+  chatter); four of its 30 mismatch samples found no operating point.
+- DR-13: iin in the CI run of ee25537, largest change over +-10, +-50 and
+  +-200 mV on route 0 and on route 1: 14.1 nA at tt, 30.1 at ss_cold, 12.1
+  at ff_cold; at ss_hot the one-to-one run found no operating point (listed).
+  Earlier single runs with the planted replica_polarity fault gave 402,
+  1423, 277 and 104 nA.
+- DR-14: tests of edges.py with inverted, late and early outputs, and with a
+  power-up left out before ``--start``; in the CI run of ee25537 main5 and
+  main1 gave 0 edge errors at all four corners and quiet 0 at tt.
 - DR-15: ``tests/test_measures.py`` and ``tests/test_core_bw.py``, with the
   test that each bench's control section is its measure include.
-- DR-16: stress at ff_cold (schematic core) 1.468 V of Vce; open.
-- DR-17: stress (schematic core) 3.567 V of hv |Vgs| at tt and 3.865 V at
-  ff_cold; open at ff_cold.
-- DR-18: whole-circuit decks still take 10 to 21 minutes alone (main5 10,
-  stress 21 at tt); trip saves only its measured nodes and iin lets its step
-  grow between states.  In the clean-clone CI run of commit 1e56ea4 under
-  full load, main1 ran past signoff's 30 minutes at every corner and was
-  stopped; that run had not finished when this was written.  CI is over the
-  45 minutes aimed at (open).
+- DR-16: stress in the CI run of ee25537: Vce 1.522 V at ff_cold, 1.39 V at
+  tt, 1.22 and 1.21 V at ss_hot and ss_cold; open.
+- DR-17: stress in the CI run of ee25537: hv |Vgs| 3.976 V at ff_cold and
+  3.653 V at tt (a T-switch during the wake), 3.31 and 3.32 V at ss_hot and
+  ss_cold; open.  Attempts in ``doc/attempts/hv_vgs.md``.
+- DR-18: whole-circuit decks start unpowered, step up to 1 ns between
+  events, and run with Gear's method; the core is simulated as Magic's
+  extraction reduced by ``layout/reduce.py`` (1036 to 321 devices).  main5
+  took 6 to 7 minutes a corner under CI's load (27 to 29 before), main1 7 to
+  8 (over 30 before).  The clean-clone CI run of ee25537 took 51.8
+  minutes up to the end of dfo.toml's sign-off (README, section 2), and
+  signoff/dfo_core.toml takes about 2.5 more; over the 45 aimed at
+  (open), under the 120-minute limit.
+- Found in these runs: the pad clamp's followers see 1.6 to 1.7 V of
+  reverse Vbe during power-up (stress, every corner), before their base
+  bias settles (time constant 0.42 us); listed under vbe_rev_max.

@@ -37,57 +37,81 @@ the replica's emitters over supply or temperature.
 ## 2. Results
 
 The core (`dfo_core`: routes, parking switches and the five compensated
-pairs) is drawn; every bench of `signoff/dfo.toml` simulates its extracted
-netlist (capacitance only), and the other blocks as schematics with the
-kit's wire-load estimates. signoff's own tables label these rows "on the
-schematic", although its netlist folder holds the extracted core. The
-figures below come from the clean-clone CI run of commit 1e56ea4, which was
-cut short, marked (C), or from single `signoff sim` runs, marked (S) and
-named in `doc/design_review.rst`. A dash is a run that did not finish: its
-operating point did not converge, or it passed signoff's 30 minutes under
-CI's load. Every unmet row stands in `signoff/pending` with its reason.
+pairs) is drawn; every bench of `signoff/dfo.toml` simulates Magic's
+extraction of it (capacitance only) as `layout/reduce.py` leaves it: MOS
+fingers merged into one device each, all-vss dummies and floating metal
+removed (the latter exactly, by the Schur complement of the capacitance
+matrix), every capacitor between nets kept. The other blocks run as
+schematics with the kit's wire-load estimates. signoff's own tables label
+these rows "on the schematic", although its netlist folder holds the
+extracted core. The figures below come from the clean-clone CI run
+(`CI=true bash .ci/run`, empty HOME) of commit ee25537. A dash is a run
+with no figure: its operating point did not converge. Every unmet row
+stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| quiet_fifth, edge errors | 0 | 0 (C) | | | | quiet |
-| function_5way, edge errors | 0 | 0 (C) | 0 (C) | 0 (C) | 0 (C) | main5 |
-| function_1to1, edge errors | 0 | - | - | - | - | main1 |
-| power_5way, mW | <= 25 | 17.0 (C) | | | | main5 |
-| bw_5way, MHz | >= 300 | 975 (C) | - | 865 (C) | - | bw |
-| bw_1to1, MHz | >= 600 | 2409 (C) | - | 2072 (C) | - | bw |
-| dispersion, ps | <= 700 | - (C), 562 (S) | 748 (C) | 606 (C) | 458 (C) | disp |
-| iin_change, nA | <= 50 | 13.9 (S) | 36.7 (S) | 32.3 (S) | 6.8 (S) | iin |
-| hysteresis, mV | <= 1.0 | - (S) | 0.37 (S) | | | trip |
-| noise, uV | <= 500 | 131.8 (S) | - (S) | | | noise |
-| core_bw_5way (core alone), MHz | >= 300 | | 774 (2) | | | dfo_core.toml |
-| vce_max_stress, V | <= 1.5 | 1.371 (1) | - | | 1.468 (1) | stress |
-| hv_vgs_max, V | <= 3.6 | 3.567 (1) | - | | 3.865 (1) | stress |
+| quiet_fifth, edge errors | 0 | 0 | | | | quiet |
+| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 |
+| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 |
+| power_5way, mW | <= 25 | 17.0 | | | | main5 |
+| power_1to1, mW | <= 6 | 3.99 | | | | main1 |
+| vce_max (five-way run), V | <= 1.5 | 1.089 | 1.053 | 1.059 | 1.237 | main5 |
+| bw_5way, MHz | >= 300 | 984 | 745 | 890 | 1182 | bw |
+| bw_1to1, MHz | >= 600 | 2505 | 1722 | 2222 | 3229 | bw |
+| dispersion, ps | <= 700 | 550 | 740 | 605 | 448 | disp |
+| iin_change, nA | <= 50 | 14.1 | - | 30.1 | 12.1 | iin |
+| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip |
+| offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip |
+| noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise |
+| vbe_rev_max, V | <= 1.0 | 1.675 | 1.696 | 1.720 | 1.636 | stress |
+| vce_max_stress, V | <= 1.5 | 1.394 | 1.221 | 1.207 | 1.522 | stress |
+| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress |
+| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery |
+| core_bw_5way (core alone), MHz | >= 300 | | 774 (1) | | | dfo_core.toml |
 
-(1) Single runs on the schematic core, before it was drawn. (2) The worst
-corner, from `signoff run signoff/dfo_core.toml` at commit 9e81413. The edge counts
-of main5 were read from the run's edges files: its stress measures then
-named inner nets of the schematic core and voided the runs, which is mended
-since. The core's own row comes from `signoff run signoff/dfo_core.toml`
-(DRC clean, LVS match, extracted); its planted layout fault is caught.
+(1) The worst corner, from `signoff run signoff/dfo_core.toml` (DRC clean,
+LVS match, Magic's extraction); its planted layout fault is caught.
 
-Untrimmed offset over 17 mismatch samples at tt that ran (an earlier layout)
-had a sigma of 1.5 mV; not all 30 samples find their operating point. The
-block benches at eight crossed corners are in `doc/crossed_corners.md`; no
-block failed there. The model's rows and the logic's OpenROAD flow rows have
-no figure yet.
+The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
+supplies, source and thresholds rise in 20 ns under reset. bw runs its
+single circuit in both ranges with 10 Mohm shunts on every node. In bw,
+disp and recovery at some corner the operating point came from ngspice's
+transient method (sources ramped over 50 ns, 200 ns in 1 ns steps), which
+signoff notes; trip and iin never use it, since the pad's slow bias nodes
+move their nA and uV figures. vbe_rev_max is the pad clamp's followers
+during power-up: its base bias settles with a 0.42 us time constant, so
+they see 1.6 to 1.7 V of reverse Vbe from the start (doc/failures.md).
+Four of the 30 mismatch samples and iin at ss_hot find no operating point;
+with iin missing there, signoff counts the planted replica_polarity fault
+as catching nothing, although it raises iin to 118 to 1435 nA (listed).
+The block benches at eight crossed corners are in `doc/crossed_corners.md`;
+no block failed there. The model's rows and the logic's OpenROAD flow rows
+have no figure yet.
 
-Run times of single benches under CI's full load (clean-clone run of
-1e56ea4), in minutes:
+CI's time and each bench's run time in the clean-clone run of ee25537 (8
+cores, signoff's own scheduling; the longest run of each bench, minutes).
+That run stopped after dfo.toml's sign-off, whose pending list did not yet
+name iin at ss_hot and the replica fault, so signoff/dfo_core.toml (about
+2.5 minutes alone: DRC, LVS, core_bw, its layout fault) did not run in it:
 
-| bench | time |
-|---|---|
-| main1 | over 30 (stopped) |
-| main5 | 27 to 29 |
-| quiet | 22 |
-| bw | 1 to 2 at tt and ss_cold; over 30 at ss_hot and ff_cold (stopped) |
-| disp | 5 to 9 |
-| trip, one sample | 6 to 10 |
-| dfo_core.toml, whole | under 1 (alone) |
+| bench | runs | longest |
+|---|---|---|
+| main1 | 4 | 7.8 |
+| main5 | 4 | 7.0 |
+| quiet | 1 | 4.5 |
+| stress | 4 | 13.9 |
+| bw | 4 | 2.4 |
+| disp | 4 | 5.6 |
+| iin | 4 | 4.7 |
+| trip (4 corners and 30 mismatch samples) | 34 | 5.6 |
+| noise | 4 | 1.5 |
+| recovery | 4 | 4.8 |
+| startup | 4 | 1.3 |
+| loop | 4 | under 0.1 |
+| hbm | 4 | 0.9 |
+| planted faults (replica_polarity: iin at 4 corners) | 4 | 5.0 |
+| `.ci/run` up to the end of dfo.toml's sign-off | | 51.8 |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of an earlier CI run, schematic) shows the source EMF of

@@ -20,3 +20,8 @@ set most of the chain's share.
 At ss_hot the route part is about 675 of the 748 ps: the five-way route's
 time constant there is near 240 ps (bw 664 MHz on the schematic). Best
 figure: 748 ps at ss_hot with the design as kept.
+
+With the reduced extraction of the core (`layout/reduce.py`) and the deck
+starting 0.5 mV below the threshold, `signoff run signoff/dfo.toml` (all
+four corners, run by hand on commit 8a51762's decks) gave 740 ps at
+ss_hot, 605 at ss_cold, 448 at ff_cold and 550 at tt.
