@@ -78,8 +78,9 @@ supplies, source and thresholds rise in 20 ns under reset. bw runs its
 single circuit in both ranges with 10 Mohm shunts on every node. In bw,
 disp and recovery at some corner the operating point came from ngspice's
 transient method (sources ramped over 50 ns, 200 ns in 1 ns steps), which
-signoff notes; trip and iin never use it, since the pad's slow bias nodes
-move their nA and uV figures. vbe_rev_max is the pad clamp's followers
+signoff notes. trip bounds it to a single 1 ns step, since the pad's slow
+bias nodes would move its uV figures; iin keeps ngspice's default, which
+failed where its operating point did (ss_hot). vbe_rev_max is the pad clamp's followers
 during power-up: its base bias settles with a 0.42 us time constant, so
 they see 1.6 to 1.7 V of reverse Vbe from the start (doc/failures.md).
 Four of the 30 mismatch samples and iin at ss_hot find no operating point;

@@ -590,7 +590,9 @@ the pad's clamp bias (vb, vcp, vcg, time constants near 0.4 us) was still
 settling, and its current drifts through the 50 ohm source. The deck keeps
 its DC start; offset_sigma stays open (listed). The same drift made iin's
 figures wrong under ngspice's transient method (227 nA at +-200 mV on
-route 0 at tt, against 14 from a DC start), so no precision deck uses it.
+route 0 at tt, against 14 from a DC start), so trip bounds it to a single
+1 ns step and iin's figures come from DC starts only (its default fallback
+failed where its operating point did).
 
 **iin at tt: no operating point from +200 mV with the chains held.** Fix:
 every threshold starts 0.5 mV above the input, without held nodes, and
