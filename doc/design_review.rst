@@ -247,10 +247,9 @@ extracted core unless a line says otherwise:
   events, and run with Gear's method; the core is simulated as Magic's
   extraction reduced by ``layout/reduce.py`` (1036 to 321 devices).  main5
   took 6 to 7 minutes a corner under CI's load (27 to 29 before), main1 7 to
-  8 (over 30 before).  The clean-clone CI run of ee25537 took 51.8
-  minutes up to the end of dfo.toml's sign-off (README, section 2), and
-  signoff/dfo_core.toml takes about 2.5 more; over the 45 aimed at
-  (open), under the 120-minute limit.
+  8 (over 30 before).  The clean-clone CI run of de0c9a4 (the
+  benches of ee25537) took 47.3 minutes in all (README, section 2); over
+  the 45 aimed at (open), under the 120-minute limit.
 - Found in these runs: the pad clamp's followers see 1.6 to 1.7 V of
   reverse Vbe during power-up (stress, every corner), before their base
   bias settles (time constant 0.42 us); listed under vbe_rev_max.

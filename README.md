@@ -44,8 +44,9 @@ removed (the latter exactly, by the Schur complement of the capacitance
 matrix), every capacitor between nets kept. The other blocks run as
 schematics with the kit's wire-load estimates. signoff's own tables label
 these rows "on the schematic", although its netlist folder holds the
-extracted core. The figures below come from the clean-clone CI run
-(`CI=true bash .ci/run`, empty HOME) of commit ee25537. A dash is a run
+extracted core. The figures below come from the clean-clone CI runs
+(`CI=true bash .ci/run`, empty HOME) of commits ee25537 and de0c9a4, which
+gave the same figures. A dash is a run
 with no figure: its operating point did not converge. Every unmet row
 stands in `signoff/pending` with its reason.
 
@@ -86,33 +87,34 @@ they see 1.6 to 1.7 V of reverse Vbe from the start (doc/failures.md).
 Four of the 30 mismatch samples and iin at ss_hot find no operating point;
 with iin missing there, signoff counts the planted replica_polarity fault
 as catching nothing, although it raises iin to 118 to 1435 nA (listed).
+The hbm stretch row has no figure at ss_cold and ff_cold ('timestep too
+small' at the pad's first clamp follower, 100 ns into the zap).
 The block benches at eight crossed corners are in `doc/crossed_corners.md`;
 no block failed there. The model's rows and the logic's OpenROAD flow rows
 have no figure yet.
 
-CI's time and each bench's run time in the clean-clone run of ee25537 (8
-cores, signoff's own scheduling; the longest run of each bench, minutes).
-That run stopped after dfo.toml's sign-off, whose pending list did not yet
-name iin at ss_hot and the replica fault, so signoff/dfo_core.toml (about
-2.5 minutes alone: DRC, LVS, core_bw, its layout fault) did not run in it:
+CI's time and each bench's run time in the clean-clone run (`CI=true bash
+.ci/run`, empty HOME) of commit de0c9a4, whose benches and circuits are
+those of ee25537 and gave the same figures (8 cores, signoff's own
+scheduling; the longest run of each bench, minutes):
 
 | bench | runs | longest |
 |---|---|---|
-| main1 | 4 | 7.8 |
-| main5 | 4 | 7.0 |
-| quiet | 1 | 4.5 |
-| stress | 4 | 13.9 |
-| bw | 4 | 2.4 |
-| disp | 4 | 5.6 |
-| iin | 4 | 4.7 |
-| trip (4 corners and 30 mismatch samples) | 34 | 5.6 |
-| noise | 4 | 1.5 |
-| recovery | 4 | 4.8 |
-| startup | 4 | 1.3 |
+| main1 | 4 | 8.6 |
+| main5 | 4 | 8.1 |
+| quiet | 1 | 5.0 |
+| stress | 4 | 11.7 |
+| bw | 4 | 2.7 |
+| disp | 4 | 5.5 |
+| iin | 4 | 3.7 |
+| trip (4 corners and 30 mismatch samples) | 34 | 4.4 |
+| noise | 4 | 1.3 |
+| recovery | 4 | 3.8 |
+| startup | 4 | 0.9 |
+| hbm | 4 | 0.5 |
+| planted faults (replica_polarity: iin at 4 corners) | 4 | 3.6 |
 | loop | 4 | under 0.1 |
-| hbm | 4 | 0.9 |
-| planted faults (replica_polarity: iin at 4 corners) | 4 | 5.0 |
-| `.ci/run` up to the end of dfo.toml's sign-off | | 51.8 |
+| `.ci/run`, whole (both configurations) | | 47.3 |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of an earlier CI run, schematic) shows the source EMF of
