@@ -50,29 +50,32 @@ gave the same figures. A dash is a run
 with no figure: its operating point did not converge. Every unmet row
 stands in `signoff/pending` with its reason.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| quiet_fifth, edge errors | 0 | 0 | | | | quiet |
-| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 |
-| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 |
-| power_5way, mW | <= 25 | 17.0 | | | | main5 |
-| power_1to1, mW | <= 6 | 3.99 | | | | main1 |
-| vce_max (five-way run), V | <= 1.5 | 1.089 | 1.053 | 1.059 | 1.237 | main5 |
-| bw_5way, MHz | >= 300 | 984 | 745 | 890 | 1182 | bw |
-| bw_1to1, MHz | >= 600 | 2505 | 1722 | 2222 | 3229 | bw |
-| dispersion, ps | <= 700 | 550 | 740 | 605 | 448 | disp |
-| iin_change, nA | <= 50 | 14.1 | - | 30.1 | 12.1 | iin |
-| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip |
-| offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip |
-| noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise |
-| vbe_rev_max, V | <= 1.0 | 1.675 | 1.696 | 1.720 | 1.636 | stress |
-| vce_max_stress, V | <= 1.5 | 1.394 | 1.221 | 1.207 | 1.522 | stress |
-| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress |
-| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery |
-| core_bw_5way (core alone), MHz | >= 300 | | 774 (1) | | | dfo_core.toml |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
+|---|---|---|---|---|---|---|---|
+| quiet_fifth, edge errors | 0 | 0 | | | | quiet | CI runs; extracted core, other blocks schematic |
+| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 | CI runs; extracted core, other blocks schematic |
+| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 | CI runs; extracted core, other blocks schematic |
+| power_5way, mW | <= 25 | 17.0 | | | | main5 | CI runs; extracted core, other blocks schematic |
+| power_1to1, mW | <= 6 | 3.99 | | | | main1 | CI runs; extracted core, other blocks schematic |
+| vce_max (five-way run), V | <= 1.5 | 1.089 | 1.053 | 1.059 | 1.237 | main5 | CI runs; extracted core, other blocks schematic |
+| bw_5way, MHz | >= 300 | 984 | 745 | 890 | 1182 | bw | CI runs; extracted core, other blocks schematic |
+| bw_1to1, MHz | >= 600 | 2505 | 1722 | 2222 | 3229 | bw | CI runs; extracted core, other blocks schematic |
+| dispersion, ps | <= 700 | 550 | 740 | 605 | 448 | disp | CI runs; extracted core, other blocks schematic |
+| iin_change, nA | <= 50 | 14.1 | - | 30.1 | 12.1 | iin | CI runs; extracted core, other blocks schematic |
+| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI runs; extracted core, other blocks schematic |
+| offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip | CI runs; extracted core, other blocks schematic |
+| noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise | CI runs; extracted core, other blocks schematic |
+| vbe_rev_max, V | <= 1.0 | 1.675 | 1.696 | 1.720 | 1.636 | stress | CI runs; extracted core, other blocks schematic |
+| vce_max_stress, V | <= 1.5 | 1.394 | 1.221 | 1.207 | 1.522 | stress | CI runs; extracted core, other blocks schematic |
+| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
+| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
+| core_bw_5way (core alone), MHz | >= 300 | | 774 (1) | | | dfo_core.toml | CI run of de0c9a4, `signoff/dfo_core.toml`; extracted core alone (Magic) |
 
-(1) The worst corner, from `signoff run signoff/dfo_core.toml` (DRC clean,
-LVS match, Magic's extraction); its planted layout fault is caught.
+"CI runs" are the clean-clone runs of commits ee25537 and de0c9a4 (same
+figures). No figure comes from the model, which is not built yet. (1) The
+worst corner (1054 MHz at tt, 925 at ss_cold, 1325 at ff_cold), from
+`signoff run signoff/dfo_core.toml` in the run of de0c9a4 (DRC clean, LVS
+match, Magic's extraction); its planted layout fault is caught.
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. bw runs its
