@@ -1,20 +1,8 @@
 * ============================================================================
-* dfo_analog.sp : pad, fan-out, five discriminators, bias, shifters
+* dfo_analog.sp          Pad, fan-out, discriminators, bias and shifters
 * ============================================================================
-*
-* Ports
-*   pad              PMT input, 1.8 V baseline, pulses negative
-*   thr0 .. thr4     thresholds through 1 kohm outside
-*   out0 .. out4     discriminator outputs, vddl CMOS
-*   bias_en          control word, vddl levels (from the sequencer's buffers)
-*   en0 .. en4
-*   ser0 .. ser4
-*   iso0 .. iso4
-*   oe0 .. oe4
-*   vdda vddl vss    supplies
-*
-* Hierarchy only.  Included by the benches; its leaf cells come from
-* signoff's cell list.
+
+* Leaf cells come from the sign-off cell list, not from includes here.
 .subckt dfo_analog pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
 + bias_en en0 en1 en2 en3 en4 ser0 ser1 ser2 ser3 ser4 iso0 iso1 iso2 iso3 iso4
 + oe0 oe1 oe2 oe3 oe4 vdda vddl vss

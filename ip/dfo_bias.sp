@@ -1,22 +1,6 @@
-* ==========================================================================
-* dfo_bias.sp   PTAT bias generator with channel enables
-* ==========================================================================
-*
-* | port          | dir | level        | meaning                                   |
-* |---------------|-----|--------------|-------------------------------------------|
-* | nb0 .. nb4    | out | about 0.9 V  | hv NMOS mirror gates, 10 uA per w=2u l=1u |
-* | pb            | out | vdda - 1.0 V | hv PMOS mirror gate, 10 uA per w=4u l=1u  |
-* | bias_en/_enb  | in  | 0 / vdda     | whole generator on, true and complement   |
-* | en0 .. en4    | in  | 0 / vdda     | channel enables (unused, enb switches)    |
-* | enb0 .. enb4  | in  | 0 / vdda     | channel enables, complement               |
-* | vdda, vss     | sup | 3.0 to 3.6 V | analog supply and ground                  |
-*
-* The reference current is VT ln 8 / R from one npn13G2 against eight, so it
-* is PTAT apart from the rppd's TC1.  The op-amp drives the gate line vp
-* through a second stage, because a PMOS-input stage can't reach vp from
-* inputs at one Vbe.  The reference core is its own subcircuit, with the
-* op-amp output (amp) and the second stage's gate as separate ports, so that
-* the loop bench can open the loop there; dfo_bias joins them.
+* ============================================================================
+* dfo_bias.sp            PTAT bias generator with channel enables
+* ============================================================================
 
 * --------------------------------------------------------------------------
 * Op-amp: PMOS input pair, NMOS mirror load; out rises with inp
@@ -35,6 +19,7 @@ xmo   out   nd    vss   vss   sg13_hv_nmos  w=2u   l=2u  ng=1  as=0.68p  ad=0.68
 .subckt dfo_bias_ref amp gate vp bias_en bias_enb vdda vss
 
 * second stage: the op-amp sets the current of the vp diode
+* A PMOS-input op-amp can't reach vp from inputs at one Vbe.
 xmg   vp    gate  vss   vss   sg13_hv_nmos  w=2u   l=1u  ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   $ one nb unit
 xmv   vp    vp    vdda  vdda  sg13_hv_pmos  w=4u   l=1u  ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u   $ gate line diode
 
@@ -52,7 +37,7 @@ xq6   nbr   nbr   ne    vss   npn13G2  Nx=1 selft=0                             
 xq7   nbr   nbr   ne    vss   npn13G2  Nx=1 selft=0                                                              $ 8x, unit 6
 xq8   nbr   nbr   ne    vss   npn13G2  Nx=1 selft=0                                                              $ 8x, unit 7
 xq9   nbr   nbr   ne    vss   npn13G2  Nx=1 selft=0                                                              $ 8x, unit 8
-xr1   ne    vss   vss   rppd  w=1u  l=21.6u                                                              $ VT ln8 / 10 uA
+xr1   ne    vss   vss   rppd  w=1u  l=21.6u                                                              $ VT ln8 / 10 uA, PTAT but for the rppd TC1
 
 * op-amp: more current lifts nbr above na, which lowers amp
 xamp  amp   na    nbr   vp    vdda  vss   dfo_bias_amp
@@ -96,6 +81,8 @@ xmu   pb    bias_en   vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  a
 * --------------------------------------------------------------------------
 .subckt dfo_bias nb0 nb1 nb2 nb3 nb4 pb bias_en bias_enb en0 en1 en2 en3 en4
 + enb0 enb1 enb2 enb3 enb4 vdda vss
+* en0 .. en4 are unused, because the enb lines switch the channels. The loop
+* bench opens amp and gate, which are one net here.
 xref  amp   amp   vp       bias_en   bias_enb  vdda  vss  dfo_bias_ref
 xpl   pb    vp    bias_en  vdda      vss                   dfo_bias_pline
 xch0  nb0   vp    enb0     bias_enb  vdda      vss         dfo_bias_chan

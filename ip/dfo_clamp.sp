@@ -1,20 +1,11 @@
-* ==========================================================================
-* dfo_clamp.sp   RC-triggered vdda rail clamp
-* ==========================================================================
-*
-* | port  | dir | level        | meaning                |
-* |-------|-----|--------------|------------------------|
-* | vdda  | sup | 3.0 to 3.6 V | clamped rail           |
-* | vss   | sup | 0            | ground and substrate   |
-*
-* The timer lags a 20 us supply ramp by about 0.1 V, far from the first
-* inverter's trip point, so the clamp stays off; an ESD edge leaves rc low
-* for about 0.5 us and turns the wide NMOS fully on.
+* ============================================================================
+* dfo_clamp.sp           RC-triggered vdda rail clamp
+* ============================================================================
 
 .subckt dfo_clamp vdda vss
 
 * --------------------------------------------------------------------------
-* Timer, 0.5 us
+* Timer, 0.5 us, 0.1 V behind a 20 us supply ramp
 * --------------------------------------------------------------------------
 xr    vdda  rc    vss   rhigh  w=0.5u  l=77u                                                            $ 250 k
 xc    rc    vss   cap_cmim  w=36.5u  l=36.5u                                                            $ 2.0 pF

@@ -1,27 +1,12 @@
 * ============================================================================
-* dfo_core.sp : fan-out routes and compensated input pairs
+* dfo_core.sp            Fan-out routes and compensated input pairs
 * ============================================================================
-*
-* Ports
-*   fan              fan-out node, after the pad's rppd and secondary clamp
-*   thr0 .. thr4     thresholds, 1.3 to 1.8 V, from outside through 1 kohm
-*   ser0 .. ser4     close route k (0/vdda), serb_k its complement
-*   iso0 .. iso4     open route k: shunt its middle node, park in_k on thr_k
-*   nb0 .. nb4       channel bias, hv NMOS unit w=2u l=1u = 10 uA PTAT
-*   pb               hv PMOS unit w=4u l=1u = 10 uA PTAT from vdda
-*   a1p0 .. a1p4     first-stage output, in_k side (high while in_k < thr_k)
-*   a1n0 .. a1n4     first-stage output, thr_k side
-*   vdda vss         supplies
-*
-* Route 0 is one transmission gate; routes 1-4 are T-switches.  Each channel
-* holds the npn pair, a replica pair whose tail follows the decision, the
-* cascodes and the first-stage loads.
 
 * ----------------------------------------------------------------------------
 * hv transmission gate, about 300 ohm at 1.8 V
 * ----------------------------------------------------------------------------
-* The PMOS well sits at vw, about 2.1 V, not at vdda: with 0.3 V of
-* source-bulk bias its |Vth| drops from about 1.0 V to 0.7 V.
+* The PMOS well is tied to vw (about 2.1 V) rather than vdda, which lowers
+* its |Vth| from about 1.0 V to 0.7 V.
 .subckt dfo_core_tg a b on onb vw vss
 xn  a on  b vss  sg13_hv_nmos w=6u  l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ Ron x C optimum
 xp  a onb b vw   sg13_hv_pmos w=18u l=0.4u  ng=3 as=6.12p ad=6.12p ps=38u   pd=38u    $ well at vw
@@ -30,12 +15,11 @@ xp  a onb b vw   sg13_hv_pmos w=18u l=0.4u  ng=3 as=6.12p ad=6.12p ps=38u   pd=3
 * ----------------------------------------------------------------------------
 * one channel: steered-replica compensated pair with cascodes and loads
 * ----------------------------------------------------------------------------
-* The kit's npn13G2 shows weak avalanche from Vcb of about 0.2 V up: its base
-* current falls by 100 to 400 nA/V at 27 uA.  Every collector therefore
-* follows its own base through a PMOS follower and an NMOS cascode, so Vcb
-* stays near zero and equal in both output states.  Self-heating is off
-* (selft=0): each unit dissipates under 40 uW, and the model's thermal node
-* stops the operating point at zero current.
+* Every collector follows its own base through a PMOS follower and an NMOS
+* cascode, because the kit's npn13G2 shows weak avalanche from Vcb of about
+* 0.2 V (base current falls by 100 to 400 nA/V at 27 uA). Self-heating is off,
+* since each unit dissipates under 40 uW and the model's thermal node stops
+* the operating point at zero current.
 .subckt dfo_core_pair in thr a1p a1n nb pb vdda vss
 
 * main pair, six units a side
@@ -65,7 +49,7 @@ xfts  bt  pb  vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd
 xmc1  a1p bi  c1  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ Vgs close to the follower's Vsg
 xmc2  a1n bt  c2  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u
 
-* loads, 300 mV swing
+* loads, 300 mV swing, a1p high while in < thr
 xrl1  vdda a1p vss rppd w=2u l=15u                                          $ 1.9 kohm
 xrl2  vdda a1n vss rppd w=2u l=15u
 
@@ -88,17 +72,11 @@ xmc3  vdda bt c3  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=
 xmc4  vdda bi c4  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc1
 
 * steering: the replica tail follows the main pair's split
-* Q1 on (a1p low, a1n high) sends it to Q3; Q2 on sends it to Q4.
-* A degenerated 10 uA pair turns a1n - a1p back into a current split:
-* a1n - a1p = 1.9 k x (I1 - I2), so a pair whose 10 uA switches over the
-* same swing (16 x 1.9 k, less its follower's loss) splits as the main pair
-* does, and the input sees no step at the trip point.  Each half, less a
-* 1 uA dead zone that shuts the off side fully, is mirrored into a diode on
-* the steering pair's own source.  The steering devices are 40 x their
-* diodes, more than the tail can carry, so they sit at the edge of
-* saturation and the tail, 17 units, sets the sum: 160 uA through the
-* replica plus the diodes' 9 uA.  No gate level has to track the replica
-* emitters over supply or temperature.
+* Q1 on sends the replica tail to Q3, and Q2 on sends it to Q4, so the input
+* sees no step at the trip point. The drive pair below turns a1n - a1p back
+* into a current split, degenerated so that its 10 uA switches over the same
+* swing as the main pair. The steering devices are 40 times their diodes, so
+* the tail sets the sum and no gate level has to track the replica emitters.
 xms3  e3  s3  vs  vss sg13_hv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=88u pd=88u  $ 40 x xnd3: always more than the tail
 xms4  e4  s4  vs  vss sg13_hv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=88u pd=88u
 xnd3  s3  s3  vs  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u    $ diode on vs, 1/40 of xms3
@@ -159,8 +137,7 @@ xr4b  m4   in4 ser4 serb4 vw   vss dfo_core_tg
 xpk4  in4  iso4 thr4 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * gate wells, 0.7 vdda
-* Above the 1.8 V baseline with margin; held by the capacitor against the
-* signal that the wells' junctions couple in.
+* The capacitor holds vw against the signal that the wells' junctions couple in.
 xrw1  vdda vw   vss rhigh w=0.5u l=33u                                          $ 90 k
 xrw2  vw   vss  vss rhigh w=0.5u l=77u                                          $ 210 k, 10 uA at 3.0 V
 xcw   vw   vss  cap_cmim w=30u l=30u                                            $ 1.35 pF

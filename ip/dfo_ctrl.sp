@@ -1,19 +1,6 @@
 * ============================================================================
-* dfo_ctrl.sp : sequencer RTL in d_cosim, with kit output buffers
+* dfo_ctrl.sp            Sequencer RTL in d_cosim, kit output buffers
 * ============================================================================
-*
-* Ports
-*   clk rst_n rng pd     sequencer inputs, vddl levels
-*   bias_en              bias generator on
-*   en0 .. en4           channel k biased
-*   ser0 .. ser4         route k series gates closed
-*   iso0 .. iso4         route k shunt and parking closed
-*   oe0 .. oe4           output k enabled
-*   ready                range settled and enabled
-*   vddl vss             logic supply
-*
-* The logic is rtl/dfo_ctrl.sv (module dfo_ctrl_cosim) under Icarus, built
-* into build/dfo_ctrl.vvp by `make cosim`.  $ROOT is the project's root.
 
 .subckt dfo_ctrl clk rst_n rng pd bias_en en0 en1 en2 en3 en4 ser0 ser1 ser2 ser3 ser4
 + iso0 iso1 iso2 iso3 iso4 oe0 oe1 oe2 oe3 oe4 ready vddl vss
@@ -23,7 +10,8 @@ ain   [clk rst_n rng pd] [dclk drst drng dpd] dfo_ctrl_in
 .model dfo_ctrl_in adc_bridge in_low={vddl/2} in_high={vddl/2}
 + rise_delay=10p fall_delay=10p
 
-* RTL; first node of each vector is its most significant bit
+* RTL, first node of each vector its most significant bit
+* The image is rtl/dfo_ctrl.sv built by `make cosim`, and $ROOT is the project's root.
 acore [dclk drst drng dpd]
 +     [dbias den0 den1 den2 den3 den4 dser0 dser1 dser2 dser3 dser4
 +      diso0 diso1 diso2 diso3 diso4 doe0 doe1 doe2 doe3 doe4 drdy]

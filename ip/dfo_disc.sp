@@ -1,16 +1,6 @@
-* ==============================================================================
+* ============================================================================
 * dfo_disc.sp            One discriminator chain after the input pair
-* ==============================================================================
-*
-*   port   dir     level                   use
-*   a1p    in      vdda - 0.15 V, CML      pair load, high while in_k < thr_k
-*   a1n    in      vdda - 0.15 V, CML      pair load, complement
-*   out    out     vddl CMOS               high while in_k < thr_k and oe is high
-*   oe     in      vddl CMOS               output enable
-*   nb     bias    hv NMOS mirror gate     10 uA unit at 27 C, PTAT
-*   vdda   supply  3.0 to 3.6 V
-*   vddl   supply  1.08 to 1.32 V
-*   vss    supply  0 V
+* ============================================================================
 
 .subckt dfo_disc a1p a1n out oe nb vdda vddl vss
 

@@ -1,15 +1,6 @@
-* ==============================================================================
+* ============================================================================
 * dfo_gain.sp            CML gain stage with rppd loads
-* ==============================================================================
-*
-*   port   dir     level                   use
-*   inp    in      vdda - 0.15 V, CML      positive input
-*   inn    in      vdda - 0.15 V, CML      negative input
-*   outp   out     vdda - 0.15 V, CML      high while inp > inn
-*   outn   out     vdda - 0.15 V, CML      complement
-*   nb     bias    hv NMOS mirror gate     10 uA unit at 27 C, PTAT
-*   vdda   supply  3.0 to 3.6 V
-*   vss    supply  0 V                     substrate and npn bn
+* ============================================================================
 
 .subckt dfo_gain inp inn outp outn nb vdda vss
 

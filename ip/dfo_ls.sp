@@ -1,28 +1,6 @@
 * ============================================================================
-* dfo_ls.sp : vddl to vdda level shifter, true and complement
+* dfo_ls.sp              vddl to vdda level shifter, true and complement
 * ============================================================================
-*
-* Ports
-*   in          input, 0/vddl, from a kit buffer
-*   out         0/vdda, same sense as in
-*   outb        0/vdda, complement
-*   vdda        analog supply, 3.0 to 3.6 V
-*   vddl        logic supply, 1.08 to 1.32 V
-*   vss         ground
-*
-* hv NMOS pull-downs, each driven by its own lv inverter, under cross-coupled
-* hv PMOS loads.  Each load has a series hv PMOS gated from the same side as
-* the pull-down below it, so it is left with only vdda - vddl of drive while
-* that node is pulled down, and full drive while the node rises.  Each
-* internal node drives a two-stage hv buffer sized for 250 fF.  Nothing
-* conducts once the latch has flipped.
-*
-* A latch node must never fall below vss: the PMOS it drives then sees more
-* than vdda across its oxide.  The falling side's edge couples into the other
-* node through the latch PMOS's gate, so the node being held must still be
-* held while the other falls.  The pull-downs' drivers therefore turn on fast
-* and off slowly (weak lv NMOS), so the two pull-downs overlap at each edge,
-* and the latch PMOS are narrow to couple little.
 
 .subckt dfo_ls in out outb vdda vddl vss
 
@@ -31,6 +9,9 @@ xinp  inb  in   vddl vddl sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  
 xinn  inb  in   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * pull-down drivers: on fast, off slowly
+* A latch node must never fall below vss, or the PMOS it drives sees more
+* than vdda across its oxide.  The two pull-downs therefore overlap at each
+* edge, and the latch PMOS are narrow so that little edge couples across.
 xg1p  g1   inb  vddl vddl sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ g1 follows in
 xg1n  g1   inb  vss  vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.05p  ad=0.05p  ps=0.98u pd=0.98u $ weak: g1 falls in about 1 ns
 xg2p  g2   in   vddl vddl sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ g2 follows inb

@@ -1,16 +1,6 @@
-* ==============================================================================
+* ============================================================================
 * dfo_out.sp             CML to vddl CMOS output with enable
-* ==============================================================================
-*
-*   port   dir     level                   use
-*   inp    in      vdda - 0.15 V, CML      positive input
-*   inn    in      vdda - 0.15 V, CML      negative input
-*   out    out     vddl CMOS               high while inp > inn and oe is high
-*   oe     in      vddl CMOS               output enable, out low while low
-*   nb     bias    hv NMOS mirror gate     10 uA unit at 27 C, PTAT
-*   vdda   supply  3.0 to 3.6 V
-*   vddl   supply  1.08 to 1.32 V
-*   vss    supply  0 V                     substrate and npn bn
+* ============================================================================
 
 .subckt dfo_out inp inn out oe nb vdda vddl vss
 
@@ -34,10 +24,8 @@ xmbp pb    pb    vdda  vdda  sg13_hv_pmos  w=4u    l=1u     ng=1
 +    as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u                  $ tail reference
 xmpt cs    pb    vdda  vdda  sg13_hv_pmos  w=24u   l=1u     ng=4
 +    as=6.36p   ad=4.56p   ps=38.1u   pd=25.5u                  $ 6x, 60 uA, 0.4 V headroom
-* The pair's common source has only junction charge; without a capacitor
-* it jumps in picoseconds when the pair turns over, which stopped the
-* whole-circuit run main5 at tt (timestep too small at cs).  20 fF to vdda
-* slows that step; main5 at tt then ran to its end with 0 edge errors.
+* Without a capacitor cs jumps in picoseconds as the pair turns over, and
+* main5 at tt stopped with timestep too small at cs.  20 fF slows the step.
 xccs  cs    vdda  cap_cmim  w=3.6u  l=3.6u                           $ about 20 fF
 
 * PMOS pair into the ground-referenced side

@@ -1,35 +1,16 @@
-* ==========================================================================
-* dfo_pad.sp   PMT input pad with dual and secondary clamps
-* ==========================================================================
-*
-* | port  | dir   | level              | meaning                               |
-* |-------|-------|--------------------|---------------------------------------|
-* | pad   | in    | 1.8 V baseline     | bond pad, PMT through 50 ohm          |
-* | fan   | out   | follows pad        | fan-out node, behind the series rppd  |
-* | vdda  | sup   | 3.0 to 3.6 V       | analog supply (also the up clamp)     |
-* | vss   | sup   | 0                  | ground and substrate                  |
-*
-* The secondary clamp is a row of npn13G2 followers whose base sits at two
-* Vbe.  They start to conduct near 25 pe; at 100 pe the primary NMOS holds
-* the pad near -0.7 V and the followers source the rppd current, 26 to
-* 33 mA, to hold fan above 0.3 V.  Their collectors reach vdda through a
-* wide hv NMOS cascode, so Vce stays under 1.3 V; that device loads only
-* the collector node, never fan.
-*
-* The up clamp is a stack of two gate-off hv PMOS.  A single device with its
-* gate at vdda would see vdda - pad, up to 4.2 V at 100 pe, across its
-* gate-drain oxide.  The lower device's gate sits at vcp, 1.8 to 2.2 V, so no
-* oxide sees more than 2.69 V (bias_padpulse, four corners), and its drain
-* diode into the vdda well still clamps the pad above vdda.  A 1 Mohm keeper
-* holds the middle node at vcp, where leakage alone would set it.  In series
-* the two channels conduct a positive HBM zap less well than one, so each
-* device is 400 um wide, four times a single clamp.
+* ============================================================================
+* dfo_pad.sp             PMT input pad with dual and secondary clamps
+* ============================================================================
 
 .subckt dfo_pad pad fan vdda vss
 
 * --------------------------------------------------------------------------
 * Pad and primary clamps (gate-off, drain diodes clamp)
 * --------------------------------------------------------------------------
+* The up clamp is two PMOS in series, because one device with its gate at
+* vdda would see up to 4.2 V gate to drain at 100 pe.  With the lower gate
+* at vcp no oxide sees more than 2.69 V (bias_padpulse, four corners), and
+* each device is 400 um wide to pass a positive HBM zap.
 xbp   pad   bondpad  size=80u  shape=0  padtype=0                                                      $ pad, no capacitance
 xcp   pad   vss   cparasitic  c=100f                                                                    $ 80 um pad metal
 xmn   pad   vss   vss   vss   sg13_hv_nmos  w=100u  l=0.6u  ng=10  as=22p  ad=19p  ps=124.4u  pd=103.8u  $ diode to vss
@@ -43,9 +24,11 @@ xrs   pad   fan   vss   rppd  w=20u  l=3u                                       
 
 * --------------------------------------------------------------------------
 * Secondary clamp: twelve followers, about 2.5 mA each at 100 pe
-* Each emitter has its own ballast, which shares the current and keeps the
-* twelve off devices from sharing three nodes (ngspice lost convergence there).
 * --------------------------------------------------------------------------
+* The followers start to conduct near 25 pe.  At 100 pe they hold fan above
+* 0.3 V while the cascode keeps their Vce under 1.3 V.  Each emitter has its
+* own ballast, which shares the current and keeps the twelve off devices from
+* sharing three nodes (ngspice lost convergence there).
 xq0   nc    vb    e0   vss   npn13G2  Nx=1 selft=0                                                      $ follower 1
 xre0  e0   fan   vss   rppd   w=4u    l=0.5u                                                             $ 40 ohm ballast
 xq1   nc    vb    e1   vss   npn13G2  Nx=1 selft=0                                                      $ follower 2

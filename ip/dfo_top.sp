@@ -1,16 +1,7 @@
 * ============================================================================
-* dfo_top.sp : the IP, analog part and sequencer
+* dfo_top.sp             The IP, analog part and sequencer
 * ============================================================================
-*
-* Ports
-*   pad              PMT input
-*   thr0 .. thr4     thresholds through 1 kohm outside
-*   out0 .. out4     discriminator outputs, vddl CMOS
-*   clk rst_n rng pd sequencer inputs, vddl
-*   ready            range settled and enabled
-*   vdda vddl vss    supplies
-*
-* Hierarchy only.
+
 .include dfo_analog.sp
 .include dfo_disc.sp
 .include dfo_ctrl.sp
