@@ -1,18 +1,15 @@
 * ============================================================================
-* analog_fixture.inc : dfo_analog with a steady control word
+* analog_fixture.inc     dfo_analog with a steady control word
 * ============================================================================
-* The range's control word stands as DC levels at kit buffers, as the
-* sequencer leaves it once ready; outputs carry the usual loads.
-*   five = 1   five-way range: every channel on
-*   five = 0   one-to-one range: channel 0 on, routes 1-4 open and parked
 
 .include ../ip/dfo_analog.sp
 .include ../ip/dfo_disc.sp
 
 .subckt dfo_bench_analog pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
 + vdda vddl vss params: five=1
+* five=1 five-way, five=0 one-to-one with routes 1-4 parked
 
-* control word at the buffers' inputs
+* control word at the buffers' inputs, as left once ready
 vw1    w1    vss {vddl}
 vw0    w0    vss 0
 vwf    wf    vss {five*vddl}
@@ -46,10 +43,8 @@ xana   pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
 +      oe0 oe1 oe2 oe3 oe4 vdda vddl vss dfo_analog
 
 * starting levels of the pad for the operating point
-* The whole netlist's Newton iteration diverges at ss_hot (and fails gmin
-* stepping at tt) from its default start; the pad's bias nodes and the
-* secondary clamp's emitters are set near their own levels: fan at the 1.8 V
-* baseline, vb at two Vbe plus 0.1 V, the taps at their divider ratios.
+* From the default start the Newton iteration diverges at ss_hot and gmin
+* stepping fails at tt, so the pad's bias nodes start at their divider levels.
 .nodeset v(xana.fan)=1.8 v(xana.xpad.vb)=1.5
 + v(xana.xpad.vcg)={1.5+0.503*(vdd-1.5)} v(xana.xpad.vcp)={1.5+0.252*(vdd-1.5)}
 + v(xana.xpad.stack)={1.5+0.252*(vdd-1.5)} v(xana.xpad.nc)={0.8+0.503*(vdd-1.5)}

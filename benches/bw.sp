@@ -1,9 +1,8 @@
 bw: bandwidth from the source EMF to each discriminator input, both ranges
-* ----------------------------------------------------------------------------
-* One circuit, run in the five-way range and then, after alterparam and a
-* reset, in the one-to-one range: two circuits in one netlist found no
-* operating point at ss_hot.
-* ----------------------------------------------------------------------------
+* ============================================================================
+* bw.sp                  Bandwidth from the source to each discriminator input
+* ============================================================================
+
 .include analog_fixture.inc
 .param range=1
 
@@ -27,16 +26,16 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={rang
 .ac dec 40 1meg 20g
 
 .control
-* Where gmin and source stepping fail, ngspice's transient method finds the
-* operating point: sources ramped from 0 over 50 ns, 200 ns in 1 ns steps
-* (its default, 10 us in 100 ns steps, ran past 30 minutes)
+* transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
+* Gmin and source stepping fail here, and the default optran ran past 30 minutes.
 optran 1 1 1 1n 200n 50n
 * five-way
 run
 foreach k 0 1 2 3 4
   let route$k = v(xa.xana.xcore.in$k)
 end
-* one-to-one
+* one-to-one, same circuit
+* Two circuits in one netlist found no operating point at ss_hot.
 alterparam range=0
 reset
 optran 1 1 1 1n 200n 50n

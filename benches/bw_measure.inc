@@ -1,23 +1,19 @@
 * ============================================================================
-* bw_measure.inc : -3 dB bandwidth to each discriminator input
+* bw_measure.inc         -3 dB bandwidth to each discriminator input
 * ============================================================================
-* Control lines after the bw run.  The variable five holds the five-way
-* input nodes without their index, one the one-to-one input.  Each response
-* must start within 1 dB of the source EMF and cross 3 dB below that start
-* exactly once on its way down, or its range gets no figure.  The crossing
-* is interpolated in log frequency.  The magnitude is floored at 1e-20
-* because vdb stops the deck on an open route.
 let bm_lf   = log10(real(frequency))
 let bm_n    = length(bm_lf)
 let bm_f3   = vector(6)*0
 let bm_good = vector(6)*0
 
+* each response starts within 1 dB and crosses 3 dB below once, in log frequency
 foreach slot 0 1 2 3 4 5
   if $slot = 5
     let bm_mag = mag(v($one))
   else
     let bm_mag = mag(v($five$slot))
   end
+  * floored, because vdb stops the deck on an open route
   let bm_db    = 20*log10(bm_mag + 1e-20)
   let bm_level = bm_db[0] - 3
   let bm_b     = bm_db[0,bm_n-2]

@@ -1,11 +1,10 @@
 * ============================================================================
-* crossing.inc : crossings of one waveform within a window
+* crossing.inc           Crossings of one waveform within a window
 * ============================================================================
-* Control lines.  Counts the crossings of cr_level by cr_sig whose later
-* sample lies in (cr_from, cr_to], up in cr_rises and down in cr_falls.
-* cr_rise_at is the time of the lone upward crossing and means nothing
-* unless cr_rises is exactly 1; cr_fall_at likewise.  No meas is used,
-* because a failed meas keeps its old value.
+* The lone crossing times mean nothing unless their count is exactly 1.
+* No meas is used, because a failed meas keeps its old value.
+
+* crossings whose later sample lies in (cr_from, cr_to]
 let cr_n      = length(cr_sig)
 let cr_before = cr_sig[0,cr_n-2]
 let cr_after  = cr_sig[1,cr_n-1]

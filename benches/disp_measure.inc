@@ -1,11 +1,6 @@
 * ============================================================================
-* disp_measure.inc : delay dispersion from the source EMF
+* disp_measure.inc       Delay dispersion from the source EMF
 * ============================================================================
-* Control lines after the disp run.  Nodes: emf and thr (the source's and
-* the threshold's EMF), t0..t4 (thr_k) and o0..o4 (out_k); the variable
-* inner names the discriminator inputs less their index.  The out_k edge
-* of each step must be the window's only crossing of vddl/2 and have the
-* right sense, or no figure is printed.
 let half     = v(vddl)[0]/2
 
 * windows: 100 mV fall of the EMF, 100 mV rise, 5 mV fall, 5 mV rise
@@ -22,7 +17,7 @@ foreach w 0 1 2 3
   let cr_to    = dm_to[$w]
   let down     = dm_down[$w]
 
-  * source EMF through the threshold's EMF
+  * source EMF through the threshold's EMF, so the route's settling counts
   let cr_sig   = v(emf) - v(thr)
   let cr_level = 0
   .include crossing.inc

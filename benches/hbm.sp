@@ -1,28 +1,14 @@
 hbm: 1 kV human-body model on the pad, chip unpowered
-* ==========================================================================
-* hbm.sp   1 kV HBM into dfo_pad with dfo_clamp, unpowered
-* ==========================================================================
-*
-* The tester is 100 pF charged to +-1 kV, discharged through 5 uH and
-* 1.5 kohm (10-90 % rise about 7 ns, 0.67 A peak).  Six copies of the pad
-* and the rail clamp take six zaps at once: pad to vss, positive and
-* negative, with vdda floating, and pad to vdda, positive and negative,
-* with vss floating, as in handling; and pad to vss, positive and negative,
-* with vdda held at the corner's supply through 1 ohm, as on a powered board.
-* A floating rail carries 10 pF for the rest of the chip, and fan the five
-* routes' 0.4 pF.  The charged capacitor is drawn as an uncharged one behind
-* a 1 kV step at 100 ns, which gives the same discharge and lets every copy
-* start from its operating point.
-*
-* Behind the secondary clamp, fan reaches hv gates (transmission gates,
-* their gates held at vss or vdda by unpowered drivers) and, through a
-* route, npn13G2 bases whose emitters sit at vss.  stress_ratio is the
-* worst over the run and the four zaps of |fan - vss| / 3.6 V,
-* |fan - vdda| / 3.6 V and (vss - fan) / 1.0 V (reverse Vbe).
+* ============================================================================
+* hbm.sp                 1 kV HBM into dfo_pad with dfo_clamp, unpowered
+* ============================================================================
 
 * --------------------------------------------------------------------------
 * Tester and device under test, one copy per zap
 * --------------------------------------------------------------------------
+* tester: 100 pF, 5 uH and 1.5 kohm, 7 ns rise and 0.67 A peak
+* The charged capacitor is drawn as an uncharged one behind a 1 kV step at
+* 100 ns, so that every copy starts from its operating point.
 .subckt zap pad vdda vss polarity=1
 vzap  chg   0     pwl(0 0 100n 0 100.1n {polarity*1000})
 chbm  chg   src   100p
@@ -30,8 +16,8 @@ lhbm  src   ser   5u
 rhbm  ser   pad   1.5k
 xpad  pad   fan   vdda  vss  dfo_pad
 xcl   vdda  vss   dfo_clamp
-xcv   vdda  vss   cparasitic  c=10p
-xcf   fan   vss   cparasitic  c=400f
+xcv   vdda  vss   cparasitic  c=10p    $ rest of the chip
+xcf   fan   vss   cparasitic  c=400f   $ five routes
 .ends zap
 
 * pad to vss, vdda floating
@@ -55,6 +41,8 @@ set num_threads=1
 tran 0.1n 1.1u 0 0.5n
 
 * worst over each zap of the three stresses
+* fan reaches hv gates (3.6 V) and, through a route, npn13G2 bases whose
+* emitters sit at vss (1.0 V reverse Vbe).
 let worst = 0
 let gate1 = abs(v(xz1.fan))/3.6
 let gate2 = abs(v(xz1.fan) - v(d1))/3.6

@@ -1,10 +1,12 @@
 * ============================================================================
-* iin_measure.inc : both iin runs and the figure
+* iin_measure.inc        Both iin runs and the figure
 * ============================================================================
-* Control lines: the one-to-one run moves thr0, the five-way run thr1.
+* one-to-one, thr0 moves
 run
 set route = 0
 .include iin_run.inc
+
+* five-way, thr1 moves
 alterparam five=1
 reset
 tran 50p 600n 0 1n

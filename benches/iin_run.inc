@@ -1,11 +1,6 @@
 * ============================================================================
-* iin_run.inc : input current change between output states, one run
+* iin_run.inc            Input current change between output states, one run
 * ============================================================================
-* Control lines after each run of iin_measure.inc; the variable route names
-* the channel whose threshold moves.  Every state must show its side of
-* the threshold and its output level, or the run gives no figure.  A
-* change within one side is no change of state, so the run's figure is
-* the largest change over every pair of states on opposite sides.
 let half   = v(vddl)[0]/2
 let im_end = time[length(time)-1]
 let im_bad = 0
@@ -45,7 +40,7 @@ else
     end
   end
 
-  * every pair on opposite sides
+  * every pair on opposite sides, the only changes of state
   foreach a 0 2 4
     foreach b 1 3 5
       let change = abs(im_state[$a] - im_state[$b])

@@ -1,17 +1,7 @@
 loop: phase margin of the dfo_bias op-amp loop by double injection
-* ==========================================================================
-* loop.sp   bias op-amp loop gain, Middlebrook double injection
-* ==========================================================================
-*
-* The loop can't be opened inside the dfo_bias cell, so the deck includes
-* ip/dfo_bias.sp and rebuilds the top cell from its own subcircuits
-* (dfo_bias_ref, dfo_bias_pline, dfo_bias_chan), connected exactly as
-* dfo_bias connects them, with one exception: the op-amp output and the
-* second stage's gate, a single net in dfo_bias, become drive and load,
-* joined by the probe pair.  Every loop of the generator (main loop,
-* op-amp tail bias, start-up sense) passes that net, a high-impedance output
-* driving one gate.  The start-up kick is off at the operating point.
-* benches/blocks/bias_tian.sp runs the two .ac injections and prints pm_deg.
+* ============================================================================
+* loop.sp                Bias op-amp loop gain by Middlebrook double injection
+* ============================================================================
 
 .include ip/dfo_bias.sp
 
@@ -26,6 +16,11 @@ voff   off   0  0
 * --------------------------------------------------------------------------
 * Generator, opened between drive (op-amp output) and load (gate)
 * --------------------------------------------------------------------------
+* The loop can't be opened inside dfo_bias, so its subcircuits are joined
+* here as dfo_bias joins them, with the op-amp output split from the second
+* stage's gate.  Every loop of the generator (main loop, op-amp tail bias,
+* start-up sense) passes that net.  The start-up kick is off at the operating
+* point.
 xref   drive  load  vp  on  off  vdda  0  dfo_bias_ref
 xpl    pb     vp    on        vdda  0  dfo_bias_pline
 xch0   nb0    vp    off  off  vdda  0  dfo_bias_chan
@@ -53,5 +48,6 @@ xl4    nb4   vlow  nbload
 xlp    vlow  pb    vdda  vdda  sg13_hv_pmos  w=80u  l=1u  ng=20  as=16.4p  ad=15.2p  ps=96.2u  pd=87.6u
 
 .options method=gear reltol=1e-4
+* the two .ac injections and pm_deg
 .include benches/blocks/bias_tian.sp
 .end

@@ -1,8 +1,8 @@
 main1: one-to-one range, thr0 stepped through the five thresholds
-* ----------------------------------------------------------------------------
-* A 1.5 pe and an 11 pe pulse at each threshold, 70 ns apart; channels 1-4
-* are powered down and must stay low.
-* ----------------------------------------------------------------------------
+* ============================================================================
+* main1.sp               One-to-one range, five thresholds on thr0
+* ============================================================================
+
 .param trst=30n tstop=1490n
 .include top_fixture.inc
 .include pulse.inc
@@ -10,6 +10,7 @@ main1: one-to-one range, thr0 stepped through the five thresholds
 vrng   rng   0 0
 vpd    pd    0 0
 
+* 1.5 pe and 11 pe pulses 70 ns apart, two at each threshold
 bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - (1.5*pmt(time-800n)
 + + 11*pmt(time-870n)
 + + 1.5*pmt(time-940n)
@@ -27,6 +28,7 @@ vt0    t0    0 pwl(0 0 {tramp} {1.8-0.04/3}
 + 1050n {1.8-0.08/3} 1051n {1.8-0.04}
 + 1190n {1.8-0.04} 1191n {1.8-0.12}
 + 1330n {1.8-0.12} 1331n {1.8-0.32})
+* channels 1-4 are powered down and must stay low
 vt1    t1    0 pwl(0 0 {tramp} 1.6)
 vt2    t2    0 pwl(0 0 {tramp} 1.6)
 vt3    t3    0 pwl(0 0 {tramp} 1.6)
@@ -34,6 +36,7 @@ vt4    t4    0 pwl(0 0 {tramp} 1.6)
 
 * gear: with the trapezoidal rule and the 1 ns ceiling, main1 and main5 at
 * ss_hot stopped with 'timestep too small' in a pulse
+* rshunt and gmin: in reset every in_k floats, and the operating point fails
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n

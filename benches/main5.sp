@@ -1,7 +1,8 @@
 main5: five-way range, 1.5 pe and 11 pe pulses after reset and wake
-* ----------------------------------------------------------------------------
-* 1 pe is 40 mV of EMF at the peak of a(t) = -A (t-t0)^2 exp(-(t-t0)/2 ns)
-* ----------------------------------------------------------------------------
+* ============================================================================
+* main5.sp               Five-way range, pulses after reset and wake
+* ============================================================================
+
 .param trst=30n tp1=800n tp2=860n tstop=920n
 .include top_fixture.inc
 .include pulse.inc
@@ -21,6 +22,7 @@ vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
 * gear: with the trapezoidal rule and the 1 ns ceiling, main1 and main5 at
 * ss_hot stopped with 'timestep too small' in a pulse
+* rshunt and gmin: in reset every in_k floats, and the operating point fails
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n

@@ -1,7 +1,8 @@
 quiet: 11 pe pulse, four discriminators toggle, the fifth stays quiet
-* ----------------------------------------------------------------------------
-* thr4 at 1.358 V lies 2 mV beyond the 1.36 V peak of the pulse's EMF
-* ----------------------------------------------------------------------------
+* ============================================================================
+* quiet.sp               11 pe pulse, the fifth discriminator quiet
+* ============================================================================
+
 .param trst=30n tp1=800n tstop=860n
 .include top_fixture.inc
 .include pulse.inc
@@ -20,11 +21,11 @@ vt4    t4    0 pwl(0 0 {tramp} 1.358)
 
 * gear: with the trapezoidal rule and the 1 ns ceiling, main1 and main5 at
 * ss_hot stopped with 'timestep too small' in a pulse
+* rshunt and gmin: in reset every in_k floats, and the operating point fails
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n
 .save emf vddl t0 out0 t1 out1 t2 out2 t3 out3 t4 out4
-
 
 .control
 run

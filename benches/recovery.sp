@@ -1,16 +1,14 @@
 recovery: return of every discriminator after a 10 pe overdrive, five-way
-* ----------------------------------------------------------------------------
-* A 10 pe pulse (400 mV at the peak) drives the five thresholds (1/3, 2/3,
-* 1, 3 and 8 pe) far beyond.  Recovery is the time from the discriminator
-* input recrossing its threshold on the pulse's tail to out_k at vddl/2; the
-* worst channel is printed.  For comparison the same delay after a 1.5 pe
-* pulse is printed for channel 0.
-* ----------------------------------------------------------------------------
+* ============================================================================
+* recovery.sp            Discriminator return after a 10 pe overdrive
+* ============================================================================
+
 .include analog_fixture.inc
 .include pulse.inc
 
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
+* 1.5 pe for reference, then 10 pe (400 mV) far beyond every threshold
 bemf   emf   0 v = 1.8 - (1.5*pmt(time-10n) + 10*pmt(time-60n))
 rsrc   emf   pad 50
 vt0    t0    0 {1.8-0.04/3}
@@ -29,9 +27,8 @@ xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog 
 .tran 20p 120n 0 100p
 
 .control
-* Where gmin and source stepping fail, ngspice's transient method finds the
-* operating point: sources ramped from 0 over 50 ns, 200 ns in 1 ns steps
-* (its default, 10 us in 100 ns steps, ran past 30 minutes)
+* transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
+* Gmin and source stepping fail here, and the default optran ran past 30 minutes.
 optran 1 1 1 1n 200n 50n
 run
 set inner = xa.xana.xcore.in

@@ -1,12 +1,6 @@
 * ============================================================================
-* recovery_measure.inc : return of each discriminator after an overdrive
+* recovery_measure.inc   Return of each discriminator after an overdrive
 * ============================================================================
-* Control lines after the recovery run.  Nodes thr0..thr4 (thr_k) and
-* o0..o4; the variable inner names the discriminator inputs less their
-* index.  In each pulse's window in_k must cross thr_k exactly once down
-* and then once up, and out_k exactly once up and then once down, or no
-* figure is printed.  Recovery is the time from in_k recrossing thr_k to
-* out_k at vddl/2 on the pulse's tail.
 let half    = v(vddl)[0]/2
 
 * windows: the 1.5 pe pulse (channel 0 only), the 10 pe pulse
@@ -15,6 +9,7 @@ compose rm_to   values 55n 120n
 let rm_back = vector(10)*0
 let rm_good = vector(10)*0
 
+* from in_k back over thr_k to out_k at vddl/2
 foreach w 0 1
   foreach k 0 1 2 3 4
     let slot     = 5*$w + $k

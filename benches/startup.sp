@@ -1,17 +1,7 @@
 startup: dfo_bias after a 20 us supply ramp and a power-down release
-* ==========================================================================
-* startup.sp   bias start-up with pad, rail clamp and channel loads
-* ==========================================================================
-*
-* vdda ramps from 0 to vdd in 20 us with the generator and every channel
-* enabled; bias_en falls at 23 us and rises again at 25 us.  The control
-* lines stand in for the dfo_ls outputs: the true lines follow vdda during
-* the ramp and switch with 50 ps edges.  Each nb line carries 1 pF for the
-* channel's 110 gate units plus four real units, one of which draws its
-* current from vddl through an ammeter; pb carries 20 PMOS units, one
-* measured.  benches/blocks/bias_settle.sp prints settle_ns, the later of
-* the two times, from the ramp's end and from bias_en's rising edge, after
-* which every measured line stays within 2 % of its final value.
+* ============================================================================
+* startup.sp             Bias start-up with pad, rail clamp and channel loads
+* ============================================================================
 
 * --------------------------------------------------------------------------
 * Supplies and the PMT source at its baseline
@@ -25,7 +15,7 @@ vemf   emf     0  1.8
 rsrc   emf     pad  50
 
 * --------------------------------------------------------------------------
-* Control stand-ins (0 / vdd, 50 ps edges)
+* dfo_ls stand-ins: true lines follow vdda, 50 ps edges
 * --------------------------------------------------------------------------
 ven    en      0  pwl(0 0 {tramp} {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
 venb   enb     0  pwl(0 0 {toff} 0 {toff+50p} {vdd} {ton} {vdd} {ton+50p} 0)
@@ -42,7 +32,8 @@ xclamp vclamp  0    dfo_clamp
 xcfan  fan     0    cparasitic  c=400f
 
 * --------------------------------------------------------------------------
-* Loads
+* Loads: 110 gate units (1 pF) and four real units on each nb line, 20 PMOS
+* units on pb, one of each measured
 * --------------------------------------------------------------------------
 .subckt nbload nb vlow
 vm    vlow  dm   0
@@ -67,6 +58,7 @@ set settle_lines = ( v.xl0.vm v.xl1.vm v.xl2.vm v.xl3.vm v.xl4.vm vmp )
 set settle_events = ( 20u 25u )
 let settle_window = 3u
 .endc
+* settle_ns: every measured line within 2 % after the ramp and after bias_en
 .include benches/blocks/bias_settle.sp
 
 * --------------------------------------------------------------------------

@@ -1,18 +1,17 @@
 stress: device stress under 10, 30 and 100 pe pulses, range change and power-down
-* ----------------------------------------------------------------------------
-* Five-way from reset: 10, 30 and 100 pe pulses.  At 1000 ns the range
-* turns to one-to-one while a 30 pe pulse arrives; at 1300 ns a 100 pe pulse
-* meets the parked routes; at 1400 ns power-down, and a 100 pe pulse after.
-* The worst reverse Vbe and Vce of every npn13G2 and |Vgs| of every hv MOS
-* come from the measures that benches/soa.py writes.
-* ----------------------------------------------------------------------------
+* ============================================================================
+* stress.sp              Device stress under large pulses and range changes
+* ============================================================================
+
 .param trst=30n tstop=1520n
 .include top_fixture.inc
 .include pulse.inc
 
+* one-to-one at 1000 ns, power-down at 1400 ns
 vrng   rng   0 pwl(0 0 {tramp} {vddl} 1000n {vddl} 1000.1n 0)
 vpd    pd    0 pwl(0 0 1400n 0 1400.1n {vddl})
 
+* 30 pe meets the range change, 100 pe the parked routes and power-down
 bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - (10*pmt(time-800n)
 + + 30*pmt(time-870n)
 + + 100*pmt(time-940n)
@@ -29,6 +28,7 @@ vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
 * gear: with the trapezoidal rule the 100 pe pulse after power-down stopped
 * the run at tt (timestep too small at the pad's first clamp follower)
+* rshunt and gmin: in reset every in_k floats, and the operating point fails
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n

@@ -1,14 +1,10 @@
 * ============================================================================
-* top_fixture.inc : supplies, sequencer inputs and output loads of dfo_top
+* top_fixture.inc        Supplies, sequencer inputs and loads of dfo_top
 * ============================================================================
-* The including deck defines the .param values trst and tstop, and the
-* sources emf (PMT EMF), rng, pd and t0..t4 (threshold EMFs), each rising
-* from 0 in tramp.  Those decks run with
-* rshunt=1e10 (10 Gohm from every node to ground, 0.36 nA at most) and
-* gmin=1e-10 (across every junction, 0.1 nA at 1 V): in the reset state every
-* in_k floats, and without them the operating point fails.
 
 .include ../ip/dfo_top.sp
+
+* trst, tstop and the sources emf, rng, pd and t0..t4 come from the deck
 
 * power-up: supplies, source and thresholds rise together in tramp, under
 * reset; the operating point is then the unpowered one, which always exists

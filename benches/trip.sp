@@ -1,22 +1,18 @@
 trip: offset and hysteresis at source levels, five-way
-* ----------------------------------------------------------------------------
-* A triangle of the source EMF, 15 mV either side of a common 1.6 V
-* threshold, at 0.1 mV/ns within 5 mV of it and fast outside: the output
-* delay (about 0.7 ns) moves each trip level by about 70 uV, which adds about
-* 0.14 mV to the hysteresis; the figure errs high.  A slower ramp sits long
-* at the hysteresis stage's fold, where ngspice stops with 'timestep too
-* small'.  A trip beyond 5 mV (3 sigma of offset) is read on a
-* fast segment and is less exact.  Offset
-* from route 0, whose DC source resistance is the same in both ranges;
-* hysteresis on every route, T-switch routes included, the largest reported.
-* The operating point is found 0.5 mV below the threshold, as in noise and
-* disp; the EMF rises to the triangle's start at 3 ns, and the windows open
-* at 15 ns.
-* ----------------------------------------------------------------------------
+* ============================================================================
+* trip.sp                Offset and hysteresis at source levels, five-way
+* ============================================================================
+
 .include analog_fixture.inc
 
 vdda   vdda  0 {vdd}
 vddl   vddl  0 {vddl}
+* triangle 15 mV about a common 1.6 V threshold, 0.1 mV/ns within 5 mV of it
+* The 0.7 ns output delay adds about 0.14 mV to the hysteresis, so the figure
+* errs high.  A slower ramp sits long at the hysteresis stage's fold, where
+* ngspice stops with timestep too small.  A trip beyond 5 mV (3 sigma) is read
+* on a fast segment and is less exact.  The operating point is found 0.5 mV
+* below the threshold, as in noise and disp.
 vemf   emf   0 pwl(0 1.5995 2n 1.5995 3n 1.615 20n 1.615 30n 1.605 130n 1.595 140n 1.585 160n 1.585
 +                  170n 1.595 270n 1.605 280n 1.615)
 rsrc   emf   pad 50

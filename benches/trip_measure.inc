@@ -1,12 +1,6 @@
 * ============================================================================
-* trip_measure.inc : trip levels, offset and hysteresis
+* trip_measure.inc       Trip levels, offset and hysteresis
 * ============================================================================
-* Control lines after the trip run.  Nodes: emf and thr (the source's and
-* the threshold's EMF), o0..o4.  out_k must rise exactly once while the
-* EMF falls and fall exactly once while it rises back; the trip level is
-* the EMF at that crossing of vddl/2.  offset_mv is channel 0's (route 0),
-* hyst_mv the largest of the five; each is printed only when every window
-* that it rests on holds its one edge.
 let half     = v(vddl)[0]/2
 let centre   = v(thr)[0]
 let tm_emf   = v(emf)
@@ -61,6 +55,7 @@ foreach k 1 2 3 4
   end
 end
 
+* offset from route 0, whose DC source resistance is the same in both ranges
 if tm_good[0] = 1
   let offset = ((tm_trip[1] + tm_trip[0])/2 - centre)*1e3
   echo "offset_mv = $&offset"
