@@ -1,21 +1,14 @@
 pad capacitance: C(pad) and the secondary clamp at 1.8 V and 1.3 V
-* ==========================================================================
-* bias_padcap.sp   dfo_pad capacitances by small-signal admittance
-* ==========================================================================
-*
-* Each copy of the pad has both pins held by sources at the same level.  The
-* pin under test carries 1 V ac; the other is ac ground, so the rppd adds
-* only a real part and C = Im(Y)/(2 pi f) at 100 MHz is the pin's own load:
-* pad metal plus primary clamps at pad, secondary clamp plus rppd at fan.
-* The operating point gives the static current that the input draws at
-* each level (pad and fan together, into the block), and the levels of the
-* PMOS stack's middle node and gate.
+* ============================================================================
+* bias_padcap.sp         dfo_pad capacitances by small-signal admittance
+* ============================================================================
 
 vdda   vdda  0  {vdd}
 xclamp vdda  0  dfo_clamp
 
 * --------------------------------------------------------------------------
 * Four copies: pin under test, level
+* The other pin is ac ground, so the rppd adds only a real part to Y.
 * --------------------------------------------------------------------------
 vp1    p1  0  dc 1.8  ac 1
 vf1    f1  0  dc 1.8
@@ -34,6 +27,7 @@ xpad4  p4  f4  vdda  0  dfo_pad
 .control
 set num_threads=1
 op
+* static current into the block, pad and fan together
 let leak1 = -(i(vp1) + i(vf1))*1e9
 let leak2 = -(i(vp2) + i(vf2))*1e9
 echo "leak_1v8_na = $&leak1"
@@ -45,6 +39,7 @@ echo "stack_1v8_v = $&stack1"
 echo "stack_1v3_v = $&stack2"
 echo "vcp_v = $&vcp"
 ac lin 1 100meg 100meg
+* C = Im(Y)/(2 pi f)
 let w = 2*pi*frequency
 let c1 = -imag(i(vp1))/w*1e15
 let c2 = -imag(i(vp2))/w*1e15

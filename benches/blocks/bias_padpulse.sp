@@ -1,26 +1,20 @@
 pad pulses: fan-out node and device stress under 10, 30 and 100 pe
-* ==========================================================================
-* bias_padpulse.sp   dfo_pad and dfo_clamp under large PMT pulses
-* ==========================================================================
-*
-* The source EMF is 1.8 V less a(t) = A (t-t0)^2 exp(-(t-t0)/2 ns), 1 pe =
-* 40 mV at the peak (t0 + 4 ns), through 50 ohm.  Pulses of 10, 30 and
-* 100 pe start at 20, 120 and 220 ns.  fan carries the five routes' load.
-* Every hv MOS in the pad gets its largest max(|Vgs|, |Vgd|) over the run,
-* and every npn13G2 its largest Vce.  Only the followers can see reverse
-* Vbe, because the bias diodes have base on collector.
+* ============================================================================
+* bias_padpulse.sp       dfo_pad and dfo_clamp under large PMT pulses
+* ============================================================================
 
 * --------------------------------------------------------------------------
 * Supplies, source, pad
 * --------------------------------------------------------------------------
 vdda   vdda  0  {vdd}
 .param t1=20n t2=120n t3=220n
+* 10, 30 and 100 pe, 1 pe = 40 mV of EMF at the peak
 .func shape(x) {(x > 0) * (x/4n)*(x/4n) * exp(2 - x/2n)}
 bemf   emf   0  v = 1.8 - 0.4*shape(time-t1) - 1.2*shape(time-t2) - 4.0*shape(time-t3)
 rsrc   emf   pad  50
 xpad   pad   fan  vdda  0  dfo_pad
 xclamp vdda  0    dfo_clamp
-xcfan  fan   0    cparasitic  c=400f
+xcfan  fan   0    cparasitic  c=400f    $ five routes
 
 .options method=gear reltol=1e-4
 .control
@@ -54,6 +48,7 @@ let mq_gb = v(vdda) - v(xpad.vcp)
 meas tran xmq_gate_bulk_max max mq_gb
 
 * npn13G2: twelve followers, each on its own ballast, and two bias diodes
+* Only the followers can see reverse Vbe, because the diodes have base on collector.
 let q_vce = v(xpad.nc) - v(xpad.e0)
 let q_vbr = v(xpad.e0) - v(xpad.vb)
 foreach k 1 2 3 4 5 6 7 8 9 10 11

@@ -1,16 +1,6 @@
-* ==========================================================================
-* bias_settle.sp   settling time of mirrored currents after events
-* ==========================================================================
-*
-* Control fragment, included after a transient.  It reads
-*   settle_lines   list of ammeters (voltage sources) carrying the currents
-*   settle_events  list of event times (ramp end, enable edge)
-*   settle_window  vector: length of each event's window
-* For every line and event, the final value is the mean over the last
-* 200 ns of the window; the settling time is the last sample outside 2 % of
-* it, less the event time.  settle_ns is the worst over lines and events.
-* A line under 5 uA at the end of any window prints no settle_ns, so the
-* run fails.
+* ============================================================================
+* bias_settle.sp         Settling time of mirrored currents after events
+* ============================================================================
 
 .control
 let settle_ok = 1
@@ -21,6 +11,7 @@ foreach ev $settle_events
   let t_event = $ev
   let t_end = t_event + settle_window
   let in_window = (time ge t_event) * (time le t_end)
+  * final value over the window's last 200 ns, settled within 2 %
   let in_tail = (time ge t_end - 200n) * (time le t_end)
   let event_worst = 0
   foreach line $settle_lines

@@ -1,18 +1,8 @@
-* ==========================================================================
-* bias_tian.sp   double-injection loop gain, phase margin
-* ==========================================================================
-*
-* Control fragment, included by a deck whose circuit has the probe pair
-*   vprobe  drive  load  dc 0  ac 1     (series voltage, driver to load)
-*   iprobe  0      load  dc 0  ac 0     (shunt current into the load side)
-* Two .ac runs give
-*   Tv = -v(drive)/v(load)               (voltage injection)
-*   Ti = -i(vprobe)/(i(vprobe) + 1)      (current injection)
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
-* T is positive at low frequency for negative feedback.  A loop whose
-* phase at 1 kHz is not within 45 deg of 0, or whose |T| never falls
-* through 1, prints no pm_deg, so the run fails.
+* ============================================================================
+* bias_tian.sp           Double-injection loop gain and phase margin
+* ============================================================================
 
+* The including deck places vprobe from drive to load and iprobe into load.
 .control
 set num_threads=1
 ac dec 40 100 10g
@@ -22,8 +12,10 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 100 10g
 let ia2 = i(vprobe)
+* Tv from voltage, Ti from current injection
 let tv = -ac1.va1/ac1.vb1
 let ti = -ia2/(ia2 + 1)
+* T is positive at low frequency for negative feedback
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(tloop)
 let tdb = db(tloop)

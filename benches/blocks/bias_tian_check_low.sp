@@ -1,10 +1,7 @@
 tian check: loop gain under 1, must print no pm_deg
-* ==========================================================================
-* bias_tian_check_low.sp   test of bias_tian.sp on a known loop
-* ==========================================================================
-*
-* The known loop of bias_tian_check.sp with 0.05 of loop gain: |T| never
-* falls through 1, so no phase margin exists and none may be printed.
+* ============================================================================
+* bias_tian_check_low.sp Test of bias_tian.sp, loop gain under one
+* ============================================================================
 
 * --------------------------------------------------------------------------
 * Known loop: two gain stages, an inverting driver with output resistance
@@ -15,7 +12,7 @@ c1     n1    0     1.5915n
 g2     n2    0     n1    0  1m
 r2     n2    0     10k
 c2     n2    0     1.5915p
-e1     x     0     n2    0  -0.001
+e1     x     0     n2    0  -0.001      $ |T| never reaches 1
 ro     x     drive 1k
 rl     load  0     1k
 cl     load  0     10p

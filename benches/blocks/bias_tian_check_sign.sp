@@ -1,10 +1,7 @@
 tian check: positive feedback, must print no pm_deg
-* ==========================================================================
-* bias_tian_check_sign.sp   test of bias_tian.sp on a known loop
-* ==========================================================================
-*
-* The known loop of bias_tian_check.sp with its sign reversed: T is
-* negative at low frequency, so the fragment must refuse it.
+* ============================================================================
+* bias_tian_check_sign.sp Test of bias_tian.sp, positive feedback
+* ============================================================================
 
 * --------------------------------------------------------------------------
 * Known loop: two gain stages, an inverting driver with output resistance
@@ -15,7 +12,7 @@ c1     n1    0     1.5915n
 g2     n2    0     n1    0  1m
 r2     n2    0     10k
 c2     n2    0     1.5915p
-e1     x     0     n2    0  10
+e1     x     0     n2    0  10          $ sign reversed
 ro     x     drive 1k
 rl     load  0     1k
 cl     load  0     10p

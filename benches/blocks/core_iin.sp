@@ -1,21 +1,13 @@
 core_iin: input current of one compensated pair through the trip point
-* ==========================================================================
-* core_iin.sp   dfo_core_pair alone, in at 1.6 V, thr stepped and swept
-* ==========================================================================
-*
-* A block deck used while designing the replica's steering.  The bias units
-* are ideal PTAT currents into the kit devices that dfo_bias would drive.
-* It prints the input current and the steering currents at thr = in -+ 200
-* and -+ 50 mV, then sweeps thr through in (1.58 to 1.62 V) and prints the
-* span of the input current there and its steepest slope times 1.56 kohm
-* (50 ohm source, pad, route and the 1 kohm threshold resistor): a step at
-* the trip point shows as a slope of 1 or more.
-* Corner: the five .lib sections, .param tc and vdda below; tt as written.
-* Kit paths as installed here (PDK_ROOT=/opt/pdk).  Run from benches/blocks
-* with an init file that loads the kit's OSDI models, such as the one that
-* `signoff sim` writes:
+* ============================================================================
+* core_iin.sp            dfo_core_pair alone, thr stepped and swept
+* ============================================================================
+
+* Run from benches/blocks with an init file that loads the kit's OSDI
+* models, such as the one that `signoff sim` writes:
 *   SPICE_USERINIT_DIR=../../build/signoff/NAME/spice ngspice -b core_iin.sp
 
+* corner: the five .lib sections, tc and vdda, tt as written
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -26,6 +18,7 @@ core_iin: input current of one compensated pair through the trip point
 .include ../../ip/dfo_core.sp
 
 vdda  vdda 0 3.3
+* ideal PTAT bias units into the kit devices
 ib    vdda nb  dc {10u*(tc+273.15)/300.15}
 xmb   nb   nb  0 0 sg13_hv_nmos w=2u l=1u ng=1
 ipb   pb   0   dc {10u*(tc+273.15)/300.15}
@@ -43,6 +36,7 @@ foreach th 1.4 1.8 1.55 1.65
   let iin = -1e9*i(vin)
   echo "thr=$th iin_na=$&iin i3=$&@n.x1.xms3.nsg13_hv_nmos[ids] i4=$&@n.x1.xms4.nsg13_hv_nmos[ids] vs=$&v(x1.vs)"
 end
+* sweep through in, slope times the 1.56 kohm source: a step reads 1 or more
 dc vthr 1.58 1.62 0.001
 let iin = -1e9*i(vin)
 let span = vecmax(iin) - vecmin(iin)

@@ -1,14 +1,9 @@
 ctrl_cosim: sequencer in d_cosim from reset through wake, both range changes and power-down
 * ============================================================================
-* ctrl_cosim.sp : dfo_ctrl in ngspice, edges counted in clock cycles
+* ctrl_cosim.sp          dfo_ctrl in ngspice, edges counted in clock cycles
 * ============================================================================
-* Needs build/dfo_ctrl.vvp (make cosim).  Times of the stimulus, rising clock
-* edges at 10 ns + n x 20 ns:
-*   rst_n rises at 35 ns, pd low throughout until 1345 ns
-*   wake to one-to-one: bias_en at 110 ns, oe0 and ready at 710 ns
-*   rng rises at 745 ns (five-way), falls at 1045 ns (one-to-one)
-*   pd rises at 1345 ns (power-down)
 
+* needs build/dfo_ctrl.vvp (make cosim)
 .include ../../ip/dfo_ctrl.sp
 
 .options method=gear reltol=1e-4
@@ -91,7 +86,7 @@ bov    ov  0 v=max(max(max(v(ov0), v(ov1)), max(v(ov2), v(ov3))), v(ov4))
 .meas tran t_iso0on when v(iso0)='vddl/2' rise=2
 .meas tran t_biasoff when v(bias_en)='vddl/2' fall=1
 
-* figures, in clock cycles
+* figures, in clock cycles, rising edges at 10 ns + n x 20 ns
 .meas tran park_edge        param='(t_park - 30n) / 20n'
 .meas tran wake_bias_edge   param='(t_bias - 30n) / 20n'
 .meas tran wake_iso_cycles  param='(t_iso0 - t_bias) / 20n'

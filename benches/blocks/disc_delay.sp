@@ -1,10 +1,7 @@
 disc_delay: chain delay against overdrive, both edges, from a stand-in input pair
-* ==============================================================================
+* ============================================================================
 * disc_delay.sp          Chain delay, dispersion and supply current
-* ==============================================================================
-* The stand-in is a plain npn pair with hv cascodes, a 160 uA tail and the
-* 1.9 kohm rppd loads; its bases are driven through 50 ohm.  Steps of 100 + Vod
-* mV cross the threshold: Vod = 100 mV then 5 mV, falling and rising out.
+* ============================================================================
 
 .include ip/dfo_disc.sp
 

@@ -1,11 +1,7 @@
 disc_pulse: three chains on one 1.5 pe pulse, thresholds at 1/3, 2/3 and 1 pe
-* ==============================================================================
+* ============================================================================
 * disc_pulse.sp          Chains following a 1.5 pe pulse
-* ==============================================================================
-* One PMT pulse a(t) = -A (t - t0)^2 exp(-(t - t0)/2 ns), 1.5 pe = 60 mV at
-* its peak (t0 + 4 ns), on a 1.8 V baseline, drives three stand-in pairs
-* through 50 ohm each; their thresholds sit at 1/3, 2/3 and 1 pe.  Each out
-* must rise once and fall once.
+* ============================================================================
 
 .include ip/dfo_disc.sp
 

@@ -1,9 +1,7 @@
 disc_stage: currents, gain, swing and noise of each stage of the chain
-* ==============================================================================
+* ============================================================================
 * disc_stage.sp          Stage currents, gain, swing and noise
-* ==============================================================================
-* The stages of dfo_disc are placed one by one here, with its wire loads, so
-* that each has its own supply probe.  The stand-in pair has no mismatch.
+* ============================================================================
 
 .param thr  = 1.6
 
@@ -40,7 +38,7 @@ xr2    vdds   a1n   0   rppd  w=1u  l=7.12u  mm_ok=0
 xmt    e0     nb    0   0  sg13_hv_nmos  w=32u  l=1u  ng=4  mm_ok=0
 +      as=8.48p  ad=6.08p  ps=50.1u  pd=33.5u
 
-* the chain, as in dfo_disc
+* the chain, as in dfo_disc, stage by stage for a supply probe each
 xgain1 a1p    a1n   g1p  g1n  nb  vg1  0        dfo_gain
 xgain2 g1p    g1n   g2p  g2n  nb  vg2  0        dfo_gain
 xhyst  g2p    g2n   hp   hn   nb  vh   0        dfo_hyst

@@ -1,9 +1,7 @@
 disc_trip: trip levels and hysteresis of the chain, referred to a stand-in input pair
-* ==============================================================================
+* ============================================================================
 * disc_trip.sp           Trip levels and hysteresis, slow triangle
-* ==============================================================================
-* The stand-in pair has mm_ok=0 on every device, so a mismatch run moves only
-* the chain, and the offset printed is the chain's, referred to the pair input.
+* ============================================================================
 
 .include ip/dfo_disc.sp
 
@@ -26,7 +24,7 @@ vth    vt     0  {thr}
 rsi    vi     bi  50
 rst    vt     bt  50
 
-* first stage stand-in, without mismatch
+* first stage stand-in, without mismatch, so the offset is the chain's
 xq1    c1     bi   e0  0  npn13G2  selft=0  mm_ok=0
 xq2    c2     bt   e0  0  npn13G2  selft=0  mm_ok=0
 vcas   cg     0    {thr+1.4}

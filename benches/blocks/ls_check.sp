@@ -1,11 +1,7 @@
 ls_check: dfo_ls flips at the corner's vddl with 250 fF on each output
 * ============================================================================
-* ls_check.sp : level shifter delays, edges, static current and trip level
+* ls_check.sp            Level shifter delays, edges, static current, trip level
 * ============================================================================
-* xls is driven by a kit buffer (in rises at 5 ns, falls at 25 ns) and
-* loaded with 250 fF on out and outb, the gates of one route.  xtrip, on
-* supplies of its own, sees a slow triangle through 1 kohm and gives the input
-* level at which it flips.  Static currents are averages over settled windows.
 
 .include ../../ip/dfo_ls.sp
 
@@ -22,10 +18,10 @@ vddl2  vddl2 0 {vddl}
 vsig   sig   0 pulse(0 {vddl} 5n 100p 100p 19.9n 40n)
 xdrv   in    sig  vdrv 0 sg13g2_buf_1
 xls    in    out  outb vdda vddl 0 dfo_ls
-cout   out   0    250f
+cout   out   0    250f    $ gates of one route
 coutb  outb  0    250f
 
-* trip level: 0 to vddl and back in 400 ns
+* trip level: 0 to vddl and back in 400 ns, on supplies of its own
 vtri   tri   0    pwl(0 0 200n {vddl} 400n 0)
 rtri   tri   tin  1k
 xtrip  tin   tout toutb vdda2 vddl2 0 dfo_ls
