@@ -1,10 +1,9 @@
 * ============================================================================
-* bw_stand.inc : stand-in with known bandwidths, for bw_measure.inc
+* bw_stand.inc           Stand-in with known bandwidths
 * ============================================================================
-* Each route is one RC pole, fc_k = 1/(2 pi r_k 1 pF), behind a unity
-* buffer; 3 dB below the start lies at fc_k sqrt(10^0.3 - 1).  g_k scales
-* route k's gain (0 for an open route).
 
+* route k: one pole at 1/(2 pi r_k 1 pF), 3 dB down at that times
+* sqrt(10^0.3 - 1), gain g_k (0 for an open route)
 .param r0=200 r1=300 r2=250 r3=350 r4=280 r9=80
 .param g0=1 g1=1 g2=1 g3=1 g4=1 g9=1
 

@@ -1,16 +1,8 @@
 * ============================================================================
-* disp_stand.inc : stand-in with a known dispersion, for disp_measure.inc
+* disp_stand.inc         Stand-in with a known dispersion
 * ============================================================================
-* Each channel's route is an RC whose time constant depends on the
-* direction (tup_k rising, tdn_k falling), its discriminator a tanh
-* comparator of 0.5 mV followed by an ideal delay td_k.  Through an RC of
-* tau, after the disp bench's 0.1 ns ramps, in_k crosses thr_k at
-*   tau ln(tau (exp(T/tau) - 1) / (T (1 - u))),  T = 0.1 ns
-* from the ramp's start, u = 100/200 mV or 100/105 mV of the step.  The
-* tests compute the answers from these parameters.  inv_k inverts out_k,
-* live_k = 0 holds it at ground, and chat_k adds a 0.3 ns low glitch at
-* 25 ns, after the first rise.
 
+* route tau rising and falling, delay, inverted, live, glitch at 25 ns
 .param tup0=100p tup1=150p tup2=200p tup3=250p tup4=300p
 .param tdn0=120p tdn1=140p tdn2=160p tdn3=180p tdn4=200p
 .param td0=0.5n  td1=0.6n  td2=0.7n  td3=0.8n  td4=0.9n
@@ -27,6 +19,8 @@ vthr   thr   0 1.6
 
 .subckt stand_channel emf t i o vddl tup=100p tdn=100p td=0.5n inv=0 live=1 chat=0
 * route: 1 pF charged through tau/1 pF, by direction
+* After a ramp of T = 0.1 ns, in_k crosses u of the step at
+* tau ln(tau (exp(T/tau) - 1) / (T (1 - u))) from the ramp's start.
 bin    0  i   i = (v(emf) - v(i))*1p/((v(emf) > v(i)) ? {tup} : {tdn})
 cin    i  0   1p
 * comparator, high while in_k is below thr_k, then an ideal delay

@@ -1,16 +1,9 @@
 * ============================================================================
-* iin_stand.inc : stand-in with known input currents, for iin_measure.inc
+* iin_stand.inc          Stand-in with known input currents
 * ============================================================================
-* The iin bench's sources and timing.  In place of the circuit a current
-* source draws a1..a8 nA in the one-to-one run's states and b1..b6 nA in
-* the five-way run's, and PWLs stand for out0 and out1.  The states alternate
-* threshold above, below, above ... the input, so each run's answer is the
-* largest |a_i - a_j| with i odd and j even.  The first run's sixth state
-* ramps by d6 nA over its last 40 ns, so its mean over the last 20 ns is
-* a6 + 3/4 d6 and it moved d6/2 from the 20 ns before (settle_na).  hi0
-* and hi1 are the outputs' levels while the threshold is above the input
-* (vddl when right), lo0 and lo1 their levels below it.
 
+* nA in each state, a one-to-one and b five-way, threshold above the input in odd states
+* The sixth state ramps by d6 over its last 40 ns, so it moves d6/2 in 20 ns.
 .param a1=100 a2=125 a3=104 a4=118 a5=96 a6=112 a7=150 a8=161
 .param b1=200 b2=240 b3=210 b4=250 b5=205 b6=230
 .param hi0=1.2 lo0=0 hi1=1.2 lo1=0 d6=4 tstop=800n five=0
@@ -28,7 +21,7 @@ iin    pad   0   pwl(0 {ia(a1,b1)} 80n {ia(a1,b1)} 82n {ia(a2,b2)} 280n {ia(a2,b
 +                    600n {ia(a6+d6,b6)} 602n {ia(a7,b6)} 700n {ia(a7,b6)} 702n {ia(a8,b6)})
 .func ia(one, all) {1n*(one*(1 - five) + all*five)}
 
-* outputs: high while the threshold is above the input
+* outputs: high while the threshold is above the input, hi and lo the levels
 vo0    o0    0   pwl(0 {hi0} 80n {hi0} 81n {lo0} 280n {lo0} 281n {hi0} 360n {hi0} 361n {lo0}
 +                    440n {lo0} 441n {hi0} 520n {hi0} 521n {lo0} 701n {lo0} 702n {hi0})
 vo1    o1    0   pwl(0 {hi1} 80n {hi1} 81n {lo1} 280n {lo1} 281n {hi1} 360n {hi1} 361n {lo1}

@@ -1,15 +1,11 @@
 * ============================================================================
-* recovery_stand.inc : stand-in with known recovery, for recovery_measure.inc
+* recovery_stand.inc     Stand-in with known recovery
 * ============================================================================
-* Each channel's in_k falls through thr_k (1.7 V) at 12 ns and 62 ns and
-* rises back through it at 16 ns and 66 ns, in 1 ns ramps of 0.2 V.
-* out_k rises 0.85 ns after each fall and falls back norm_k ns after the
-* first rise of in_k and back_k ns after the second, through vddl/2.
-* inv_k inverts out_k, chat_k adds a 0.5 ns low glitch at 64 ns, and
-* held_k keeps in_k below thr_k after the second pulse.
 
+* ns from in_k back over thr_k to the out_k fall, second pulse and first
 .param back0=0.7 back1=0.9 back2=0.8 back3=1.1 back4=1.3
 .param norm0=0.6 norm1=0.6 norm2=0.6 norm3=0.6 norm4=0.6
+* inverted, 0.5 ns glitch at 64 ns, in_k held low after the second pulse
 .param inv0=0 inv1=0 inv2=0 inv3=0 inv4=0
 .param chat0=0 chat1=0 chat2=0 chat3=0 chat4=0
 .param held0=0 held1=0 held2=0 held3=0 held4=0
@@ -18,9 +14,11 @@ vddl   vddl  0 1.2
 
 .subckt stand_pulse in thr o back=1 norm=0.6 inv=0 chat=0 held=0
 vthr   thr  0   1.7
+* in_k through thr_k at 12 and 62 ns, back at 16 and 66 ns
 vin    in   0   pwl(0 1.8 11.5n 1.8 12.5n 1.6 15.5n 1.6 16.5n 1.8 61.5n 1.8 62.5n 1.6
 +                   65.5n 1.6 66.5n {1.8 - 0.2*held})
 vlvl   o    a   {1.2*inv}
+* out_k rises 0.85 ns after each fall
 vedge  a    b   pwl(0 0 12.8n 0 12.9n {1.2*(1-2*inv)} {16n+norm*1n-0.05n} {1.2*(1-2*inv)}
 +                   {16n+norm*1n+0.05n} 0 62.8n 0 62.9n {1.2*(1-2*inv)}
 +                   {66n+back*1n-0.05n} {1.2*(1-2*inv)} {66n+back*1n+0.05n} 0)

@@ -1,15 +1,12 @@
 * ============================================================================
-* trip_stand.inc : stand-in with known trip levels, for trip_measure.inc
+* trip_stand.inc         Stand-in with known trip levels
 * ============================================================================
-* The trip bench's source EMF, and outputs that switch at set times:
-* out_k rises at dn_k ns, on the falling ramp where the EMF is
-* 1.605 V - 0.1 mV/ns x (t - 30 ns), and falls at up_k ns, on the rising
-* ramp where it is 1.595 V + 0.1 mV/ns x (t - 170 ns).  Each edge takes
-* 0.1 ns, so it crosses vddl/2 0.05 ns after its start.  inv_k inverts
-* out_k; chat_k adds a 1 ns low glitch at 120 ns, after the rise.
 
+* edges at dn_k ns on the falling ramp, 1.605 V - 0.1 mV/ns x (t - 30 ns),
+* and up_k ns on the rising ramp, 1.595 V + 0.1 mV/ns x (t - 170 ns)
 .param dn0=80 dn1=78 dn2=84 dn3=76 dn4=86
 .param up0=226 up1=224 up2=221 up3=226 up4=223
+* inverted, 1 ns glitch at 120 ns
 .param inv0=0 inv1=0 inv2=0 inv3=0 inv4=0
 .param chat0=0 chat1=0 chat2=0 chat3=0 chat4=0
 
@@ -20,6 +17,7 @@ vthr   thr   0 1.6
 
 .subckt stand_out o dn=80 up=220 inv=0 chat=0
 vlvl   o  a   {1.2*inv}
+* 0.1 ns edges, through vddl/2 0.05 ns after their start
 vedge  a  b   pwl(0 0 {dn*1n} 0 {dn*1n+0.1n} {1.2*(1-2*inv)} {up*1n} {1.2*(1-2*inv)}
 +                 {up*1n+0.1n} 0)
 vglit  b  0   pwl(0 0 120n 0 120.1n {-1.2*chat} 121n {-1.2*chat} 121.1n 0)

@@ -1,6 +1,6 @@
 core_bw_check: RC routes of known bandwidth through the measure lines of core_bw
 * ============================================================================
-* core_bw_check.sp       Known-answer deck for core_bw's measure lines
+* core_bw_check.sp       core_bw measure lines on RC routes
 * ============================================================================
 .param c0=1p c1=1p c2=1p c3=1p c4=1p leak0=1e12 leak1=1e12 leak2=1e12 leak3=1e12 leak4=1e12
 

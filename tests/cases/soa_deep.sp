@@ -1,4 +1,6 @@
-* three levels for the soa.py test of a drawn cell
+* ============================================================================
+* soa_deep.sp            Three levels for the soa.py drawn-cell test
+* ============================================================================
 .subckt inner a vss
 xq1 a b c vss npn13G2 Nx=1
 xm1 a b c vss sg13_hv_nmos w=1u l=1u

@@ -1,4 +1,6 @@
-* small hierarchy for the soa.py tests
+* ============================================================================
+* soa_small.sp           Small hierarchy for the soa.py tests
+* ============================================================================
 .subckt leaf a b c vss
 xq1 a b c vss npn13G2 Nx=1
 xm1 a b c vss sg13_hv_nmos w=1u l=1u
