@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# edges.py : edge errors of the discriminator outputs
+# edges.py               Edge errors of the discriminator outputs
 # ============================================================================
-"""Count missed and extra edges on out0..out4 against the source EMF.
-
-The deck writes `edges.txt` with wrdata: time, the source EMF, vddl, then for
-each channel k the threshold source voltage and out_k (columns in pairs, as
-wrdata writes them).  A pulse is where the EMF lies more than 1 mV below its
-baseline; its window runs 40 ns past its end.  A channel expects one rising
-and one falling edge in a window when the pulse passes its threshold by at
-least 5 mV, none when the pulse stays short of the threshold, and is not
-judged in between.  The rise must come within 5 ns after the EMF falls
-through the threshold, and the fall within 5 ns after it rises back;
-each edge that does not is an error.  Any edge outside every window is
-an error.
-"""
+"""Count missed and extra edges on out0..out4 against the source EMF."""
 
 import argparse
 import math
@@ -22,10 +10,10 @@ import os
 import sys
 
 CHANNELS = 5
-MARGIN = 5e-3
-DETECT = 1e-3
-TAIL = 40e-9
-LATE = 5e-9
+MARGIN = 5e-3       # past the threshold by this, one edge pair is due
+DETECT = 1e-3       # a pulse starts this far below the baseline
+TAIL = 40e-9        # window past the pulse's end
+LATE = 5e-9         # each edge within this of the EMF's crossing
 
 
 def read(path):
@@ -45,7 +33,7 @@ def read(path):
     width = 2 * (2 + 2 * CHANNELS)
     if not rows or any(len(row) != width for row in rows):
         raise SystemExit(f"edges: {path} must hold {width} columns in every row, and at least one row")
-    # wrdata repeats the time before every vector
+    # time, emf, vddl, then thr_k and out_k, with wrdata's time before every vector
     return [[row[0]] + row[1::2] for row in rows]
 
 
@@ -123,7 +111,7 @@ def count(rows, active):
             elif depth >= needed + MARGIN:
                 want = 1
             else:
-                continue
+                continue            # too close to the threshold to judge
             missed = abs(len(inside_r) - want) + abs(len(inside_f) - want)
             report.append(f"ch{channel} pulse {depth * 1e3:.1f} mV at {start * 1e9:.1f} ns, threshold {needed * 1e3:.1f} mV: "
                           f"{len(inside_r)} rising, {len(inside_f)} falling, {want} of each expected")
@@ -132,6 +120,7 @@ def count(rows, active):
                 missed += len(late)
                 report += [f"ch{channel} pulse at {start * 1e9:.1f} ns: {line}" for line in late]
             errors += missed
+        # any edge outside every window is an error
         stray = [t for t in rises + falls if t not in used]
         errors += len(stray)
         if stray:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_waves.py : waveforms of a whole-circuit run, to a PNG
+# plot_waves.py          Waveforms of a whole-circuit run, to a PNG
 # ============================================================================
 """Plot the source EMF with the five thresholds, and out0..out4, from the
 edges.txt that main5, main1 and quiet write."""

@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# soa.py : device-stress measures for a flattened hierarchy
+# soa.py                 Device-stress measures for a flattened hierarchy
 # ============================================================================
-"""Write .meas lines for the stress of every npn13G2 and sg13_hv device.
-
-Reads the SPICE files given, flattens the subcircuit TOP where the deck
-instantiates it, and writes control-section lines (the deck includes them
-inside .control, after the run) with one measure per device and quantity:
-  sv_vbe_N   largest reverse base-emitter voltage, v(e) - v(b)
-  sv_vce_N   largest collector-emitter voltage, v(c) - v(e)
-  sv_gsx_N   largest v(g) - v(s) of an hv MOS (sv_gsn_N the smallest)
-  sv_gdx_N   largest v(g) - v(d) of an hv MOS (sv_gdn_N the smallest)
-each from --start on, where the deck's power-up ends.
-soa_max.py reads them back from the run's log.  The output is generated and
-goes to build/; it is never committed.
-"""
+"""Write .meas lines for the stress of every npn13G2 and sg13_hv device."""
 
 import argparse
 import re
@@ -116,6 +104,7 @@ def measures(devices, start=0.0):
     lines, count = [], 0
     for kind, where, nodes in devices:
         count += 1
+        # reverse Vbe and Vce of an npn, Vgs and Vgd both ways of an hv MOS
         if kind == "npn":
             collector, base, emitter = nodes[:3]
             lines += measure(f"sv_vbe_{count}", "max", emitter, base, start)

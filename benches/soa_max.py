@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# soa_max.py : worst device stress from a run's log
+# soa_max.py             Worst device stress from a run's log
 # ============================================================================
-"""Print the worst of the sv_* measures that soa.py wrote into a deck.
-
-Every device's measure must be in the log: a missing or failed one fails
-the script, as does a log with none.
-"""
+"""Print the worst of the sv_* measures that soa.py wrote into a deck."""
 
 import argparse
 import math

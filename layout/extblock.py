@@ -1,5 +1,5 @@
 # ============================================================================
-# extblock.py            Adds the marker layers Magic leaves off its resistors
+# extblock.py            Marker layers Magic leaves off its resistors
 # ============================================================================
 """Magic writes its rppd and rhigh cells without EXTBlock (111/0), and rhigh
 without nSD (7/0), so the kit's decks see no resistor there.  Each such cell

@@ -1,20 +1,7 @@
 # ============================================================================
 # reduce.py              Reduced extraction of the drawn core
 # ============================================================================
-"""Magic's netlist of the core, made cheaper to simulate without changing
-what it describes:
-
-- MOS fingers that share gate, bulk and both diffusions become one device
-  with ng fingers and their summed width and junctions (the kit's PSP
-  wrapper splits w by ng, and its mismatch scales with the summed w*l);
-- dummies with every terminal on one net are dropped: no current, no charge;
-- nets that touch nothing but capacitors (floating metal) are eliminated
-  by the Schur complement of the capacitance matrix, which is exact for a
-  network of capacitors at every frequency;
-- device parameters that Magic does not carry are taken from the
-  schematic: selft=0 on every npn13G2, as ip/dfo_core*.sp state it.
-
-Every capacitor between kept nets stays as Magic found it."""
+"""Magic's netlist of the core, cheaper to simulate and describing the same circuit."""
 
 import re
 import sys
@@ -84,6 +71,7 @@ class Netlist:
 
 def merge_fingers(devices):
     """One device for each set of parallel fingers of equal l and finger width."""
+    # The kit's PSP wrapper splits w by ng, and its mismatch scales with the summed w*l.
     groups, order = defaultdict(list), []
     for device in devices:
         if not MOS.match(device["model"]):
@@ -126,6 +114,7 @@ def drop_dummies(devices):
 
 def eliminate_floating(caps, kept):
     """Removes the nets that only capacitors touch; kept holds every other net."""
+    # The Schur complement of the capacitance matrix is exact at every frequency.
     floating = {n for a, b, _ in caps for n in (a, b)} - set(kept)
     if not floating:
         return caps, 0

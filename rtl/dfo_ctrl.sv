@@ -230,9 +230,9 @@ module dfo_ctrl (
 
 endmodule
 
-// ============================================================================
+// ----------------------------------------------------------------------------
 // Co-simulation view
-// ============================================================================
+// ----------------------------------------------------------------------------
 
 // d_cosim maps one input vector and one output vector, first node to the
 // most significant bit, so the nodes follow the order of the bits below.

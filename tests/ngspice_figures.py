@@ -1,5 +1,5 @@
 # ============================================================================
-# ngspice_figures.py : run a check deck in batch mode and read its figures
+# ngspice_figures.py     Check decks in batch mode, and their figures
 # ============================================================================
 import os
 import re

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_benches.py : tests of the benches' measurement scripts
+# test_benches.py        Tests of the benches' measurement scripts
 # ============================================================================
 import math
 import os

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_bias_measures.py : the startup and loop measures on known circuits
+# test_bias_measures.py  Startup and loop measures on known circuits
 # ============================================================================
 import pytest
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_measures.py : measure lines of bw, disp, trip, iin and recovery
+# test_measures.py       Measure lines of bw, disp, trip, iin and recovery
 # ============================================================================
 import math
 import os

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_noise_measure.py : the noise bench's arithmetic on a known circuit
+# test_noise_measure.py  The noise bench's arithmetic on a known circuit
 # ============================================================================
 import os
 import re

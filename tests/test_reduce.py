@@ -1,5 +1,5 @@
 # ============================================================================
-# test_reduce.py : reduced extraction of the drawn core
+# test_reduce.py         Reduced extraction of the drawn core
 # ============================================================================
 import os
 import sys
