@@ -7,8 +7,8 @@
 * --------------------------------------------------------------------------
 * Timer, 0.5 us, 0.1 V behind a 20 us supply ramp
 * --------------------------------------------------------------------------
-xr    vdda  rc    vss   rhigh  w=0.5u  l=77u                                                            $ 250 k
-xc    rc    vss   cap_cmim  w=36.5u  l=36.5u                                                            $ 2.0 pF
+xr    vdda  rc    vss   rhigh  w=0.5u  l=77u                                                                 $ 250 k
+xc    rc    vss   cap_cmim  w=36.5u  l=36.5u                                                                 $ 2.0 pF
 
 * --------------------------------------------------------------------------
 * Inverter chain, tapered
@@ -23,5 +23,5 @@ xn3   gc    i2    vss   vss   sg13_hv_nmos  w=40u   l=0.45u  ng=4  as=10.6p  ad=
 * --------------------------------------------------------------------------
 * Clamp
 * --------------------------------------------------------------------------
-xbig  vdda  gc    vss   vss   sg13_hv_nmos  w=2000u  l=0.45u  ng=100  as=386p  ad=380p  ps=2079u  pd=2038u  $ 1 A at Vgs 3.3 V
+xbig  vdda  gc    vss   vss   sg13_hv_nmos  w=2000u  l=0.45u  ng=100  as=386p  ad=380p  ps=2079u  pd=2038u   $ 1 A at Vgs 3.3 V
 .ends dfo_clamp

@@ -30,7 +30,7 @@ aout  [dbias den0 den1 den2 den3 den4 dser0 dser1 dser2 dser3 dser4
 + t_rise=50p t_fall=50p
 
 * output drivers
-xbb   bias_en qbias vddl vss sg13g2_buf_1                             $ kit cell, as placed
+xbb   bias_en qbias vddl vss sg13g2_buf_1  $ kit cell, as placed
 xbe0  en0     qen0  vddl vss sg13g2_buf_1
 xbe1  en1     qen1  vddl vss sg13g2_buf_1
 xbe2  en2     qen2  vddl vss sg13g2_buf_1
