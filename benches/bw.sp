@@ -27,7 +27,7 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={rang
 
 .control
 * transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
-* Gmin and source stepping fail here, and the default optran ran past 30 minutes.
+* Gmin and source stepping can fail here, and the default optran ran past 30 minutes.
 optran 1 1 1 1n 200n 50n
 * five-way
 run

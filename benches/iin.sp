@@ -12,7 +12,8 @@ vddl   vddl  0 {vddl}
 * thresholds +200, -200, +50, -50, +10, -10 mV about the input, then 1/3 pe
 * The input stays at 1.6 V and the threshold moves, so only the pair's
 * current changes.  Every threshold starts 0.5 mV above the input, where the
-* operating point converged at all four corners and +200 mV failed at tt.
+* operating point converged at all four corners and +200 mV failed at tt on
+* the drawn core.
 * The -200 mV state lasts 200 ns, because after its 400 mV step the current
 * still moved by 25 nA in 20 ns at 60 to 80 ns (tt).
 vtm    tm    0 pwl(0 1.6005 2n 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55

@@ -22,7 +22,8 @@ vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
 * gear: with the trapezoidal rule and the 1 ns ceiling, main1 and main5 at
 * ss_hot stopped with 'timestep too small' in a pulse
-* rshunt and gmin: in reset every in_k floats, and the operating point fails
+* rshunt (0.36 nA at most) and gmin: every in_k floats in reset, and the
+* operating point fails without them
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n

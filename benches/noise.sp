@@ -30,7 +30,7 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 * channel 0
 alter vemf dc = 1.5995
 * transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
-* Gmin and source stepping fail here, and the default optran ran past 30 minutes.
+* Gmin and source stepping can fail here, and the default optran ran past 30 minutes.
 optran 1 1 1 1n 200n 50n
 noise v(xa.xana.xd0.g2p, xa.xana.xd0.g2n) vemf dec 20 1k 1g
 let tot = onoise_total

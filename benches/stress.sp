@@ -11,7 +11,8 @@ stress: device stress under 10, 30 and 100 pe pulses, range change and power-dow
 vrng   rng   0 pwl(0 0 {tramp} {vddl} 1000n {vddl} 1000.1n 0)
 vpd    pd    0 pwl(0 0 1400n 0 1400.1n {vddl})
 
-* 30 pe meets the range change, 100 pe the parked routes and power-down
+* 10, 30 and 100 pe, then 30 pe at the range change, 100 pe on the parked
+* routes and 100 pe after power-down
 bemf   emf   0 v = 1.8*min(time/{tramp}, 1) - (10*pmt(time-800n)
 + + 30*pmt(time-870n)
 + + 100*pmt(time-940n)
@@ -28,7 +29,8 @@ vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 
 * gear: with the trapezoidal rule the 100 pe pulse after power-down stopped
 * the run at tt (timestep too small at the pad's first clamp follower)
-* rshunt and gmin: in reset every in_k floats, and the operating point fails
+* rshunt (0.36 nA at most) and gmin: every in_k floats in reset, and the
+* operating point fails without them
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n

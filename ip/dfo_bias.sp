@@ -81,7 +81,7 @@ xmu   pb    bias_en   vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  a
 * --------------------------------------------------------------------------
 .subckt dfo_bias nb0 nb1 nb2 nb3 nb4 pb bias_en bias_enb en0 en1 en2 en3 en4
 + enb0 enb1 enb2 enb3 enb4 vdda vss
-* en0 .. en4 are unused, because the enb lines switch the channels. The loop
+* en0 .. en4 are unused, because the enb lines switch the channels.  The loop
 * bench opens amp and gate, which are one net here.
 xref  amp   amp   vp       bias_en   bias_enb  vdda  vss  dfo_bias_ref
 xpl   pb    vp    bias_en  vdda      vss                   dfo_bias_pline

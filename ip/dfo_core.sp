@@ -17,7 +17,7 @@ xp  a onb b vw   sg13_hv_pmos w=18u l=0.4u  ng=3 as=6.12p ad=6.12p ps=38u   pd=3
 * ----------------------------------------------------------------------------
 * Every collector follows its own base through a PMOS follower and an NMOS
 * cascode, because the kit's npn13G2 shows weak avalanche from Vcb of about
-* 0.2 V (base current falls by 100 to 400 nA/V at 27 uA). Self-heating is off,
+* 0.2 V (base current falls by 100 to 400 nA/V at 27 uA).  Self-heating is off,
 * since each unit dissipates under 40 uW and the model's thermal node stops
 * the operating point at zero current.
 .subckt dfo_core_pair in thr a1p a1n nb pb vdda vss
@@ -72,11 +72,11 @@ xmc3  vdda bt c3  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=
 xmc4  vdda bi c4  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u        $ as xmc1
 
 * steering: the replica tail follows the main pair's split
-* Q1 on sends the replica tail to Q3, and Q2 on sends it to Q4, so the input
-* sees no step at the trip point. The drive pair below turns a1n - a1p back
-* into a current split, degenerated so that its 10 uA switches over the same
-* swing as the main pair. The steering devices are 40 times their diodes, so
-* the tail sets the sum and no gate level has to track the replica emitters.
+* Q1 on sends the replica tail to Q3, and Q2 on sends it to Q4.  The drive
+* pair below turns a1n - a1p back into a current split, degenerated so that
+* its 10 uA switches over the same swing as the main pair, so the input sees
+* no step at the trip point.  The steering devices are 40 times their diodes,
+* so the tail sets the sum and no gate level tracks the replica emitters.
 xms3  e3  s3  vs  vss sg13_hv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=88u pd=88u      $ 40 x xnd3: always more than the tail
 xms4  e4  s4  vs  vss sg13_hv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=88u pd=88u
 xnd3  s3  s3  vs  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u      $ diode on vs, 1/40 of xms3

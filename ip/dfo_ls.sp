@@ -22,6 +22,8 @@ xmn1  a    g1   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  
 xmn2  b    g2   vss  vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=4.08p  ad=2.72p  ps=26.1u pd=17.4u
 
 * cross-coupled loads with series limiters
+* Each limiter is gated from the same side as the pull-down below it, so a
+* load fights that pull-down with only vdda - vddl of drive.
 xms1  a1   in   vdda vdda sg13_hv_pmos w=0.6u  l=0.6u  ng=1 as=0.2p   ad=0.2p   ps=1.88u pd=1.88u  $ limits the fight
 xmp1  a    b    a1   vdda sg13_hv_pmos w=0.3u  l=0.4u  ng=1 as=0.1p   ad=0.1p   ps=1.28u pd=1.28u  $ narrow: little gate-drain charge
 xms2  b1   inb  vdda vdda sg13_hv_pmos w=0.6u  l=0.6u  ng=1 as=0.2p   ad=0.2p   ps=1.88u pd=1.88u

@@ -1,6 +1,6 @@
 settle check: a dead line, must print no settle_ns
 * ============================================================================
-* bias_settle_check_dead.sp Test of bias_settle.sp with a dead line
+* bias_settle_check_dead.sp   Test of bias_settle.sp with a dead line
 * ============================================================================
 
 ia     0  a  pwl(0 0 1u 0 1.1u 10u 3u 10u 3.02u 12u 3.1667u 10u)

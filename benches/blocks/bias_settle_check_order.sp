@@ -1,6 +1,6 @@
 settle check: later event slower, settle_ns must read 182
 * ============================================================================
-* bias_settle_check_order.sp Test of bias_settle.sp, later event slower
+* bias_settle_check_order.sp   Test of bias_settle.sp, later event slower
 * ============================================================================
 
 * event 1: a 60 ns, b 98 ns

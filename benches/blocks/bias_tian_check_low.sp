@@ -1,6 +1,6 @@
 tian check: loop gain under 1, must print no pm_deg
 * ============================================================================
-* bias_tian_check_low.sp Test of bias_tian.sp, loop gain under one
+* bias_tian_check_low.sp   Test of bias_tian.sp, loop gain under one
 * ============================================================================
 
 * --------------------------------------------------------------------------

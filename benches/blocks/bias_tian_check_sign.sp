@@ -1,6 +1,6 @@
 tian check: positive feedback, must print no pm_deg
 * ============================================================================
-* bias_tian_check_sign.sp Test of bias_tian.sp, positive feedback
+* bias_tian_check_sign.sp   Test of bias_tian.sp, positive feedback
 * ============================================================================
 
 * --------------------------------------------------------------------------

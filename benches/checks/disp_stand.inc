@@ -2,7 +2,7 @@
 * disp_stand.inc         Stand-in with a known dispersion
 * ============================================================================
 
-* route tau rising and falling, delay, inverted, live, glitch at 25 ns
+* route tau rising and falling, delay, inverted, live, 0.3 ns glitch at 25 ns
 .param tup0=100p tup1=150p tup2=200p tup3=250p tup4=300p
 .param tdn0=120p tdn1=140p tdn2=160p tdn3=180p tdn4=200p
 .param td0=0.5n  td1=0.6n  td2=0.7n  td3=0.8n  td4=0.9n

@@ -2,7 +2,7 @@
 * recovery_stand.inc     Stand-in with known recovery
 * ============================================================================
 
-* ns from in_k back over thr_k to the out_k fall, second pulse and first
+* out_k falls back_k ns after in_k's second rise, norm_k ns after its first
 .param back0=0.7 back1=0.9 back2=0.8 back3=1.1 back4=1.3
 .param norm0=0.6 norm1=0.6 norm2=0.6 norm3=0.6 norm4=0.6
 * inverted, 0.5 ns glitch at 64 ns, in_k held low after the second pulse

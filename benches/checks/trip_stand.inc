@@ -2,8 +2,8 @@
 * trip_stand.inc         Stand-in with known trip levels
 * ============================================================================
 
-* edges at dn_k ns on the falling ramp, 1.605 V - 0.1 mV/ns x (t - 30 ns),
-* and up_k ns on the rising ramp, 1.595 V + 0.1 mV/ns x (t - 170 ns)
+* out_k rises at dn_k ns, where the EMF is 1.605 V - 0.1 mV/ns x (t - 30 ns),
+* and falls at up_k ns, where it is 1.595 V + 0.1 mV/ns x (t - 170 ns)
 .param dn0=80 dn1=78 dn2=84 dn3=76 dn4=86
 .param up0=226 up1=224 up2=221 up3=226 up4=223
 * inverted, 1 ns glitch at 120 ns
