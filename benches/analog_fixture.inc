@@ -6,8 +6,9 @@
 .include ../ip/dfo_disc.sp
 
 .subckt dfo_bench_analog pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
-+ vdda vddl vss params: five=1
++ vdda vddl vss params: five=1 vin=1.8
 * five=1 five-way, five=0 one-to-one with routes 1-4 parked
+* vin is the input's DC level, where fan and the clamp emitters start
 
 * control word at the buffers' inputs, as left once ready
 vw1    w1    vss {vddl}
@@ -45,12 +46,14 @@ xana   pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
 * starting levels of the pad for the operating point
 * From the default start the Newton iteration diverges at ss_hot and gmin
 * stepping fails at tt, so the pad's bias nodes start at their divider levels.
-.nodeset v(xana.fan)=1.8 v(xana.xpad.vb)=1.5
+* With fan started at 1.8 V over an input at 1.6 V, gmin stepping failed at
+* ss_hot and for some mismatch samples.
+.nodeset v(xana.fan)={vin} v(xana.xpad.vb)=1.5
 + v(xana.xpad.vcg)={1.5+0.503*(vdd-1.5)} v(xana.xpad.vcp)={1.5+0.252*(vdd-1.5)}
 + v(xana.xpad.stack)={1.5+0.252*(vdd-1.5)} v(xana.xpad.nc)={0.8+0.503*(vdd-1.5)}
-.nodeset v(xana.xpad.e0)=1.8 v(xana.xpad.e1)=1.8 v(xana.xpad.e2)=1.8 v(xana.xpad.e3)=1.8
-+ v(xana.xpad.e4)=1.8 v(xana.xpad.e5)=1.8 v(xana.xpad.e6)=1.8 v(xana.xpad.e7)=1.8
-+ v(xana.xpad.e8)=1.8 v(xana.xpad.e9)=1.8 v(xana.xpad.e10)=1.8 v(xana.xpad.e11)=1.8
+.nodeset v(xana.xpad.e0)={vin} v(xana.xpad.e1)={vin} v(xana.xpad.e2)={vin} v(xana.xpad.e3)={vin}
++ v(xana.xpad.e4)={vin} v(xana.xpad.e5)={vin} v(xana.xpad.e6)={vin} v(xana.xpad.e7)={vin}
++ v(xana.xpad.e8)={vin} v(xana.xpad.e9)={vin} v(xana.xpad.e10)={vin} v(xana.xpad.e11)={vin}
 
 * loads: one flip-flop D input and 20 fF of wire on each output
 xff0   q0 vss out0 vddl vddl vss sg13g2_dfrbpq_1

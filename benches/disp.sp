@@ -21,7 +21,7 @@ rt1    thr   t1  1k
 rt2    thr   t2  1k
 rt3    thr   t3  1k
 rt4    thr   t4  1k
-xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
+xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin=1.6
 
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 10p 125n 0 100p

@@ -22,12 +22,12 @@ rt1    thr   t1  1k
 rt2    thr   t2  1k
 rt3    thr   t3  1k
 rt4    thr   t4  1k
-xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
+xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin=1.6
 
 .options method=gear reltol=1e-4 trtol=1 gmin=1e-10
-* 100 ps step ceiling: with 1 ns or 250 ps the run at ss_hot stopped at a
-* trip ('timestep too small'); at tt 1 ns gave the same figures within 1 uV
-.tran 1n 280n 0 100p
+* 1 ns step ceiling: against 100 ps the figures at tt moved by under 1 uV,
+* and the run took 1.6 minutes instead of about 4
+.tran 1n 280n 0 1n
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control
@@ -35,6 +35,13 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
 * default ran past 30 minutes, and its figures carry the pad's bias drift
 optran 1 1 1 1n 1n 0
 run
+
+* a run that stops short ('timestep too small' at a trip, ss_hot with a 1 ns
+* or 250 ps ceiling) is run again under a 100 ps ceiling
+if time[length(time)-1] lt 279n
+  echo "trip: the run stopped short, run again with a 100 ps ceiling"
+  tran 1n 280n 0 100p
+end
 .include trip_measure.inc
 .endc
 .end

@@ -70,4 +70,14 @@ xcb   vb    vss   cap_cmim  w=56u  l=56u                                        
 xcg   vcg   vss   cap_cmim  w=40u  l=40u                                                                    $ holds the cascode gate
 xcs   vcp   vss   cap_cmim  w=26u  l=26u                                                                    $ 1 pF, holds vcp against the pad's swing
 xrk   stack vcp   vss   rhigh  w=0.5u  l=30.9u                                                              $ 100 k keeper, stack at vcp
+
+* --------------------------------------------------------------------------
+* Start-up of vb
+* --------------------------------------------------------------------------
+* vb charges through 90 k in about 0.4 us, while the baseline can reach fan
+* with the supply.  xst lifts vb to 2/3 vdda less its Vth within 30 ns, so
+* the followers never see 1 V of reverse Vbe, and is off once vb settles.
+xst   vdda  vst   vb    vss   sg13_hv_nmos  w=100u  l=0.45u  ng=10  as=22p  ad=19p  ps=124.4u  pd=103.8u    $ start-up follower, off at vb's level
+xrsu  vdda  vst   vss   rhigh  w=0.5u  l=45u                                                                $ 145 k
+xrsd  vst   vss   vss   rhigh  w=0.5u  l=90u                                                                $ 290 k, vst at 2/3 vdda
 .ends dfo_pad
