@@ -6,15 +6,17 @@
 .include ../ip/dfo_disc.sp
 
 .subckt dfo_bench_analog pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
-+ vdda vddl vss params: five=1 vin=1.8
++ vdda vddl vss params: five=1 vin=1.8 from=-1 tsw=0
 * five=1 five-way, five=0 one-to-one with routes 1-4 parked
 * vin is the input's DC level, where fan and the clamp emitters start
+* from=1 or 0 starts in that range and changes to five in 1 ns at tsw
+.param start={from < 0 ? five : from}
 
 * control word at the buffers' inputs, as left once ready
 vw1    w1    vss {vddl}
 vw0    w0    vss 0
-vwf    wf    vss {five*vddl}
-vwo    wo    vss {(1-five)*vddl}
+vwf    wf    vss pwl(0 {start*vddl} {tsw+1p} {start*vddl} {tsw+1n} {five*vddl})
+vwo    wo    vss pwl(0 {(1-start)*vddl} {tsw+1p} {(1-start)*vddl} {tsw+1n} {(1-five)*vddl})
 
 * kit buffers, as the sequencer drives them
 xbb    bias_en w1 vddl vss sg13g2_buf_1

@@ -29,7 +29,10 @@ rt1    tm    thr1 1k
 rt2    tf    thr2 1k
 rt3    tf    thr3 1k
 rt4    tf    thr4 1k
+* Both runs start from the five-way operating point: one-to-one's failed
+* at ss_hot with every start tried, and its range is taken at 2 ns.
 xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={five} vin=1.6
++      from=1 tsw=2n
 
 * 1 ns step ceiling: against 100 ps every figure moved by under 0.02 nA at
 * tt, and the run took 7 minutes instead of 22

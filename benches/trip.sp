@@ -25,23 +25,16 @@ rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin=1.6
 
 .options method=gear reltol=1e-4 trtol=1 gmin=1e-10
-* 1 ns step ceiling: against 100 ps the figures at tt moved by under 1 uV,
-* and the run took 1.6 minutes instead of about 4
-.tran 1n 280n 0 1n
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control
 * ngspice's transient method is bounded to 1 ns of 1 ns steps: its
 * default ran past 30 minutes, and its figures carry the pad's bias drift
 optran 1 1 1 1n 1n 0
-run
 
-* a run that stops short ('timestep too small' at a trip, ss_hot with a 1 ns
-* or 250 ps ceiling) is run again under a 100 ps ceiling
-if time[length(time)-1] lt 279n
-  echo "trip: the run stopped short, run again with a 100 ps ceiling"
-  tran 1n 280n 0 100p
-end
+* step ceiling 100 ps: under 1 ns or 250 ps the run at ss_hot and most
+* mismatch samples at tt stop at a trip ('timestep too small')
+tran 1n 280n 0 100p
 .include trip_measure.inc
 .endc
 .end

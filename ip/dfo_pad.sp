@@ -54,7 +54,10 @@ xre10 e10  fan   vss   rppd   w=4u    l=0.5u                                    
 xq11  nc    vb    e11  vss   npn13G2  Nx=1 selft=0                                                          $ follower 12
 xre11 e11  fan   vss   rppd   w=4u    l=0.5u                                                                $ 40 ohm ballast
 xmc   vdda  vcg   nc    vss   sg13_hv_nmos  w=2000u  l=0.45u  ng=100  as=386p  ad=380p  ps=2079u  pd=2038u  $ cascode, 10 uA/um at 20 mA
-xrbl  nc    vss   vss   rhigh  w=0.5u  l=74u                                                                $ 200 k bleed: idle collectors near 1.9 V, not floating
+* With a 200 k bleed the idle collectors hung on the cascode's subthreshold
+* current, and the whole netlist's operating point failed for some mismatch
+* samples; with 50 k they converged.
+xrbl  nc    vss   vss   rhigh  w=0.5u  l=18.5u                                                              $ 50 k bleed, 34 uA: idle collectors held near 1.7 V
 
 * --------------------------------------------------------------------------
 * Clamp bias: vb at two Vbe plus 0.1 V, vcp and vcg a quarter and half way

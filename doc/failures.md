@@ -566,7 +566,7 @@ same circuit converged with the source 0.5 mV below the threshold, 1 mV
 above, and at it, at all four corners. Fix: the noise deck sets the source
 0.5 mV below.
 
-**Pad clamp followers reverse-biased through power-up (open).** With the
+**Pad clamp followers reverse-biased through power-up.** With the
 whole-circuit decks starting from power-up, the secondary clamp's base
 node vb (4.7 pF, charged through the 90 kohm rhigh divider, a time
 constant of about 0.42 us) is still low when the source EMF already
@@ -575,9 +575,13 @@ Vbe at 30 ns (stress, tt) and 1.70 V at ss_hot (main5), against the 1.0 V
 of the vbe_rev_max row; from a DC start the figure was 0.89 V. The
 sequencer reports ready at 690 ns, when vb has reached about 80% of its
 level, so the first pulses of every whole-circuit deck meet a clamp not
-yet at its bias. Open: vb needs a start-up path (a switch across the
-divider's upper leg until ready, or a smaller base capacitor with a
-stiffer divider); listed in signoff/pending.
+yet at its bias. Fix: a start-up follower (hv NMOS, 100 um) from vdda
+to vb, its gate at 2/3 vdda from a 435 kohm divider, lifts vb to within
+about 0.6 V of its level in 30 ns and is off once vb settles (vb unchanged
+to 1 mV at all four corners). A deck of the pad alone with the 20 ns ramp
+(scratch, not kept) gave a worst reverse Vbe after 30 ns of 0.45 V at tt,
+0.67 at ss_hot, 0.82 at ss_cold and 0.20 at ff_cold (1.67, 1.69, 1.72 and
+1.63 V before); stress at ss_cold on the whole circuit gave 0.83 V.
 
 **Mismatch samples of trip without an operating point.** Samples 2, 16
 and 20 of 30 at tt (seeds 2, 16, 20) found no operating point from the
