@@ -107,9 +107,26 @@ followers, 4.7 pF, 5 kohm of rppd under the two-Vbe stack (+0.1 V) and a
 ### HBM stress far above the ratings (open)
 In the kit's PSP models, the drain junctions of the gate-off hv clamps
 behave like tens of ohms per 100 um at ampere currents. A 1 kV zap drives
-the pad to +15 to +19 V and -11 to -13 V, and fan follows through the
-50 ohm. stress_ratio is 4.2 to 5.2 (hbm, all corners; stretch row). A
-clamp that fits the 400 fF pad budget can't change this in simulation.
+the pad to +16 to +24 V and -11 to -13 V, and fan follows through the
+42 ohm. stress_ratio is 5.4 to 7.0 (hbm, `signoff sim` at each corner; stretch
+row): fan reaches +18 to +25 V against the routes' hv gates in the powered
+positive zap, and -5.4 V against the pairs' bases at ff_cold.
+
+### hbm stopped at -40 C
+With the tester's relay drawn as a 0.1 ns step, hbm stopped at ss_cold and
+ff_cold 0.13 ns into the zaps ('timestep too small' at xq0, negative zap,
+vdda floating). The secondary clamp's followers were then in deep
+saturation: emitters near -1.0 V, their collector node at -0.9 V with the
+cascode off, base-collector 0.87 V forward. Newton found no point for their
+VBIC epi-collector (quasi-saturation) current at any step down to 6e-22 s;
+with that term off in a scratch copy of the model (gamm or rci zero) the run
+went through, while avalanche and the parasitic pnp changed nothing. Closures
+of 0.15 ns or less stopped at both cold corners (maxstep 0.2 to 0.5 ns, zap at
+100 or 150 ns), closures of 0.2 ns or more never. Fix: the relay closes in
+1 ns, well inside the 3.3 ns of 5 uH over 1.5 kohm; the current into a short
+is unchanged (0.62 A peak, 6.1 ns rise). stress_ratio moved from 5.5289 to
+5.5271 at tt and from 7.0324 to 7.0320 at ss_hot. reltol of 5e-4 or less
+also let the 0.1 ns closure through, at 1.5 to 2 times the run time.
 
 # Design failures: sequencer and level shifter
 
