@@ -1,20 +1,20 @@
-hbm: 1 kV human-body model on the pad, chip unpowered
+hbm: 1 kV human-body model on the pad, six zaps
 * ============================================================================
-* hbm.sp                 1 kV HBM into dfo_pad with dfo_clamp, unpowered
+* hbm.sp                 1 kV HBM into dfo_pad with dfo_clamp, six zaps
 * ============================================================================
 
 * --------------------------------------------------------------------------
 * Tester and device under test, one copy per zap
 * --------------------------------------------------------------------------
-* tester: 100 pF, 5 uH and 1.5 kohm; into a short 0.62 A peak, 6.1 ns rise
-* (10 to 90 %) and 163 ns decay, from the circuit's closed form
+* tester: 100 pF, 5 uH and 1.5 kohm; into a short (closed form) 0.62 A peak,
+* 6.1 ns rise (10 to 90 %), 150 ns from the peak down to 37 %
 * The charged capacitor is drawn as an uncharged one behind a 1 kV step at
 * 100 ns, so that every copy starts from its operating point.  The relay's
 * 1 ns closure lies well inside the 3.3 ns of 5 uH over 1.5 kohm and leaves
 * the current as it is; a closure of 0.15 ns or less stopped ngspice at
 * -40 C (doc/failures.md).
 .subckt zap pad vdda vss polarity=1
-vzap  chg   0     pwl(0 0 100n 0 101n {polarity*1000})                  $ relay closes in 1 ns
+vzap  chg   0     pwl(0 0 100n 0 101n {polarity*1000})   $ 1 ns closure
 chbm  chg   src   100p
 lhbm  src   ser   5u
 rhbm  ser   pad   1.5k
