@@ -24,13 +24,15 @@ rt3    thr   t3  1k
 rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin=1.6
 
-.options method=gear reltol=1e-4 trtol=1 gmin=1e-10
+* trtol is left at its default: with trtol=1, mismatch sample 6 stopped at
+* a trip ('timestep too small')
+.options method=gear reltol=1e-4 gmin=1e-10
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control
-* ngspice's transient method is bounded to 1 ns of 1 ns steps: its
-* default ran past 30 minutes, and its figures carry the pad's bias drift
-optran 1 1 1 1n 1n 0
+* where the operating point fails, ngspice's transient method ramps the
+* sources over 500 ns and settles for 500 ns more
+optran 1 1 1 1n 1u 500n
 
 * step ceiling 100 ps: under 1 ns or 250 ps the run at ss_hot and most
 * mismatch samples at tt stop at a trip ('timestep too small')

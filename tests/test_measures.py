@@ -187,7 +187,7 @@ MEASURES = {
            "foreach k 0 1 2 3 4", "let route$k = ac1.route$k", "end", "set five = route", "set one = xa.xana.xcore.in0",
            ".include bw_measure.inc"],
     "disp": ["optran 1 1 1 1n 200n 50n", "run", "set inner = xa.xana.xcore.in", ".include disp_measure.inc"],
-    "trip": ["optran 1 1 1 1n 1n 0", "tran 1n 280n 0 100p", ".include trip_measure.inc"],
+    "trip": ["optran 1 1 1 1n 1u 500n", "tran 1n 280n 0 100p", ".include trip_measure.inc"],
     "iin": [".include iin_measure.inc"],
     "recovery": ["optran 1 1 1 1n 200n 50n", "run", "set inner = xa.xana.xcore.in", ".include recovery_measure.inc"],
 }

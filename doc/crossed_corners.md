@@ -76,5 +76,24 @@ hold the fan-out node at 0.3 V or more under 100 pe, with no hv oxide over
 | ss_bcs_cold | 2.25 | 0.46 | 0.53 | 2.55 | 0.81 | 0.12 | 992 |
 | ff_wcs_cold | 1.66 | 0.46 | 0.53 | 2.81 | 1.04 | 0.11 | 1218 |
 
+A third run (`signoff sim corners/crossed.toml padpulse startup`, on the
+pad of commit 90fb731 with its vb start-up follower and its 50 kohm
+collector bleed) repeated the pad's and the bias generator's benches. Its
+figures are listed below. The pad holds fan higher under 100 pe than in the
+second run (0.46 V against 0.37 V at ss_hot_high); the cause was not
+simulated apart, but the start-up follower conducts whenever vb falls below
+2/3 vdda less its Vth, as it can under a large pulse.
+
+| corner | fan at 100 pe, V | pad hv oxide, V | pad npn Vce, V | pad npn reverse Vbe, V | vb at its lowest, V | bias start-up, ns |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 0.42 | 2.41 | 0.79 | 0.38 | 1.38 | 94 |
+| ss_hot_high | 0.46 | 2.75 | 0.90 | 0.24 | 1.46 | 92 |
+| sf_cold_low | 0.52 | 2.61 | 0.81 | 0.14 | 1.64 | 118 |
+| fs_cold_low | 0.53 | 2.60 | 0.81 | 0.14 | 1.64 | 117 |
+| sf_hot_high | 0.51 | 2.68 | 0.90 | 0.22 | 1.51 | 102 |
+| fs_hot_high | 0.56 | 2.69 | 0.94 | 0.17 | 1.56 | 101 |
+| ss_bcs_cold | 0.54 | 2.55 | 0.81 | 0.12 | 1.66 | 107 |
+| ff_wcs_cold | 0.53 | 2.81 | 1.01 | 0.11 | 1.66 | 142 |
+
 The whole-circuit benches (main5, main1, iin, bw, disp, trip) were not run
 at these corners.

@@ -425,6 +425,48 @@ the drawn cells (--drawn dfo_core) and joins their inner paths with '_', as
 the extraction does; every net that the measures name was checked against
 the extracted netlist.
 
+**iin one-to-one at ss_hot: no operating point by any start.** With the
+thresholds 0.5 mV above the input, with the pad's start levels at the
+input's level, and with more Newton iterations, gmin steps or source steps
+(op-only copies of the deck, tried one by one), the one-to-one operating
+point at ss_hot failed, while the five-way one converged. Fix: both iin runs
+start from the five-way operating point, and the first takes the one-to-one
+control word at 2 ns, through the kit buffers as the sequencer drives them
+(benches/analog_fixture.inc, from and tsw), 58 ns before its first average.
+iin at ss_hot then gave 36.9 nA and at tt 14.1 nA (one-to-one 13.8 against
+14.1 from the former direct start).
+
+**trip under a 1 ns step ceiling.** At tt without mismatch a 1 ns ceiling
+gave the figures of the 100 ps one within 1 uV in 1.6 minutes instead of
+about 4, but most mismatch samples then stopped at a trip ('timestep too
+small'). An ngspice retry under 100 ps where the first run stopped short
+gave figures, but signoff voids any run whose log reports a stopped
+analysis. The deck keeps its 100 ps ceiling.
+
+**Start levels of the pad at 1.8 V over an input at 1.6 V.** The analog
+fixture set fan and the secondary clamp's emitters to 1.8 V for every deck.
+trip, iin, noise and disp hold the input at 1.6 V, and op-only copies of
+trip's mismatch samples 2, 10, 16 and 20 (no operating point in the CI run
+of ee25537) converged with those nodes started at 1.6 V. The fixture now
+takes the input's level (vin). In the whole runs other samples failed
+instead, so this alone did not settle the lottery.
+
+**Idle clamp collectors on subthreshold current.** Op-only copies of trip's
+sample 3 failed with the pad in place, converged with the followers removed
+and converged with their collectors tied to vdda: the shared collector node
+nc, held only by the 200 kohm bleed and the wide cascode's subthreshold
+current, was the node that Newton could not place. Fix: a 50 kohm bleed
+(34 uA). Sample 3 then converged; samples 8, 16 and 23 of the same run
+still failed their operating point, and sample 6 stopped at a trip.
+
+**trtol=1 at a trip.** Sample 6 stopped at a trip in the first gain stage
+of channel 0 ('timestep too small' at 229 ns) with trtol=1, also with
+itl4=100 and with reltol=1e-3 (whose operating point failed); with trtol at
+its default it ran to its end (offset 0.85 mV, hysteresis 0.28 mV). Fix:
+trip leaves trtol at its default, and where the operating point fails,
+ngspice's transient method ramps the sources over 500 ns and settles for
+500 ns more.
+
 ## Drawn core (dfo_core)
 
 **Resistor pieces short by 6 %.** The first layout drew each rppd as
