@@ -18,12 +18,15 @@ vddl   vddl  0 {vddl}
 
 * thresholds: +200, -200, +50, -50, +10, -10 mV about the input, then
 * the 1/3 pe threshold for the quiescent pair of states.  Every threshold
-* starts 0.5 mV above the input, where the operating point converged at
-* all four corners (from +200 mV, with the chains held or not, it failed
-* at tt on the drawn core), and reaches +200 mV at 2 ns.
-vtm    tm    0 pwl(0 1.6005 2n 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55
+* starts just above the input and reaches +200 mV at 2 ns.  The start is
+* where each run's operating point converged, at tt and ff_cold in op-only
+* copies of this deck: 0.5 mV above in the one-to-one run, 1 mV in the
+* five-way one.  From +200 mV it failed at tt on the drawn core; with the
+* replica's collector keepers the five-way run failed from +0.5 mV, and
+* the one-to-one run from +1 mV, at tt.
+vtm    tm    0 pwl(0 {1.6005+0.0005*five} 2n 1.8 80n 1.8 82n 1.4 280n 1.4 282n 1.65 360n 1.65 362n 1.55 440n 1.55
 +                  442n 1.61 520n 1.61 522n 1.59 600n 1.59 602n {1.8-0.04/3})
-vtf    tf    0 pwl(0 1.6005 2n 1.8)
+vtf    tf    0 pwl(0 {1.6005+0.0005*five} 2n 1.8)
 bt0    t0    0 v = v(tm)*(1 - {five}) + v(tf)*{five}
 
 * from 600 ns the input goes to the 1.8 V baseline, then to the peak of

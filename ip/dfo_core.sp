@@ -87,6 +87,16 @@ xq4f  c4  in  e4  vss npn13G2 Nx=1 selft=0
 xmc3  vdda bt c3  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc2
 xmc4  vdda bi c4  vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=42u pd=42u  $ as xmc1
 
+* replica collector keepers
+* Under a 100 pe pulse in_k sits near 0.6 V while the tail is steered to
+* Q4, which cannot carry it.  Without a keeper its cascode shuts, c4 floats
+* near 1.75 V and the starved tail pulls e4 to 0.25 V (1.52 V of Vce at
+* ff_cold).  A steady 10 uA keeps each replica cascode on, so its collector
+* stays one Vgs below bi.  The Vcb this moves changes the input current by
+* under 0.05 nA (core_iin).
+xmb3  c3  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   $ one unit, 10 uA
+xmb4  c4  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   $ one unit, 10 uA
+
 * steering: the replica tail follows the main pair's split
 * Q1 on (a1p low, a1n high) sends it to Q3; Q2 on sends it to Q4.
 * A degenerated 10 uA pair turns a1n - a1p back into a current split:

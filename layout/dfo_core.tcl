@@ -210,6 +210,21 @@ proc riser {net xs0 ys nf parity step} {
     dict lappend reach "$band $net" $xr
 }
 
+# the first x from x on where a one-finger NMOS's drain can rise clear of
+# the npn row and of the risers already drawn
+proc riser_clear {x} {
+    global npn_cx0 riser_xs
+    for {set i 0} {$i < 40} {incr i} {
+        set xr [expr {$x + 0.15}]
+        set off [expr {fmod($xr - $npn_cx0 + 67.0, 6.7)}]
+        set clear [expr {$off >= 2.25 && $off <= 3.75}]
+        foreach xo $riser_xs { if {abs($xo - $xr) < 0.6} { set clear 0 } }
+        if {$clear} { return $x }
+        set x [expr {$x + 0.2}]
+    }
+    error "no riser clears the npn row after $x"
+}
+
 # poly resistor (rppd or rhigh) of total length l in n series pieces,
 # standing at (x, y)
 proc poly_res {type name w l n x y a b} {
@@ -402,6 +417,11 @@ proc draw_pair {} {
     set x [expr {[mos xmk4 sg13_hv_nmos 2   1     1 $x $yD f4   nb  vss] + 1.6}]
     set x [expr {[mos xmd4 sg13_hv_nmos 2   0.45  5 $x $yD d4   f4  r4 ] + 1.6}]
     set x [expr {[mos xmdt sg13_hv_nmos 2   1     1 $x $yD ds   nb  vss] + 1.6}]
+
+    # replica collector keepers, c3 and c4 up to b1
+    set ::risers [dict create c3 b1 c4 b1]
+    set x [expr {[mos xmb3 sg13_hv_nmos 2   1     1 [riser_clear $x] $yD c3 nb vss] + 1.6}]
+    set x [expr {[mos xmb4 sg13_hv_nmos 2   1     1 [riser_clear $x] $yD c4 nb vss] + 1.6}]
     set ::risers [dict create]
     set xmax [expr {max($xmax, $x)}]
 

@@ -329,7 +329,7 @@ pull-downs and 0.3 um latch PMOS; its trip level is 0.62 V at ss_cold
 against vddl = 1.08 V, and its worst delay 3.4 ns at ss_hot (block deck).
 hv_vgs_max stays in signoff/pending.
 
-**Replica's Vce under a 100 pe pulse (open).** In stress at ff_cold the
+**Replica's Vce under a 100 pe pulse.** In stress at ff_cold the
 replica Q4 of channels 3 and 4 reaches 1.47 V of Vce at 950 ns (the plan
 allows 1.3 V). A five-way copy of the analog fixture at ff_cold (supplies
 ramped, 100 pe) showed how: while in_k sits near 0.6 V the steered replica
@@ -342,8 +342,26 @@ quiescent levels stay (in core_iin at ss_hot: bi 2.655 V against 2.664 V,
 and 8.1 nA of input current change between thr = in +- 200 mV, as before),
 that deck gave 1.28 V at most on any npn of the
 pairs, against 1.50 V before. The whole circuit's operating point then
-failed in stress at ff_cold, so the change was taken back; the row stays
-in signoff/pending.
+failed in stress at ff_cold, so the change was taken back.
+
+On the drawn core the stress run at ff_cold gave 1.522 V (Q4 of channel 4
+at 951.5 ns). A copy of the deck with channel 4's nodes saved showed that
+Q4 stays off for the whole pulse, so its cascode shuts and c4 simply
+floats near 1.75 V while the starved tail pulls e4 to 0.25 V. Fix: a
+10 uA keeper (one nb unit) from each replica collector to vss keeps the
+replica cascodes on, so c3 and c4 stay one Vgs below their gates. stress
+then gave 1.238 V at ff_cold (the main pair's Q1 of channel 4; Q4 1.184 V)
+and 1.091 V at tt (doc/attempts/vce_stress.md).
+
+**iin without an operating point after the replica keepers.** With the
+keepers the five-way run of iin failed its operating point at tt and
+ff_cold from every threshold 0.5 mV above the input, and the one-to-one
+run failed at tt from 1 mV above (op-only copies of the deck). The circuit
+without the keepers converged, and so did one with 10 Gohm in their place.
+A .nodeset of the replica collectors converged at tt only. Fix in the
+bench: the one-to-one run starts 0.5 mV above the input and the five-way
+run 1 mV above, where both converged at tt and ff_cold; iin then gave
+14.0 nA at tt and 12.0 nA at ff_cold.
 
 ## Corners and mismatch
 
