@@ -154,11 +154,11 @@ section 2.
      - At ff_cold under a 100 pe pulse the replica Q4 of channels 3 and 4
        reached Vce 1.47 V; the pad clamp's cascode gate rose with vdda.
      - device past its rating
-     - Open.  Base followers in their own wells (Vsg no longer grows as
-       in_k falls) held the replica at 1.28 V in a block deck, but cost the
-       whole circuit its operating point at ff_cold and were taken back;
-       the clamp cascode's gate is still a tap from vdda.  Listed in
-       signoff/pending.
+     - A 10 uA keeper from each replica collector to ground keeps the
+       replica cascodes on, so a replica that cannot carry its steered
+       tail no longer leaves its collector floating high.  The clamp
+       cascode's gate is still a tap from vdda (its followers peak at
+       1.00 V of Vce).
      - stress (vce_max_v, every corner)
    * - DR-17
      - A level shifter's latch node fell to -0.48 V when its input fell:
@@ -239,7 +239,10 @@ extracted core unless a line says otherwise:
 - DR-15: ``tests/test_measures.py`` and ``tests/test_core_bw.py``, with the
   test that each bench's control section is its measure include.
 - DR-16: stress in the CI run of ee25537: Vce 1.522 V at ff_cold, 1.39 V at
-  tt, 1.22 and 1.21 V at ss_hot and ss_cold; open.
+  tt, 1.22 and 1.21 V at ss_hot and ss_cold.  With the replica keepers, one
+  ``signoff sim`` run of stress at each corner: 1.238 V at ff_cold (the
+  main pair's Q1; the replica 1.184 V), 1.091 V at tt, 1.057 and 1.061 V at
+  ss_hot and ss_cold; attempts in ``doc/attempts/vce_stress.md``.
 - DR-17: stress in the CI run of ee25537: hv |Vgs| 3.976 V at ff_cold and
   3.653 V at tt (a T-switch during the wake), 3.31 and 3.32 V at ss_hot and
   ss_cold; open.  Attempts in ``doc/attempts/hv_vgs.md``.

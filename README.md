@@ -32,7 +32,10 @@ by an NMOS pair whose gates hang from diodes on its own source; a degenerated
 10 uA pair driven from the first stage's outputs feeds those diodes with the
 main pair's split, so the replica follows that split through the trip point
 without a step (no hysteresis from the steering), and no gate level has to track
-the replica's emitters over supply or temperature.
+the replica's emitters over supply or temperature. Each replica collector has a
+10 uA keeper to ground, so its cascode stays on when a 100 pe pulse pulls the
+input too low for the replica to carry its tail, and the collector follows its
+gate down instead of staying high while the starved tail drags the emitter down.
 
 ## 2. Results
 
@@ -66,7 +69,7 @@ stands in `signoff/pending` with its reason.
 | offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip | CI runs; extracted core, other blocks schematic |
 | noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise | CI runs; extracted core, other blocks schematic |
 | vbe_rev_max, V | <= 1.0 | 1.675 | 1.696 | 1.720 | 1.636 | stress | CI runs; extracted core, other blocks schematic |
-| vce_max_stress, V | <= 1.5 | 1.394 | 1.221 | 1.207 | 1.522 | stress | CI runs; extracted core, other blocks schematic |
+| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
 | recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
 | core_bw_5way (core alone), MHz | >= 300 | | 774 (1) | | | dfo_core.toml | CI run of de0c9a4, `signoff/dfo_core.toml`; extracted core alone (Magic) |
@@ -75,7 +78,11 @@ stands in `signoff/pending` with its reason.
 figures). No figure comes from the model, which is not built yet. (1) The
 worst corner (1054 MHz at tt, 925 at ss_cold, 1325 at ff_cold), from
 `signoff run signoff/dfo_core.toml` in the run of de0c9a4 (DRC clean, LVS
-match, Magic's extraction); its planted layout fault is caught.
+match, Magic's extraction); its planted layout fault is caught. (2) One
+`signoff sim signoff/dfo.toml stress` run at each corner on the circuit
+with the replica collectors' 10 uA keepers; the other rows come from the
+CI runs of the circuit before them, and
+`doc/attempts/vce_stress.md` gives iin, trip and disp with the keepers.
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. bw runs its

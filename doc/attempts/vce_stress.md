@@ -22,7 +22,7 @@ the nodes of channel 4 saved showed this, with the peak of 1.522 V at
 
 | # | change | before | after | run |
 |---|---|---|---|---|
-| 1 | a 10 uA keeper (one nb unit, hv NMOS w=2u l=1u) from each replica collector, c3 and c4, to vss, so the replica cascodes never shut | 1.522 V at ff_cold (Q4, channel 4, 951.5 ns), 1.394 V at tt | 1.238 V at ff_cold (now the main pair's Q1, channel 4; Q4 1.184 V), 1.091 V at tt | stress, ff_cold and tt; kept |
+| 1 | a 10 uA keeper (one nb unit, hv NMOS w=2u l=1u) from each replica collector, c3 and c4, to vss, so the replica cascodes never shut | 1.522 V at ff_cold (Q4, channel 4, 951.5 ns), 1.394 V at tt | 1.238 V at ff_cold (now the main pair's Q1, channel 4; Q4 1.184 V), 1.091 V at tt, 1.057 V at ss_hot, 1.061 V at ss_cold | stress at each corner; kept |
 
 With attempt 1 the replica cascode carries 170 uA when its device
 conducts, against the main cascode's 160 uA. The Vcb this moves changes
@@ -33,7 +33,9 @@ collector-base capacitance now loads in_k. The core's own bandwidth at
 ss_hot fell from 774 to 753 MHz (`signoff run signoff/dfo_core.toml`,
 which also gave DRC clean, LVS match and its layout fault caught).
 
-The other rows that the replica serves, from runs on the same circuit:
+The row is met at every corner, and every npn13G2 stays within the
+plan's 1.3 V. The other rows that the replica serves, from runs on the
+same circuit:
 
 | row | before (CI runs) | after | run |
 |---|---|---|---|
