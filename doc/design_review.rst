@@ -230,7 +230,10 @@ extracted core unless a line says otherwise:
   chatter); four of its 30 mismatch samples found no operating point.
 - DR-13: iin in the CI run of ee25537, largest change over +-10, +-50 and
   +-200 mV on route 0 and on route 1: 14.1 nA at tt, 30.1 at ss_cold, 12.1
-  at ff_cold; at ss_hot the one-to-one run found no operating point (listed).
+  at ff_cold; at ss_hot the one-to-one run found no operating point.  With
+  the replica keepers and each run started where its operating point
+  converged, one ``signoff sim`` run at each corner gave 14.0, 36.9, 27.5
+  and 12.0 nA at tt, ss_hot, ss_cold and ff_cold.
   Earlier single runs with the planted replica_polarity fault gave 402,
   1423, 277 and 104 nA.
 - DR-14: tests of edges.py with inverted, late and early outputs, and with a

@@ -64,7 +64,7 @@ stands in `signoff/pending` with its reason.
 | bw_5way, MHz | >= 300 | 984 | 745 | 890 | 1182 | bw | CI runs; extracted core, other blocks schematic |
 | bw_1to1, MHz | >= 600 | 2505 | 1722 | 2222 | 3229 | bw | CI runs; extracted core, other blocks schematic |
 | dispersion, ps | <= 700 | 550 | 740 | 605 | 448 | disp | CI runs; extracted core, other blocks schematic |
-| iin_change, nA | <= 50 | 14.1 | - | 30.1 | 12.1 | iin | CI runs; extracted core, other blocks schematic |
+| iin_change, nA | <= 50 | 14.0 | 36.9 | 27.5 | 12.0 | iin | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI runs; extracted core, other blocks schematic |
 | offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip | CI runs; extracted core, other blocks schematic |
 | noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise | CI runs; extracted core, other blocks schematic |
@@ -79,10 +79,11 @@ figures). No figure comes from the model, which is not built yet. (1) The
 worst corner (1054 MHz at tt, 925 at ss_cold, 1325 at ff_cold), from
 `signoff run signoff/dfo_core.toml` in the run of de0c9a4 (DRC clean, LVS
 match, Magic's extraction); its planted layout fault is caught. (2) One
-`signoff sim signoff/dfo.toml stress` run at each corner on the circuit
-with the replica collectors' 10 uA keepers; the other rows come from the
-CI runs of the circuit before them, and
-`doc/attempts/vce_stress.md` gives iin, trip and disp with the keepers.
+`signoff sim signoff/dfo.toml` run of the bench at each corner on the
+circuit with the replica collectors' 10 uA keepers, and for iin the start
+of each run where its operating point converged; the other rows come from
+the CI runs of the circuit before them, and `doc/attempts/vce_stress.md`
+gives trip, disp and bw with the keepers.
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. bw runs its

@@ -361,7 +361,8 @@ without the keepers converged, and so did one with 10 Gohm in their place.
 A .nodeset of the replica collectors converged at tt only. Fix in the
 bench: the one-to-one run starts 0.5 mV above the input and the five-way
 run 1 mV above, where both converged at tt and ff_cold; iin then gave
-14.0 nA at tt and 12.0 nA at ff_cold.
+14.0 nA at tt, 36.9 at ss_hot (no operating point there before), 27.5 at
+ss_cold and 12.0 at ff_cold.
 
 ## Corners and mismatch
 

@@ -39,9 +39,10 @@ same circuit:
 
 | row | before (CI runs) | after | run |
 |---|---|---|---|
-| iin_change, nA | 14.1 at tt, 12.1 at ff_cold | 14.0 at tt, 12.0 at ff_cold | iin, tt and ff_cold |
+| iin_change, nA | 14.1 at tt, no operating point at ss_hot, 30.1 at ss_cold, 12.1 at ff_cold | 14.0 at tt, 36.9 at ss_hot, 27.5 at ss_cold, 12.0 at ff_cold | iin at each corner, with the start below |
 | hysteresis, mV | 0.28 at tt | 0.28 at tt (offsets -0.05 to 0.01 mV) | trip, tt, `--samples 0` |
-| dispersion, ps | 550 at tt | 547 at tt | disp, tt |
+| dispersion, ps | 550 at tt, 740 at ss_hot | 547 at tt, 735 at ss_hot | disp, tt and ss_hot |
+| bw_5way, MHz | 745 at ss_hot | 741 at ss_hot (one-to-one 1705) | bw, ss_hot |
 
 ## Operating point of iin
 
@@ -58,4 +59,10 @@ not kept. From 1 mV above the input the five-way run converged at both
 corners, but the one-to-one run then failed at tt, as it also did with
 route 0's threshold at 0.5 mV and the others at 1 mV. The deck now starts each run
 where it converged: 0.5 mV above in the one-to-one run and 1 mV in the
-five-way run. The whole netlist's operating point stays fragile.
+five-way run. From that start iin also found its operating point at
+ss_hot (by source stepping in the one-to-one run), where it had none
+before. The whole netlist's operating point stays fragile.
+
+On a copy with the planted replica_polarity fault applied, iin (one run
+at each corner, same start) gave 440, 1360, 286 and 113 nA at tt, ss_hot,
+ss_cold and ff_cold, so the fault is caught at every corner.
