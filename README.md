@@ -92,12 +92,14 @@ disp and recovery at some corner the operating point came from ngspice's
 transient method (sources ramped over 50 ns, 200 ns in 1 ns steps), which
 signoff notes. trip bounds it to a single 1 ns step, since the pad's slow
 bias nodes would move its uV figures; iin keeps ngspice's default, which
-failed where its operating point did (ss_hot). vbe_rev_max is the pad clamp's followers
+its runs (2) did not reach. vbe_rev_max is the pad clamp's followers
 during power-up: its base bias settles with a 0.42 us time constant, so
 they see 1.6 to 1.7 V of reverse Vbe from the start (doc/failures.md).
-Four of the 30 mismatch samples and iin at ss_hot find no operating point;
-with iin missing there, signoff counts the planted replica_polarity fault
-as catching nothing, although it raises iin to 118 to 1435 nA (listed).
+Four of the 30 mismatch samples find no operating point. In the CI runs
+iin at ss_hot found none either, so signoff counted the planted
+replica_polarity fault as catching nothing; in the runs (2) iin has a
+figure at every corner, and on a copy with the fault it gave 113 to
+1360 nA.
 The hbm stretch row has no figure at ss_cold and ff_cold ('timestep too
 small' at the pad's first clamp follower, 100 ns into the zap).
 The block benches at eight crossed corners are in `doc/crossed_corners.md`;
