@@ -32,7 +32,10 @@ by an NMOS pair whose gates hang from diodes on its own source; a degenerated
 10 uA pair driven from the first stage's outputs feeds those diodes with the
 main pair's split, so the replica follows that split through the trip point
 without a step (no hysteresis from the steering), and no gate level has to track
-the replica's emitters over supply or temperature.
+the replica's emitters over supply or temperature. Each replica collector has a
+10 uA keeper to ground, so its cascode stays on when a 100 pe pulse pulls the
+input too low for the replica to carry its tail, and the collector follows its
+gate down instead of staying high while the starved tail drags the emitter down.
 
 ## 2. Results
 
@@ -61,12 +64,12 @@ stands in `signoff/pending` with its reason.
 | bw_5way, MHz | >= 300 | 984 | 745 | 890 | 1182 | bw | CI runs; extracted core, other blocks schematic |
 | bw_1to1, MHz | >= 600 | 2505 | 1722 | 2222 | 3229 | bw | CI runs; extracted core, other blocks schematic |
 | dispersion, ps | <= 700 | 550 | 740 | 605 | 448 | disp | CI runs; extracted core, other blocks schematic |
-| iin_change, nA | <= 50 | 14.1 | - | 30.1 | 12.1 | iin | CI runs; extracted core, other blocks schematic |
+| iin_change, nA | <= 50 | 14.0 | 36.9 | 27.5 | 12.0 | iin | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI runs; extracted core, other blocks schematic |
 | offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip | CI runs; extracted core, other blocks schematic |
 | noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise | CI runs; extracted core, other blocks schematic |
 | vbe_rev_max, V | <= 1.0 | 1.675 | 1.696 | 1.720 | 1.636 | stress | CI runs; extracted core, other blocks schematic |
-| vce_max_stress, V | <= 1.5 | 1.394 | 1.221 | 1.207 | 1.522 | stress | CI runs; extracted core, other blocks schematic |
+| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
 | recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
 | core_bw_5way (core alone), MHz | >= 300 | | 774 (1) | | | dfo_core.toml | CI run of de0c9a4, `signoff/dfo_core.toml`; extracted core alone (Magic) |
@@ -75,7 +78,12 @@ stands in `signoff/pending` with its reason.
 figures). No figure comes from the model, which is not built yet. (1) The
 worst corner (1054 MHz at tt, 925 at ss_cold, 1325 at ff_cold), from
 `signoff run signoff/dfo_core.toml` in the run of de0c9a4 (DRC clean, LVS
-match, Magic's extraction); its planted layout fault is caught.
+match, Magic's extraction); its planted layout fault is caught. (2) One
+`signoff sim signoff/dfo.toml` run of the bench at each corner on the
+circuit with the replica collectors' 10 uA keepers, and for iin the start
+of each run where its operating point converged; the other rows come from
+the CI runs of the circuit before them, and `doc/attempts/vce_stress.md`
+gives trip, disp and bw with the keepers.
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. bw runs its
@@ -84,12 +92,14 @@ disp and recovery at some corner the operating point came from ngspice's
 transient method (sources ramped over 50 ns, 200 ns in 1 ns steps), which
 signoff notes. trip bounds it to a single 1 ns step, since the pad's slow
 bias nodes would move its uV figures; iin keeps ngspice's default, which
-failed where its operating point did (ss_hot). vbe_rev_max is the pad clamp's followers
+its runs (2) did not reach. vbe_rev_max is the pad clamp's followers
 during power-up: its base bias settles with a 0.42 us time constant, so
 they see 1.6 to 1.7 V of reverse Vbe from the start (doc/failures.md).
-Four of the 30 mismatch samples and iin at ss_hot find no operating point;
-with iin missing there, signoff counts the planted replica_polarity fault
-as catching nothing, although it raises iin to 118 to 1435 nA (listed).
+Four of the 30 mismatch samples find no operating point. In the CI runs
+iin at ss_hot found none either, so signoff counted the planted
+replica_polarity fault as catching nothing; in the runs (2) iin has a
+figure at every corner, and on a copy with the fault it gave 113 to
+1360 nA.
 The hbm stretch row has no figure at ss_cold and ff_cold ('timestep too
 small' at the pad's first clamp follower, 100 ns into the zap).
 The block benches at eight crossed corners are in `doc/crossed_corners.md`;
