@@ -72,13 +72,14 @@ stands in `signoff/pending` with its reason.
 | vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
 | recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
-| core_bw_5way (core alone), MHz | >= 300 | | 774 (1) | | | dfo_core.toml | CI run of de0c9a4, `signoff/dfo_core.toml`; extracted core alone (Magic) |
+| core_bw_5way (core alone), MHz | >= 300 | | 753 (1) | | | dfo_core.toml | `signoff run signoff/dfo_core.toml` with the replica keepers; extracted core alone (Magic) |
 
 "CI runs" are the clean-clone runs of commits ee25537 and de0c9a4 (same
 figures). No figure comes from the model, which is not built yet. (1) The
-worst corner (1054 MHz at tt, 925 at ss_cold, 1325 at ff_cold), from
-`signoff run signoff/dfo_core.toml` in the run of de0c9a4 (DRC clean, LVS
-match, Magic's extraction); its planted layout fault is caught. (2) One
+worst corner (1029 MHz at tt, 901 at ss_cold, 1298 at ff_cold), from one
+`signoff run signoff/dfo_core.toml` of the core with the replica keepers
+(DRC clean, LVS match, Magic's extraction; 774 MHz at ss_hot before them,
+in the CI run of de0c9a4); its planted layout fault is caught. (2) One
 `signoff sim signoff/dfo.toml` run of the bench at each corner on the
 circuit with the replica collectors' 10 uA keepers, and for iin the start
 of each run where its operating point converged; the other rows come from
