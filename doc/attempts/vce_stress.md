@@ -44,6 +44,9 @@ same circuit:
 | dispersion, ps | 550 at tt, 740 at ss_hot | 547 at tt, 735 at ss_hot | disp, tt and ss_hot |
 | bw_5way, MHz | 745 at ss_hot | 741 at ss_hot (one-to-one 1705) | bw, ss_hot |
 
+The dispersion at ss_hot still misses its 700 ps row and stays listed in
+signoff/pending.
+
 ## Operating point of iin
 
 With the keepers the iin deck's five-way operating point failed every
@@ -57,9 +60,9 @@ in series with an hv NMOS gated by bi. A .nodeset of every c3 and c4 at
 1.7 V let it converge at tt but not at ff_cold (nor at 1.8 V), so it was
 not kept. From 1 mV above the input the five-way run converged at both
 corners, but the one-to-one run then failed at tt, as it also did with
-route 0's threshold at 0.5 mV and the others at 1 mV. The deck now starts each run
-where it converged: 0.5 mV above in the one-to-one run and 1 mV in the
-five-way run. From that start iin also found its operating point at
+route 0's threshold at 0.5 mV and the others at 1 mV. The deck now
+starts each run where it converged: 0.5 mV above in the one-to-one run
+and 1 mV in the five-way run. From that start iin also found its operating point at
 ss_hot (by source stepping in the one-to-one run), where it had none
 before. The whole netlist's operating point stays fragile.
 
