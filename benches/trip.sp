@@ -25,10 +25,8 @@ rt4    thr   t4  1k
 xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin=1.6
 
 * trtol is left at its default: with trtol=1, mismatch sample 6 stopped at
-* a trip ('timestep too small').  10 Gohm on every node: the operating points
-* of samples 3, 16 and 17 then converged without the transient method, and
-* the figures moved by under 1 uV.
-.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
+* a trip ('timestep too small')
+.options method=gear reltol=1e-4 gmin=1e-10
 .save emf thr vddl o0 o1 o2 o3 o4
 
 .control
