@@ -60,7 +60,7 @@ unit:
 # Everything CI runs: the tests, then sign-off on every configuration
 test: all unit
 	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*.project.toml) continue;; esac; \
+	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
 	done
 

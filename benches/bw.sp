@@ -26,9 +26,11 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five={rang
 .ac dec 40 1meg 20g
 
 .control
-* transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
-* Gmin and source stepping can fail here, and the default optran ran past 30 minutes.
-optran 1 1 1 1n 200n 50n
+* transient operating point where gmin and source stepping fail: sources
+* ramped over 500 ns, 500 ns more to settle (the default optran ran past 30
+* minutes; 200 ns left the gate wells unsettled, bw_1to1 at tt 2112 MHz
+* against 2480 in the clean-clone CI run of a4eaeb0)
+optran 1 1 1 1n 1u 500n
 * five-way
 run
 foreach k 0 1 2 3 4
@@ -36,15 +38,24 @@ foreach k 0 1 2 3 4
 end
 * one-to-one, same circuit
 * Two circuits in one netlist found no operating point at ss_hot.
+set bw_first = $curplot
 alterparam range=0
 reset
-optran 1 1 1 1n 200n 50n
+optran 1 1 1 1n 1u 500n
 run
-foreach k 0 1 2 3 4
-  let route$k = ac1.route$k
+
+* a one-to-one run that found no operating point leaves the five-way plot
+* current, whose route 0 would pass for the one-to-one response
+strcmp bw_same $curplot $bw_first
+if $bw_same = 0
+  echo "bw: the one-to-one run made no analysis, so no figure"
+else
+  foreach k 0 1 2 3 4
+    let route$k = ac1.route$k
+  end
+  set five = route
+  set one = xa.xana.xcore.in0
+  .include bw_measure.inc
 end
-set five = route
-set one = xa.xana.xcore.in0
-.include bw_measure.inc
 .endc
 .end

@@ -174,6 +174,20 @@ def test_bw_takes_the_slowest_route(deck, routes):
     assert near(found["bw_1to1_mhz"], corner(80), 0.002)
 
 
+def test_bw_two_runs_take_one_to_one_from_the_second():
+    found = run("tests/cases/bw_two_runs.sp")
+    assert near(found["bw_5way_mhz"], corner(350), 0.002)
+    assert near(found["bw_1to1_mhz"], corner(80), 0.002)
+
+
+def test_bw_without_a_second_analysis_gives_no_figure():
+    # ngspice itself reports the failed run, so the deck's exit status is not 0
+    done = subprocess.run(["ngspice", "-b", "tests/cases/bw_second_fails.sp"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert "doAnalyses" in done.stdout + done.stderr or "aborted" in done.stdout + done.stderr
+    assert not re.search(r"(?m)^bw_(1to1|5way)_mhz = ", done.stdout)
+
+
 @pytest.mark.parametrize("deck", ["bw_open.sp", "bw_wide.sp"])
 def test_bw_gives_no_five_way_figure_for_a_broken_route(deck):
     found = run(f"tests/cases/{deck}")
@@ -183,9 +197,12 @@ def test_bw_gives_no_five_way_figure_for_a_broken_route(deck):
 
 # ---------------------------------------------------------------- the benches run the same lines
 MEASURES = {
-    "bw": ["optran 1 1 1 1n 200n 50n", "run", "foreach k 0 1 2 3 4", "let route$k = v(xa.xana.xcore.in$k)", "end", "alterparam range=0", "reset", "optran 1 1 1 1n 200n 50n", "run",
+    "bw": ["optran 1 1 1 1n 1u 500n", "run", "foreach k 0 1 2 3 4", "let route$k = v(xa.xana.xcore.in$k)", "end",
+           "set bw_first = $curplot", "alterparam range=0", "reset", "optran 1 1 1 1n 1u 500n", "run",
+           "strcmp bw_same $curplot $bw_first", "if $bw_same = 0",
+           'echo "bw: the one-to-one run made no analysis, so no figure"', "else",
            "foreach k 0 1 2 3 4", "let route$k = ac1.route$k", "end", "set five = route", "set one = xa.xana.xcore.in0",
-           ".include bw_measure.inc"],
+           ".include bw_measure.inc", "end"],
     "disp": ["optran 1 1 1 1n 200n 50n", "run", "set inner = xa.xana.xcore.in", ".include disp_measure.inc"],
     "trip": ["optran 1 1 1 1n 1u 500n", "tran 1n 280n 0 100p", ".include trip_measure.inc"],
     "iin": [".include iin_measure.inc"],

@@ -486,6 +486,18 @@ trip leaves trtol at its default, and where the operating point fails,
 ngspice's transient method ramps the sources over 500 ns and settles for
 500 ns more.
 
+**bw's one-to-one figure from the five-way run.** In the clean-clone CI
+run of a4eaeb0, bw's one-to-one run at ff_cold found no operating point
+(gmin, source stepping and the transient method all failed), and the deck
+still printed bw_1to1_mhz = 1307: with the second analysis aborted, the
+five-way plot stayed current, and its route 0 passed for the one-to-one
+response. signoff voided the run for its ngspice errors, so no wrong figure
+was judged. Fix: the deck compares the current plot after the second run
+with the first (strcmp) and prints no figure when they are the same
+(tests/cases/bw_two_runs.sp, bw_second_fails.sp). The operating point
+itself converged once the fixture no longer starts the clamp collectors
+(nc) at a set level (op-only copy of that run).
+
 ## Drawn core (dfo_core)
 
 **Resistor pieces short by 6 %.** The first layout drew each rppd as
