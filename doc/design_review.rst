@@ -217,45 +217,44 @@ Runs for the review of the first cut (DR-11 to DR-18), each a
 ``signoff sim signoff/dfo.toml`` of one bench at one corner on the drawn,
 extracted core unless a line says otherwise:
 
-- DR-11: disp 550 ps at tt, 740 at ss_hot, 605 at ss_cold and 448 at
-  ff_cold (clean-clone CI run of commit ee25537, reduced extraction of the
-  drawn core); row 700 ps.  Earlier: 562 ps at tt (commit 48bdc82) and 748
-  at ss_hot (commit 278e493).  The attempts are in
+- DR-11: disp 547 ps at tt, 735 at ss_hot, 603 at ss_cold and 439 at
+  ff_cold (clean-clone CI run of commit a4eaeb0, reduced extraction of the
+  drawn core); row 700 ps.  The attempts are in
   ``doc/attempts/dispersion.md``; ss_hot stays in signoff/pending.  The
   check deck ``benches/checks/disp_check.sp`` times a known RC route.
 - DR-12: ``tests/test_measures.py`` runs the check decks of trip, disp and
   recovery with chattering, inverted and reversed channels; no figure comes
-  from a window without exactly one edge.  In the CI run of ee25537 trip
-  gave its hysteresis at all four corners (0.28, 0.37, 0.32 and 0.22 mV; no
-  chatter); four of its 30 mismatch samples found no operating point.
-- DR-13: iin in the CI run of ee25537, largest change over +-10, +-50 and
-  +-200 mV on route 0 and on route 1: 14.1 nA at tt, 30.1 at ss_cold, 12.1
-  at ff_cold; at ss_hot the one-to-one run found no operating point.  With
-  the replica keepers and each run started where its operating point
-  converged, one ``signoff sim`` run at each corner gave 14.0, 36.9, 27.5
-  and 12.0 nA at tt, ss_hot, ss_cold and ff_cold.
-  Earlier single runs with the planted replica_polarity fault gave 402,
-  1423, 277 and 104 nA.
+  from a window without exactly one edge.  In the CI run of a4eaeb0 trip
+  gave its hysteresis at all four corners (0.28, 0.37, 0.32 and 0.22 mV);
+  5 of its 30 mismatch samples gave no figure
+  (``doc/attempts/offset_sigma.md``).
+- DR-13: iin in the CI run of a4eaeb0, largest change over +-10, +-50 and
+  +-200 mV on route 0 (one-to-one) and on route 1 (five-way): 14.0 nA at
+  tt, 36.9 at ss_hot, 28.2 at ss_cold and 15.1 at ff_cold; both runs start
+  from the five-way operating point, the first taking the one-to-one word at
+  2 ns.  In the same run the planted replica_polarity fault was caught at
+  every corner.
 - DR-14: tests of edges.py with inverted, late and early outputs, and with a
   power-up left out before ``--start``; in the CI run of ee25537 main5 and
   main1 gave 0 edge errors at all four corners and quiet 0 at tt.
 - DR-15: ``tests/test_measures.py`` and ``tests/test_core_bw.py``, with the
   test that each bench's control section is its measure include.
-- DR-16: stress in the CI run of ee25537: Vce 1.522 V at ff_cold, 1.39 V at
-  tt, 1.22 and 1.21 V at ss_hot and ss_cold.  With the replica keepers, one
-  ``signoff sim`` run of stress at each corner: 1.238 V at ff_cold (the
-  main pair's Q1; the replica 1.184 V), 1.091 V at tt, 1.057 and 1.061 V at
-  ss_hot and ss_cold; attempts in ``doc/attempts/vce_stress.md``.
-- DR-17: stress in the CI run of ee25537: hv |Vgs| 3.976 V at ff_cold and
-  3.653 V at tt (a T-switch during the wake), 3.31 and 3.32 V at ss_hot and
-  ss_cold; open.  Attempts in ``doc/attempts/hv_vgs.md``.
+- DR-16: stress in the CI run of a4eaeb0, with a 10 uA keeper on each
+  replica collector: Vce 1.091 V at tt, 1.057 at ss_hot, 1.061 at ss_cold
+  and 1.238 at ff_cold (1.522 at ff_cold before); attempts in
+  ``doc/attempts/vce_stress.md``.
+- DR-17: stress in the CI run of a4eaeb0: hv |Vgs| 3.653 V at tt, 3.310 at
+  ss_hot, 3.320 at ss_cold and 3.976 at ff_cold; open.  Attempts in
+  ``doc/attempts/hv_vgs.md``.
 - DR-18: whole-circuit decks start unpowered, step up to 1 ns between
   events, and run with Gear's method; the core is simulated as Magic's
-  extraction reduced by ``layout/reduce.py`` (1036 to 321 devices).  main5
-  took 6 to 7 minutes a corner under CI's load (27 to 29 before), main1 7 to
-  8 (over 30 before).  The clean-clone CI run of de0c9a4 (the
-  benches of ee25537) took 47.3 minutes in all (README, section 2); over
-  the 45 aimed at (open), under the 120-minute limit.
-- Found in these runs: the pad clamp's followers see 1.6 to 1.7 V of
-  reverse Vbe during power-up (stress, every corner), before their base
-  bias settles (time constant 0.42 us); listed under vbe_rev_max.
+  extraction reduced by ``layout/reduce.py`` (1046 to 331 devices).  The
+  clean-clone CI run of a4eaeb0 took 67.5 minutes with other simulations
+  sharing the machine, and failed sign-off on bw at ff_cold (see
+  ``doc/failures.md``); the CI run of de0c9a4 took 47.3 minutes.  signoff
+  starts the stress runs last, and they take 10 to 16 minutes.  The 45
+  minutes aimed at are not met (open).
+- Found in these runs: the pad clamp's followers saw 1.6 to 1.7 V of
+  reverse Vbe during power-up before their base bias settled.  A start-up
+  follower on vb fixed it: vbe_rev_max 0.562 V at tt, 0.795 at ss_hot,
+  0.830 at ss_cold and 0.365 at ff_cold in the CI run of a4eaeb0.

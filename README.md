@@ -47,88 +47,82 @@ removed (the latter exactly, by the Schur complement of the capacitance
 matrix), every capacitor between nets kept. The other blocks run as
 schematics with the kit's wire-load estimates. signoff's own tables label
 these rows "on the schematic", although its netlist folder holds the
-extracted core. The figures below come from the clean-clone CI runs
-(`CI=true bash .ci/run`, empty HOME) of commits ee25537 and de0c9a4, which
-gave the same figures. A dash is a run
-with no figure: its operating point did not converge. Every unmet row
-stands in `signoff/pending` with its reason.
+extracted core. No figure comes from the model, which is not built yet.
+The figures below come from the clean-clone CI run (`CI=true bash .ci/run`,
+empty HOME) of commit a4eaeb0, whose verdict was SIGNOFF FAIL. A figure marked
+(v) was printed by a run that signoff voided; an empty cell is a corner the
+row does not name. Every unmet row stands in `signoff/pending` with its
+reason.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
-|---|---|---|---|---|---|---|---|
-| quiet_fifth, edge errors | 0 | 0 | | | | quiet | CI runs; extracted core, other blocks schematic |
-| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 | CI runs; extracted core, other blocks schematic |
-| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 | CI runs; extracted core, other blocks schematic |
-| power_5way, mW | <= 25 | 17.0 | | | | main5 | CI runs; extracted core, other blocks schematic |
-| power_1to1, mW | <= 6 | 3.99 | | | | main1 | CI runs; extracted core, other blocks schematic |
-| vce_max (five-way run), V | <= 1.5 | 1.089 | 1.053 | 1.059 | 1.237 | main5 | CI runs; extracted core, other blocks schematic |
-| bw_5way, MHz | >= 300 | 984 | 745 | 890 | 1182 | bw | CI runs; extracted core, other blocks schematic |
-| bw_1to1, MHz | >= 600 | 2505 | 1722 | 2222 | 3229 | bw | CI runs; extracted core, other blocks schematic |
-| dispersion, ps | <= 700 | 550 | 740 | 605 | 448 | disp | CI runs; extracted core, other blocks schematic |
-| iin_change, nA | <= 50 | 14.0 | 36.9 | 27.5 | 12.0 | iin | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
-| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI runs; extracted core, other blocks schematic |
-| offset_sigma, mV | <= 2.5 | 1.45 over 26 of 30 samples | | | | trip | CI runs; extracted core, other blocks schematic |
-| noise, uV | <= 500 | 132.5 | 157.8 | 117.5 | 111.4 | noise | CI runs; extracted core, other blocks schematic |
-| vbe_rev_max, V | <= 1.0 | 1.675 | 1.696 | 1.720 | 1.636 | stress | CI runs; extracted core, other blocks schematic |
-| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
-| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
-| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
-| core_bw_5way (core alone), MHz | >= 300 | | 753 (1) | | | dfo_core.toml | `signoff run signoff/dfo_core.toml` with the replica keepers; extracted core alone (Magic) |
-
-"CI runs" are the clean-clone runs of commits ee25537 and de0c9a4 (same
-figures). No figure comes from the model, which is not built yet. (1) The
-worst corner (1029 MHz at tt, 901 at ss_cold, 1298 at ff_cold), from one
-`signoff run signoff/dfo_core.toml` of the core with the replica keepers
-(DRC clean, LVS match, Magic's extraction; 774 MHz at ss_hot before them,
-in the CI run of de0c9a4); its planted layout fault is caught. (2) One
-`signoff sim signoff/dfo.toml` run of the bench at each corner on the
-circuit with the replica collectors' 10 uA keepers, and for iin the start
-of each run where its operating point converged; the other rows come from
-the CI runs of the circuit before them, and `doc/attempts/vce_stress.md`
-gives trip, disp and bw with the keepers.
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| quiet_fifth, edge errors | 0 | 0 |  |  |  | quiet |
+| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 |
+| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 |
+| power_5way, mW | <= 25 | 17.5 |  |  |  | main5 |
+| power_1to1, mW | <= 6 | 4.15 |  |  |  | main1 |
+| vce_max (five-way run), V | <= 1.5 | 1.086 | 1.054 | 1.059 | 1.224 | main5 |
+| bw_5way, MHz | >= 300 | 982 (v) | 713 (v) | 874 (v) | 1219 (v) | bw |
+| bw_1to1, MHz | >= 600 | 2480 (v) | 1639 (v) | 2197 (v) | 1307 (v) | bw |
+| dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp |
+| iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin |
+| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip |
+| noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 112.3 | noise |
+| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup |
+| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop |
+| vbe_rev_max, V | <= 1.0 | 0.562 | 0.795 | 0.830 | 0.365 | stress |
+| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress |
+| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress |
+| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery |
+| hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm |
+| offset_sigma, mV | <= 2.5 | 1.73 over 25 of 30 samples | | | | trip |
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
-supplies, source and thresholds rise in 20 ns under reset. bw runs its
-single circuit in both ranges with 10 Mohm shunts on every node. In bw,
-disp and recovery at some corner the operating point came from ngspice's
-transient method (sources ramped over 50 ns, 200 ns in 1 ns steps), which
-signoff notes. trip bounds it to a single 1 ns step, since the pad's slow
-bias nodes would move its uV figures; iin keeps ngspice's default, which
-its runs (2) did not reach. vbe_rev_max is the pad clamp's followers
-during power-up: its base bias settles with a 0.42 us time constant, so
-they see 1.6 to 1.7 V of reverse Vbe from the start (doc/failures.md).
-Four of the 30 mismatch samples find no operating point. In the CI runs
-iin at ss_hot found none either, so signoff counted the planted
-replica_polarity fault as catching nothing; in the runs (2) iin has a
-figure at every corner, and on a copy with the fault it gave 113 to
-1360 nA.
-The hbm stretch row has no figure at ss_cold and ff_cold ('timestep too
-small' at the pad's first clamp follower, 100 ns into the zap).
-The block benches at eight crossed corners are in `doc/crossed_corners.md`;
-no block failed there. The model's rows and the logic's OpenROAD flow rows
-have no figure yet.
+supplies, source and thresholds rise in 20 ns under reset. The other
+benches start from ngspice's operating point with the pad's nodes started
+near their own levels (benches/analog_fixture.inc). Where gmin and source
+stepping fail, bw, trip, disp, noise and recovery fall back on ngspice's
+transient method, which signoff notes; bw and trip ramp the sources over
+500 ns and settle 500 ns more. iin starts both of its runs from the
+five-way operating point and takes the one-to-one control word at 2 ns.
+Samples 6, 11, 17, 21 and 28 of the 30 mismatch samples gave no figure:
+their operating point failed, or the run stopped at a trip ('timestep too small'
+at a VBIC device of a gain stage, the hysteresis stage or the pad's first
+clamp follower); which samples stop changes with every integration option
+tried (`doc/attempts/offset_sigma.md`). The planted replica_polarity fault
+is caught at every corner. The hbm stretch row runs at every corner and is
+missed by a factor of 5 to 7 (`doc/failures.md`). The block benches at
+eight crossed corners are in `doc/crossed_corners.md`; no block failed
+there. The model's rows and the logic's OpenROAD flow rows have no figure
+yet.
 
-CI's time and each bench's run time in the clean-clone run (`CI=true bash
-.ci/run`, empty HOME) of commit de0c9a4, whose benches and circuits are
-those of ee25537 and gave the same figures (8 cores, signoff's own
-scheduling; the longest run of each bench, minutes):
+That run failed sign-off at one point: bw's one-to-one run at ff_cold found
+no operating point, and the deck printed the five-way route 0's figure as
+bw_1to1 (1307 MHz), which signoff voided. The deck now prints no figure
+without its own analysis, and the fixture no longer starts the clamp
+collectors at a set level; with both, bw at ff_cold gave 1219 MHz five-way
+and 3214 MHz one-to-one (`signoff sim signoff/dfo.toml bw` on commit
+ca25d91). The CI run took 67.5 minutes with other simulations sharing the
+machine; the 45 minutes aimed at are not met.
+
+Each bench's longest run in that CI run (minutes, on 8 cores shared with
+other work, so longer than on an idle machine):
 
 | bench | runs | longest |
 |---|---|---|
-| main1 | 4 | 8.6 |
-| main5 | 4 | 8.1 |
-| quiet | 1 | 5.0 |
-| stress | 4 | 11.7 |
-| bw | 4 | 2.7 |
-| disp | 4 | 5.5 |
-| iin | 4 | 3.7 |
-| trip (4 corners and 30 mismatch samples) | 34 | 4.4 |
-| noise | 4 | 1.3 |
-| recovery | 4 | 3.8 |
-| startup | 4 | 0.9 |
-| hbm | 4 | 0.5 |
-| planted faults (replica_polarity: iin at 4 corners) | 4 | 3.6 |
-| loop | 4 | under 0.1 |
-| `.ci/run`, whole (both configurations) | | 47.3 |
+| bw | 4 | 11.8 |
+| disp | 4 | 5.4 |
+| hbm | 4 | 1.2 |
+| iin | 4 | 4.9 |
+| loop | 4 | 0.0 |
+| main1 | 4 | 7.4 |
+| main5 | 4 | 7.2 |
+| noise | 4 | 4.0 |
+| quiet | 1 | 5.4 |
+| recovery | 4 | 5.7 |
+| startup | 4 | 1.1 |
+| stress | 4 | 15.8 |
+| trip | 34 | 8.6 |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of an earlier CI run, schematic) shows the source EMF of
