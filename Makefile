@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl unit test waves crossed
+.PHONY: all cosim soa layout ctrl unit test waves crossed curves offset
 
 all: cosim soa layout
 
@@ -85,3 +85,31 @@ crossed: all
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	  -j $(JOBS) --out $(BUILD)/crossed
 	@echo tables in $(BUILD)/crossed/spec/table.md and values.csv
+
+# ---------------------------------------------------------------- datasheet curves
+
+CURVE_CORNERS ?= tt
+CURVES        := $(BUILD)/curves/sim/spec
+TRIP          ?= $(BUILD)/signoff/dfo/spec/trip
+
+# Copies of bw and noise with their wrdata lines; includes point back to benches/
+$(BUILD)/curves/%.sp: benches/%.sp doc/plots/%_write.inc
+	mkdir -p $(BUILD)/curves
+	sed -e 's|^\.include \([^/]*\)$$|.include ../../benches/\1|' \
+	    -e 's|^\.endc|.include ../../doc/plots/$*_write.inc\n.endc|' $< > $@
+
+# Response, noise and delay curves at CURVE_CORNERS (commas between them)
+curves: all $(BUILD)/curves/bw.sp $(BUILD)/curves/noise.sp
+	signoff sim doc/plots/curves.toml bw_curve noise_curve delay_sweep --corner $(CURVE_CORNERS) \
+	  -j 2 --out $(BUILD)/curves/sim
+	$(PYTHON) doc/plots/plot_bw.py $(CURVES)/bw_curve doc/bw_response.png --corners $(CURVE_CORNERS) \
+	  --title "bw_curve (bw.sp with wrdata), extracted core"
+	$(PYTHON) doc/plots/plot_noise.py $(CURVES)/noise_curve doc/noise_spectrum.png --corners $(CURVE_CORNERS) \
+	  --title "noise_curve (noise.sp with wrdata), five-way, extracted core"
+	$(PYTHON) doc/plots/plot_delay.py $(CURVES)/delay_sweep/tt/delay_sweep.txt doc/delay_overdrive.png \
+	  --title "delay_sweep at tt, five-way, extracted core"
+
+# Offset histogram of the 30 samples of a signoff run of dfo.toml at TRIP
+offset:
+	$(PYTHON) doc/plots/plot_offset.py $(TRIP) doc/offset_histogram.png \
+	  --title "trip at tt, 30 mismatch samples, extracted core"
