@@ -89,7 +89,6 @@ crossed: all
 # ---------------------------------------------------------------- datasheet curves
 
 CURVE_CORNERS ?= tt
-CURVES        := $(BUILD)/curves/sim/spec
 TRIP          ?= $(BUILD)/signoff/dfo/spec/trip
 
 # Copies of bw and noise with their wrdata lines; includes point back to benches/
@@ -98,16 +97,17 @@ $(BUILD)/curves/%.sp: benches/%.sp doc/plots/%_write.inc
 	sed -e 's|^\.include \([^/]*\)$$|.include ../../benches/\1|' \
 	    -e 's|^\.endc|.include ../../doc/plots/$*_write.inc\n.endc|' $< > $@
 
-# Response, noise and delay curves at CURVE_CORNERS (commas between them)
+# Response and noise at CURVE_CORNERS (commas between them), delay at tt
 curves: all $(BUILD)/curves/bw.sp $(BUILD)/curves/noise.sp
-	signoff sim doc/plots/curves.toml bw_curve noise_curve delay_sweep --corner $(CURVE_CORNERS) \
-	  -j 2 --out $(BUILD)/curves/sim
-	$(PYTHON) doc/plots/plot_bw.py $(CURVES)/bw_curve doc/bw_response.png --corners $(CURVE_CORNERS) \
-	  --title "bw_curve (bw.sp with wrdata), extracted core"
-	$(PYTHON) doc/plots/plot_noise.py $(CURVES)/noise_curve doc/noise_spectrum.png --corners $(CURVE_CORNERS) \
-	  --title "noise_curve (noise.sp with wrdata), five-way, extracted core"
-	$(PYTHON) doc/plots/plot_delay.py $(CURVES)/delay_sweep/tt/delay_sweep.txt doc/delay_overdrive.png \
-	  --title "delay_sweep at tt, five-way, extracted core"
+	signoff sim doc/plots/curves.toml bw_curve noise_curve --corner $(CURVE_CORNERS) -j 2 \
+	  --out $(BUILD)/curves/spectra
+	signoff sim doc/plots/curves.toml delay_sweep --corner tt --out $(BUILD)/curves/delay
+	$(PYTHON) doc/plots/plot_bw.py $(BUILD)/curves/spectra/spec/bw_curve doc/bw_response.png \
+	  --corners $(CURVE_CORNERS) --title "bw_curve (bw.sp with wrdata), extracted core"
+	$(PYTHON) doc/plots/plot_noise.py $(BUILD)/curves/spectra/spec/noise_curve doc/noise_spectrum.png \
+	  --corners $(CURVE_CORNERS) --title "noise_curve (noise.sp with wrdata), five-way, extracted core"
+	$(PYTHON) doc/plots/plot_delay.py $(BUILD)/curves/delay/spec/delay_sweep/tt/delay_sweep.txt \
+	  doc/delay_overdrive.png --title "delay_sweep at tt, five-way, extracted core"
 
 # Offset histogram of the 30 samples of a signoff run of dfo.toml at TRIP
 offset:

@@ -45,7 +45,8 @@ def main(argv=None):
                           linestyle="--", label=f"{corner}, five-way, routes 0-4" if number == 0 else None)
     axes.axhline(-3, color="gray", linewidth=0.6)
     for limit in (300, 600):
-        axes.axvline(limit, color="gray", linewidth=0.6, linestyle=":")
+        axes.axvline(limit, color="gray", linewidth=0.6, linestyle=":",
+                     label="limits, 300 and 600 MHz" if limit == 300 else None)
     axes.set_xlim(1, 2e4)
     axes.set_ylim(-12, 3)
     axes.set_xlabel("frequency, MHz")

@@ -88,10 +88,14 @@ def main(argv=None):
             label = "input falls, out_k rises" if falling else "input rises, out_k falls"
         axes.semilogx([point[0] for point in points], [point[1] for point in points], color=colour,
                       marker="o", markersize=3, linewidth=0.8, label=label)
+    overdrives = sorted({round(point[0], 1) for points in found.values() for point in points})
+    axes.set_xticks(overdrives)
+    axes.set_xticklabels([f"{value:g}" for value in overdrives])
+    axes.minorticks_off()
     axes.set_xlabel("overdrive at the source EMF, mV")
     axes.set_ylabel("delay from the source EMF, ps")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8, title="channels 0-4", title_fontsize=8)
+    axes.legend(fontsize=8, title="channels 0-4, route 0 the fastest", title_fontsize=8)
     if args.title:
         axes.set_title(args.title, fontsize=9)
     figure.tight_layout()

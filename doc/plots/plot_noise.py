@@ -59,8 +59,9 @@ def main(argv=None):
             density, gain = referred(table)
             print(f"{corner} ch{channel}: gain {gain:.2f} at 1 MHz, "
                   f"{1e6 * total(table['frequency'], density):.1f} uV rms over the file's span")
-            axes.loglog(table["frequency"], [1e9 * value for value in density], color=colour,
+            axes.semilogx(table["frequency"], [1e9 * value for value in density], color=colour,
                         linestyle=style, linewidth=1.0, label=f"{corner}, channel {channel}")
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency, Hz")
     axes.set_ylabel("noise at the source EMF, nV/rtHz")
     axes.grid(alpha=0.3, which="both")
