@@ -65,6 +65,20 @@ def test_figure_refuses_garbled_logs(tmp_path, text):
         datafiles.read_figure(write(tmp_path / "run.log", text), "offset_mv")
 
 
+def test_figure_of_a_stopped_run_is_none_only_when_allowed(tmp_path):
+    path = write(tmp_path / "run.log", "doAnalyses: TRAN:  Timestep too small; time = 9.7e-08\n"
+                                       "tran simulation(s) aborted\nhyst_mv = 0\n")
+    assert datafiles.read_figure(path, "offset_mv", stopped_ok=True) is None
+    with pytest.raises(SystemExit):
+        datafiles.read_figure(path, "offset_mv")
+
+
+def test_figure_missing_from_a_finished_run_fails_even_when_stops_are_allowed(tmp_path):
+    path = write(tmp_path / "run.log", "hyst_mv = 0.3\n")
+    with pytest.raises(SystemExit):
+        datafiles.read_figure(path, "offset_mv", stopped_ok=True)
+
+
 def test_figure_refuses_a_missing_log(tmp_path):
     with pytest.raises(SystemExit):
         datafiles.read_figure(str(tmp_path / "run.log"), "offset_mv")
@@ -88,6 +102,21 @@ def test_offset_collects_samples_and_lists_the_empty_ones(tmp_path):
     assert route0 == [-1.5, 2.0]
     assert sorted(channels) == sorted([-1.5, -0.5, 0.5, 1.5, 2.5, 2.0, 3.0, 4.0, 5.0, 6.0])
     assert empty == [2]
+
+
+def test_offset_takes_a_stopped_sample_as_one_without_figure(tmp_path):
+    folder = trip_folder(tmp_path, [-1.5, 0.5, 2.0])
+    (tmp_path / "tt_sample_2" / "run.log").write_text("tran simulation(s) aborted\n")
+    route0, channels, empty = plot_offset.collect(folder, 3)
+    assert route0 == [-1.5, 2.0] and empty == [2]
+
+
+def test_offset_spread_is_the_sample_sigma():
+    mean, sigma = plot_offset.spread([1.0, 2.0, 3.0, 6.0])
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(math.sqrt(14.0 / 3.0))
+    with pytest.raises(SystemExit):
+        plot_offset.spread([1.0])
 
 
 def test_offset_fails_on_a_missing_sample(tmp_path):

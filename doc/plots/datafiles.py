@@ -41,11 +41,16 @@ def read_table(path, names):
     return {name: columns[name] for name in [header[0]] + list(names)}
 
 
-def read_figure(path, name):
-    """The number printed as 'NAME = number' in a run log, or None where the line is empty.
+STOPPED = ("simulation(s) aborted", "timestep too small")
+
+
+def read_figure(path, name, stopped_ok=False):
+    """The number printed as 'NAME = number' in a run log, or None where the run gave none.
 
     ngspice echoes an empty value where a figure was never computed (a run with
     no operating point), which is a run without a figure, not a garbled log.
+    With stopped_ok, a log that lacks the line but says that ngspice stopped
+    the analysis is also a run without a figure.
     """
     try:
         with open(path) as handle:
@@ -53,6 +58,8 @@ def read_figure(path, name):
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}")
     found = re.findall(rf"(?m)^{re.escape(name)} = ?(.*?)\s*$", text)
+    if not found and stopped_ok and any(mark in text.lower() for mark in STOPPED):
+        return None
     if len(found) != 1:
         raise DataError(f"{path}: {len(found)} lines '{name} = ...', one needed")
     if found[0] == "":

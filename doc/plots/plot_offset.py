@@ -5,6 +5,7 @@
 """Histogram of offset_mv and offset_ch0..4 over trip's mismatch samples."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -24,16 +25,24 @@ def collect(folder, samples, corner="tt"):
     route0, channels, empty = [], [], []
     for sample in range(1, samples + 1):
         log = os.path.join(folder, f"{corner}_sample_{sample}", "run.log")
-        value = read_figure(log, "offset_mv")
+        value = read_figure(log, "offset_mv", stopped_ok=True)
         if value is None:
             empty.append(sample)
             continue
         route0.append(value)
         for channel in range(CHANNELS):
-            each = read_figure(log, f"offset_ch{channel}")
+            each = read_figure(log, f"offset_ch{channel}", stopped_ok=True)
             if each is not None:
                 channels.append(each)
     return route0, channels, empty
+
+
+def spread(values):
+    """Mean and sample standard deviation (n - 1)."""
+    if len(values) < 2:
+        raise SystemExit("plot_offset: a spread needs two values or more")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def main(argv=None):
@@ -68,6 +77,9 @@ def main(argv=None):
     print(f"samples {args.samples}, with an offset {len(route0)}, without {len(empty)}: "
           f"{' '.join(str(sample) for sample in empty) or 'none'}")
     print(f"route 0 from {min(route0):.3f} to {max(route0):.3f} mV")
+    for name, values in (("route 0", route0), ("channels 0-4", channels)):
+        mean, sigma = spread(values)
+        print(f"{name}: {len(values)} values, mean {mean:.3f} mV, sample sigma {sigma:.3f} mV")
 
 
 if __name__ == "__main__":

@@ -161,8 +161,10 @@ Two commands do everything, from a clone on a machine with the tools below.
 
 `make test` is what CI runs (`.ci/run`). Outside CI, `make crossed` runs each
 block's shortest bench at the crossed corners of `corners/crossed.toml`
-(results in `doc/crossed_corners.md`), and `make doc/dfo_core_layout.png`
-redraws the picture of the core. The project needs:
+(results in `doc/crossed_corners.md`), `make doc/dfo_core_layout.png`
+redraws the picture of the core, and `make curves` (with
+`CURVE_CORNERS=tt,ss_hot,...`) and `make offset TRIP=folder` redraw the
+datasheet's curves (`doc/datasheet.md`, section 5). The project needs:
 
 - `signoff`, the sign-off command installed on the machine. It runs the benches at
   every corner and with mismatch and holds each figure to the specification. Only a
@@ -185,4 +187,5 @@ redraws the picture of the core. The project needs:
 | `corners/` | the crossed corners, outside CI |
 | `signoff/` | `dfo.toml`, `dfo_core.toml` (the drawn core), the locked limits `dfo.limits.toml`, and the open items in `pending` |
 | `tests/` | tests of the measures and scripts, the sequencer's bench, cases and planted faults |
-| `doc/` | the design review, design failures, attempts at unmet rows, crossed corners and plots |
+| `doc/` | the datasheet (`datasheet.md`), the design review, design failures, attempts at unmet rows, crossed corners and plots |
+| `doc/plots/` | the scripts and decks that draw the datasheet's curves (`make curves`, `make offset`) |
