@@ -5,7 +5,7 @@ for the photomultipliers (PMTs) of a deep-sea neutrino telescope. One PMT input,
 on an ESD-protected pad, is fanned out to one discriminator (one-to-one range) or
 to five (five-way range). Each discriminator compares its input with its own
 threshold and gives a 1.2 V CMOS level for as long as the pulse lies beyond it,
-so the times over five thresholds describe each pulse. The IP is hard IP on IHP
+so the times over five thresholds describe each pulse. It is hard IP on IHP
 SG13G2, for a 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic and -40 to 105 C.
 The scheme follows *Multi-time-over-threshold technique for photomultiplier signal
 processing: description and characterization of the SCOTT ASIC*, sections 2 to 4.
@@ -14,16 +14,18 @@ processing: description and characterization of the SCOTT ASIC*, sections 2 to 4
 
 The pad carries dual sg13_hv clamps, an rppd series resistor and an RC-triggered
 rail clamp, with a secondary clamp after the resistor that holds the fan-out node
-at 0.3 V or more under a 100 pe pulse. Route 0 is one sg13_hv transmission gate
-and is always closed while the IP is powered. Routes 1 to 4 are T-switches (gate,
+at 0.3 V or more under a 100 pe pulse. Route 0 is one sg13_hv transmission gate,
+closed in both ranges. Routes 1 to 4 are T-switches (gate,
 shunt to vss, gate), and a parking switch ties each open route's discriminator
 input to its threshold.
 
 Each discriminator starts with an npn13G2 differential pair whose collectors
 follow their own bases through hv cascodes, so every collector-emitter voltage
-stays near one Vbe. A replica pair on an equal tail, steered by the main pair's
-current split, carries the base current of the device that does not conduct, so
-the input draws one conducting device's base current in either output state.
+stays near one Vbe. A replica pair on an equal tail has its bases
+cross-connected to input and threshold, and its tail follows the main pair's
+current split, so the replica conducts on the input side while the main pair
+conducts on the threshold side. The input therefore draws one conducting
+device's base current in either output state.
 Two resistive-load npn gain stages, a continuous-time hysteresis stage and a
 level shift to vddl CMOS follow. A dVbe/R bias generator with start-up feeds all
 channels. The sequencer `dfo_ctrl` (synthesisable SystemVerilog, 50 MHz) opens
@@ -104,8 +106,8 @@ block is its schematic with the kit's wire-load estimates. signoff's own tables
 label these rows "on the schematic", although the netlist it simulates holds the
 extracted core. No figure comes from the model, which is not built yet. The
 column "typ" is the tt corner, and min and max are taken over the four corners.
-A row the specification states at tt alone has a figure at tt only, and a dash
-marks a corner with no figure.
+A row that the specification states at tt alone has its figure under typ, and
+a row that lacks a corner's figure says so.
 
 ### 4.1 Five-way range
 
@@ -294,9 +296,9 @@ ff_cold has no curve.*
 The input-referred noise density of channel 0 (route 0) and channel 4 (a
 T-switch route) is plotted below. The output noise of the last linear stage is
 divided by its gain at 1 MHz from the source EMF, as the noise row refers it,
-so the curve's integral from 1 kHz to 1 GHz is the row's figure. The rise
-below 10 kHz is the npn13G2 flicker noise, and above 100 MHz the stages' own
-bandwidth rolls the output noise off.
+so the curve's integral from 1 kHz to 1 GHz is the row's figure. The density
+is flat at about 6 nV/rtHz at tt from 30 kHz to 50 MHz, rises toward 1 kHz,
+and falls above 100 MHz as the stages' gain rolls off.
 
 ![Noise density](noise_spectrum.png)
 
