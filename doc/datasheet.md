@@ -348,15 +348,16 @@ amplitude will be added with the Python model, which is not built yet
 ## 6. Layout
 
 The drawn core (`dfo_core`) holds the five routes, the parking switches and the
-five compensated pairs, with each pair's units in a common-centroid row. The
+five compensated pairs. Each pair's npn13G2 units lie in two common-centroid
+rows, the second the first reversed, with dummies at the row ends. The
 picture below is written by `layout/plot_layout.py` from the GDS of `make layout`.
 
 ![Drawn core](dfo_core_layout.png)
 
 ## 7. Open items
 
-The rows below are not met or have no figure, and each stands in
-`signoff/pending` with its reason.
+The rows below are not met or have no figure. Each of them but the bandwidth
+stands in `signoff/pending` with its reason.
 
 | row | figure in the clean-clone CI run of commit a4eaeb0 | listed |
 |---|---|---|
