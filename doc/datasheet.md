@@ -294,7 +294,7 @@ ff_cold has no curve.*
 ### 5.2 Noise
 
 The input-referred noise density of channel 0 (route 0) and channel 4 (a
-T-switch route) is plotted below. The output noise of the last linear stage is
+T-switch route) is plotted below at the four corners. The output noise of the last linear stage is
 divided by its gain at 1 MHz from the source EMF, as the noise row refers it,
 so the curve's integral from 1 kHz to 1 GHz is the row's figure. The density
 is flat at about 6 nV/rtHz at tt from 30 kHz to 50 MHz, rises toward 1 kHz,
@@ -305,7 +305,9 @@ and falls above 100 MHz as the stages' gain rolls off.
 *Written by `doc/plots/plot_noise.py` from `build/curves/noise.sp`, a copy of
 `benches/noise.sp` with `doc/plots/noise_write.inc` appended to write its
 spectra, in the same `signoff sim` run as section 5.1, on the extracted core.
-The integral of each curve matches the bench's figure within 0.2 uV (132.4 uV for channel 4 at tt).*
+Its figures equal those of the clean-clone CI run of commit a4eaeb0, and the
+integral of each curve, as the script computes it, lies within 0.2 uV of the
+bench's figure (132.6 against 132.4 uV for channel 4 at tt).*
 
 ### 5.3 Delay against overdrive
 
