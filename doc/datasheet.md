@@ -145,9 +145,10 @@ it, and section 5.3 gives every channel and both edges at tt.
 ### 4.2 One-to-one range
 
 The one-to-one characteristics are listed below. Dispersion, noise, offset and
-hysteresis are simulated in the five-way range only. Route 0 is the same single
-gate in both ranges, so its offset and hysteresis apply to one-to-one as well,
-whereas its noise and dispersion in one-to-one were not simulated.
+hysteresis are simulated in the five-way range only. The offset is read on
+route 0, whose DC source resistance is the same in both ranges, so it holds
+for one-to-one as well. Dispersion, noise and hysteresis in one-to-one were
+not simulated.
 
 | parameter | condition | min | typ | max | unit | limit | bench | from |
 |---|---|---|---|---|---|---|---|---|
