@@ -322,9 +322,9 @@ one another.
 
 *Written by `doc/plots/plot_delay.py` from `doc/plots/delay_sweep.sp`, a copy of
 `benches/disp.sp` whose source steps through 100, 50, 20, 10 and 5 mV of
-overdrive, run by `signoff sim doc/plots/curves.toml bw_curve noise_curve
-delay_sweep --corner tt -j 2` on the circuit of commit a4eaeb0, with the
-extracted core. At tt it gives 771 ps for channel 0's rising output at 100 mV
+overdrive, run by `signoff sim doc/plots/curves.toml delay_sweep --corner tt`
+(as `make curves` runs it) on the circuit of commit a4eaeb0, with the
+extracted core. An earlier run of the same deck gave the same delays. At tt it gives 771 ps for channel 0's rising output at 100 mV
 and 1290 ps at 5 mV, and its largest spread from 100 mV to 5 mV is 547 ps
 (channel 2, falling output). The disp bench of the clean-clone CI run of
 commit a4eaeb0 gave 771 ps and 547 ps.*
