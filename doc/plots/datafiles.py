@@ -3,6 +3,7 @@
 # ============================================================================
 """Readers shared by the datasheet's plot scripts."""
 
+import argparse
 import math
 import re
 
@@ -71,3 +72,23 @@ def read_figure(path, name, stopped_ok=False):
     if not math.isfinite(value):
         raise DataError(f"{path}: {name} = {found[0]}")
     return value
+
+
+def curve_arguments(description, folder_help, argv=None):
+    """Arguments of the spectrum plots: run folder, PNG, corners and title."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", help=folder_help)
+    parser.add_argument("png")
+    parser.add_argument("--corners", default="tt")
+    parser.add_argument("--title", default="")
+    return parser.parse_args(argv)
+
+
+def save_curve(figure, axes, args, legend_at="best"):
+    """Grid, legend and title on the axes, then the figure to args.png."""
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, loc=legend_at)
+    if args.title:
+        axes.set_title(args.title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.png)

@@ -4,7 +4,6 @@
 # ============================================================================
 """Response from the source EMF to each discriminator input, both ranges."""
 
-import argparse
 import os
 import sys
 
@@ -14,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from datafiles import read_table  # noqa: E402
+from datafiles import curve_arguments, read_table, save_curve  # noqa: E402
 
 ROUTES = [f"five{route}" for route in range(5)]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
@@ -26,12 +25,7 @@ def relative(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="bw_curve's folder, holding CORNER/bw_curves.txt")
-    parser.add_argument("png")
-    parser.add_argument("--corners", default="tt")
-    parser.add_argument("--title", default="")
-    args = parser.parse_args(argv)
+    args = curve_arguments(__doc__, "bw_curve's folder, holding CORNER/bw_curves.txt", argv)
 
     figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=90)
     for corner in args.corners.split(","):
@@ -51,12 +45,7 @@ def main(argv=None):
     axes.set_ylim(-12, 3)
     axes.set_xlabel("frequency, MHz")
     axes.set_ylabel("response re 1 MHz, dB")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, loc="lower left")
-    if args.title:
-        axes.set_title(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.png)
+    save_curve(figure, axes, args, "lower left")
 
 
 if __name__ == "__main__":

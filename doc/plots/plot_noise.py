@@ -4,7 +4,6 @@
 # ============================================================================
 """Input-referred noise density of channels 0 and 4, five-way."""
 
-import argparse
 import math
 import os
 import sys
@@ -15,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from datafiles import DataError, read_table  # noqa: E402
+from datafiles import DataError, curve_arguments, read_table, save_curve  # noqa: E402
 
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 REFERRED_AT = 1e6     # the noise row divides by the gain here
@@ -43,12 +42,7 @@ def total(frequency, density):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="noise_curve's folder, holding CORNER/noise_chN.txt")
-    parser.add_argument("png")
-    parser.add_argument("--corners", default="tt")
-    parser.add_argument("--title", default="")
-    args = parser.parse_args(argv)
+    args = curve_arguments(__doc__, "noise_curve's folder, holding CORNER/noise_chN.txt", argv)
 
     figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=90)
     for corner in args.corners.split(","):
@@ -64,12 +58,7 @@ def main(argv=None):
     axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency, Hz")
     axes.set_ylabel("noise at the source EMF, nV/rtHz")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
-    if args.title:
-        axes.set_title(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.png)
+    save_curve(figure, axes, args)
 
 
 if __name__ == "__main__":
