@@ -54,28 +54,28 @@ empty HOME) of commit a4eaeb0, whose verdict was SIGNOFF FAIL. A figure marked
 row does not name. Every unmet row stands in `signoff/pending` with its
 reason.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| quiet_fifth, edge errors | 0 | 0 |  |  |  | quiet |
-| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 |
-| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 |
-| power_5way, mW | <= 25 | 17.5 |  |  |  | main5 |
-| power_1to1, mW | <= 6 | 4.15 |  |  |  | main1 |
-| vce_max (five-way run), V | <= 1.5 | 1.086 | 1.054 | 1.059 | 1.224 | main5 |
-| bw_5way, MHz | >= 300 | 982 (v) | 713 (v) | 874 (v) | 1219 (v) | bw |
-| bw_1to1, MHz | >= 600 | 2480 (v) | 1639 (v) | 2197 (v) | 1307 (v) | bw |
-| dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp |
-| iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin |
-| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip |
-| noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 112.3 | noise |
-| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup |
-| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop |
-| vbe_rev_max, V | <= 1.0 | 0.562 | 0.795 | 0.830 | 0.365 | stress |
-| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress |
-| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress |
-| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery |
-| hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm |
-| offset_sigma, mV | <= 2.5 | 1.73 over 25 of 30 samples | | | | trip |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
+|---|---|---|---|---|---|---|---|
+| quiet_fifth, edge errors | 0 | 0 |  |  |  | quiet | CI run of a4eaeb0; extracted core, other blocks schematic |
+| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 | CI run of a4eaeb0; extracted core, other blocks schematic |
+| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 | CI run of a4eaeb0; extracted core, other blocks schematic |
+| power_5way, mW | <= 25 | 17.5 |  |  |  | main5 | CI run of a4eaeb0; extracted core, other blocks schematic |
+| power_1to1, mW | <= 6 | 4.15 |  |  |  | main1 | CI run of a4eaeb0; extracted core, other blocks schematic |
+| vce_max (five-way run), V | <= 1.5 | 1.086 | 1.054 | 1.059 | 1.224 | main5 | CI run of a4eaeb0; extracted core, other blocks schematic |
+| bw_5way, MHz | >= 300 | 982 (v) | 713 (v) | 874 (v) | 1219 (v) | bw | CI run of a4eaeb0; extracted core, other blocks schematic |
+| bw_1to1, MHz | >= 600 | 2480 (v) | 1639 (v) | 2197 (v) | 1307 (v) | bw | CI run of a4eaeb0; extracted core, other blocks schematic |
+| dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp | CI run of a4eaeb0; extracted core, other blocks schematic |
+| iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin | CI run of a4eaeb0; extracted core, other blocks schematic |
+| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of a4eaeb0; extracted core, other blocks schematic |
+| noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 112.3 | noise | CI run of a4eaeb0; extracted core, other blocks schematic |
+| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup | CI run of a4eaeb0; extracted core, other blocks schematic |
+| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop | CI run of a4eaeb0; extracted core, other blocks schematic |
+| vbe_rev_max, V | <= 1.0 | 0.562 | 0.795 | 0.830 | 0.365 | stress | CI run of a4eaeb0; extracted core, other blocks schematic |
+| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | CI run of a4eaeb0; extracted core, other blocks schematic |
+| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI run of a4eaeb0; extracted core, other blocks schematic |
+| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI run of a4eaeb0; extracted core, other blocks schematic |
+| hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm | CI run of a4eaeb0; extracted core, other blocks schematic |
+| offset_sigma, mV | <= 2.5 | 1.73 over 25 of 30 samples | | | | trip | CI run of a4eaeb0; extracted core, other blocks schematic |
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. The other
