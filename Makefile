@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl unit test waves crossed
+.PHONY: all cosim soa layout ctrl flow unit test waves crossed
 
 all: cosim soa layout
 
@@ -22,6 +22,11 @@ $(BUILD)/dfo_ctrl.vvp: rtl/dfo_ctrl.sv | $(BUILD)
 ctrl:
 	@$(PYTHON) -m unittest -q tests/ctrl/test_run_ctrl.py
 	@$(PYTHON) tests/ctrl/run_ctrl.py
+
+# Stock ORFS flow of the sequencer at 50 MHz, after the tests of its report reader
+flow:
+	@$(PYTHON) -m pytest -q tests/test_flow_report.py 1>&2
+	@bash flow/run.sh
 
 # ---------------------------------------------------------------- layout
 
