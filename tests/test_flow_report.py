@@ -15,6 +15,10 @@ import flow_figures  # noqa: E402
 from flow_figures import ReportError  # noqa: E402
 
 
+# Cases are excerpts of one run of flow/run.sh. flow_route_violations.log and
+# flow_route_drc.rpt come from its routing stage rerun with one iteration
+# (DETAILED_ROUTE_END_ITERATION=1); flow_corners_violated.rpt has its last hold
+# path edited to -0.0421 ns.
 def case(name):
     with open(os.path.join(CASES, name)) as handle:
         return handle.read()

@@ -179,6 +179,7 @@ redraws the picture of the core. The project needs:
 | `ip/` | one SPICE subcircuit a block; `dfo_disc`, `dfo_analog` and `dfo_top` are hierarchy only |
 | `layout/` | the Magic script that draws `dfo_core`, and the scripts that finish its GDS and draw its picture |
 | `rtl/` | the sequencer, `dfo_ctrl.sv` |
+| `flow/` | the sequencer's settings, constraints and script for the kit's stock OpenROAD flow, and the reader of its reports |
 | `benches/` | the ngspice decks that signoff runs, their measure lines (`*_measure.inc`), and the scripts that measure their output |
 | `benches/checks/` | stand-ins of known answer that run each bench's measure lines |
 | `benches/blocks/` | block-level decks used while designing |
@@ -186,3 +187,14 @@ redraws the picture of the core. The project needs:
 | `signoff/` | `dfo.toml`, `dfo_core.toml` (the drawn core), the locked limits `dfo.limits.toml`, and the open items in `pending` |
 | `tests/` | tests of the measures and scripts, the sequencer's bench, cases and planted faults |
 | `doc/` | the design review, design failures, attempts at unmet rows, crossed corners and plots |
+
+`make flow`, the flow bench, takes `dfo_ctrl` through the stock ORFS flow at
+`$FLOW_HOME` (ihp-sg13g2, 20 ns clock) in `build/flow`. Timing is judged at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % early and
+late derates on cells and nets. `flow/flow_figures.py` prints route_violations,
+setup_slack_ns and hold_slack_ns (the worse corner of each) from the routing log,
+its DRC report and the per-corner report that `flow/corners.tcl` writes at the
+end of the flow, and prints nothing if any is missing or unreadable. Its
+`signoff sim signoff/dfo.toml flow` run gave 0, 14.965 ns (slow) and 0.1164 ns
+(fast) in 4.7 minutes on 2 threads. The flow's `make lvs` fails as installed and
+is not run, nor is a KLayout DRC of the final GDS.

@@ -143,6 +143,15 @@ output word was narrowed to match.
 which gave 151 000 time points. With `.tran 1n 1500n` the breakpoints of the
 sources and bridges still resolve every edge, and the run takes 12 s.
 
+## Sequencer in the OpenROAD flow
+
+**Derates not found in the final SDC.** The first run of `flow/run.sh`
+routed clean and met timing, but its reader stopped: it looked for the four
+derate lines of `flow/dfo_ctrl.sdc`, and write_sdc joins equal cell and net
+factors into one line a side (`set_timing_derate -early 0.9500`). The reader
+now takes a line with no delay kind as cell and net delays both, as
+set_timing_derate does.
+
 ## Level shifter
 
 **Static current that was not static.** The first version with series limiters
