@@ -49,6 +49,10 @@ $(BUILD)/layout/dfo_core_ext.spice: $(BUILD)/layout/dfo_core.gds layout/reduce.p
 doc/dfo_core_layout.png: $(BUILD)/layout/dfo_core.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
+# Picture of the routed sequencer, from the last `make flow`
+doc/dfo_ctrl_layout.png: $(BUILD)/flow/results/ihp-sg13g2/dfo_ctrl/base/6_final.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
 # ---------------------------------------------------------------- benches
 
 # Stress measures for every npn13G2 and hv MOS of dfo_top (stress, main5)

@@ -197,4 +197,5 @@ its DRC report and the per-corner report that `flow/corners.tcl` writes at the
 end of the flow, and prints nothing if any is missing or unreadable. Its
 `signoff sim signoff/dfo.toml flow` run gave 0, 14.965 ns (slow) and 0.1164 ns
 (fast) in 4.7 minutes on 2 threads. The flow's `make lvs` fails as installed and
-is not run, nor is a KLayout DRC of the final GDS.
+is not run, nor is a KLayout DRC of the final GDS. `doc/dfo_ctrl_layout.png`
+(`make doc/dfo_ctrl_layout.png`) shows the routed block of that run.
