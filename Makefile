@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl unit test waves crossed curves offset
+.PHONY: all cosim soa layout ctrl flow unit test waves crossed curves offset
 
 all: cosim soa layout
 
@@ -22,6 +22,11 @@ $(BUILD)/dfo_ctrl.vvp: rtl/dfo_ctrl.sv | $(BUILD)
 ctrl:
 	@$(PYTHON) -m unittest -q tests/ctrl/test_run_ctrl.py
 	@$(PYTHON) tests/ctrl/run_ctrl.py
+
+# Stock ORFS flow of the sequencer at 50 MHz, after the tests of its report reader
+flow:
+	@$(PYTHON) -m pytest -q tests/test_flow_report.py 1>&2
+	@bash flow/run.sh
 
 # ---------------------------------------------------------------- layout
 
@@ -42,6 +47,10 @@ $(BUILD)/layout/dfo_core_ext.spice: $(BUILD)/layout/dfo_core.gds layout/reduce.p
 
 # Picture of the drawn core for the datasheet
 doc/dfo_core_layout.png: $(BUILD)/layout/dfo_core.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
+# Picture of the routed sequencer, from the last `make flow`
+doc/dfo_ctrl_layout.png: $(BUILD)/flow/results/ihp-sg13g2/dfo_ctrl/base/6_final.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # ---------------------------------------------------------------- benches
