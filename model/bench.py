@@ -1,0 +1,141 @@
+# ============================================================================
+# bench.py               Model bench: characterise, compare, run pulse sets
+# ============================================================================
+"""python3 -m model.bench, from the project's root, under signoff."""
+
+import json
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from . import characterise, decks, pulse, simulate
+from .measure import MeasureError, read_table, worst
+
+SEED       = 20261219
+PULSES     = 1000
+COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe threshold
+CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run(directory, name, text):
+    """Write and run one deck; its log must end with model_done."""
+    deck = os.path.join(directory, f"{name}.sp")
+    log = os.path.join(directory, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    start = time.time()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=1800)
+    with open(log) as handle:
+        output = handle.read()
+    bad = [line for line in output.splitlines()
+           if line.lower().lstrip().startswith("error") or "timestep too small" in line
+           or "can't evaluate" in line]
+    if done.returncode != 0 or bad or "model_done" not in output:
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}); {bad[:3]}; see {log}")
+    print(f"# {name}: {time.time() - start:.0f} s", file=sys.stderr)
+    return output
+
+
+def main():
+    try:
+        root = os.getcwd()
+        directory = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model: {missing.args[0]} is not set; run under signoff", file=sys.stderr)
+        return 2
+    try:
+        figures, params = bench(root, directory, header, netlist)
+    except (SimulationError, MeasureError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(directory, "params.json"), "w") as handle:
+        json.dump(params, handle, indent=1)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def bench(root, directory, header, netlist):
+    noise_channels = list(range(decks.CHANNELS))
+
+    # characterisation: the five-way circuit at the 1 pe trip point
+    log = run(directory, "analog", decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels))
+    op = characterise.operating_point(log)
+    ac = read_table(os.path.join(directory, "ac.txt"),
+                    [(f"{kind}{k}", True) for k in range(decks.CHANNELS) for kind in ("in", "g")])
+    noises = {}
+    for k in noise_channels:
+        table = read_table(os.path.join(directory, f"noise{k}.txt"), ["onoise_spectrum"])
+        noises[k] = (table["scale"], table["onoise_spectrum"])
+
+    # the chain at the pair's output level of route 0
+    run(directory, "chain", decks.chain(root, header, netlist, op[0][1]))
+    chain = characterise.trips(read_table(os.path.join(directory, "chain.txt"), ["g", "h", "out", "half"]))
+    discs, fit_errors = characterise.discriminators(ac, op, chain, noises, CHAR_LEVEL)
+
+    # transistors on a 3 pe pulse, 1 pe thresholds on the compared channels
+    thresholds = simulate.levels()
+    for k in COMPARED:
+        thresholds[k] = CHAR_LEVEL
+    run(directory, "compare", decks.compare(root, header, netlist, thresholds))
+    wave = read_table(os.path.join(directory, "compare.txt"),
+                      ["emf", "half"] + [f"o{k}" for k in range(decks.CHANNELS)])
+    t = wave["scale"]
+    level = float(np.median(wave["half"]))
+    t0, stop = decks.PULSE_T0, decks.COMPARE_STOP
+    from .measure import crossing
+    errors, figures = [], []
+    for k in COMPARED:
+        rise = crossing(t, wave[f"o{k}"], level, +1, (t0, t0 + 6e-9))
+        fall = crossing(t, wave[f"o{k}"], level, -1, (t0 + 6e-9, stop))
+        model = simulate.pulse_width(discs[k], decks.PULSE_PE, CHAR_LEVEL, t0=t0, stop=stop)
+        if model is None:
+            raise MeasureError(f"model: channel {k} gives no single pulse at 1 pe on 3 pe")
+        errors.append(model - (fall - rise))
+        figures += [(f"width_spice_ch{k}_ns", (fall - rise) * 1e9), (f"width_model_ch{k}_ns", model * 1e9)]
+
+    # peak-time RMS at 1 pe, every channel, seeded
+    rms = []
+    for k, disc in enumerate(discs):
+        deviations, misses, index = simulate.peak_set(disc, 1.0, PULSES, SEED + k)
+        if misses or len(deviations) < PULSES // 2:
+            raise MeasureError(f"peak set: channel {k} missed {misses} of {PULSES} pulses at 1 pe")
+        rms.append(float(np.std(deviations)))
+        figures.append((f"peak_rms_ch{k}_ps", rms[-1] * 1e12))
+
+    d0 = discs[0]
+    figures += [("offset_mv", d0.source_offset() * 1e3), ("hyst_mv", d0.source_hysteresis() * 1e3),
+                ("delay_rise_ps", d0.delay_rise * 1e12), ("delay_fall_ps", d0.delay_fall * 1e12),
+                ("fit_route_error", max(e[0] for e in fit_errors)),
+                ("fit_preamp_error", max(e[1] for e in fit_errors)),
+                ("peak_rms_ps", worst(rms) * 1e12), ("tot_error_ps", worst(errors) * 1e12)]
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "threshold": CHAR_LEVEL,
+              "channels": [disc_json(d) for d in discs]}
+    return figures, params
+
+
+def disc_json(disc):
+    return {"route": transfer_json(disc.route), "preamp": transfer_json(disc.preamp),
+            "offset": disc.offset, "trip_on": disc.trip_on, "trip_off": disc.trip_off,
+            "delay_rise": disc.delay_rise, "delay_fall": disc.delay_fall,
+            "noise_freq": [float(x) for x in disc.noise_freq], "noise_asd": [float(x) for x in disc.noise_asd]}
+
+
+def transfer_json(transfer):
+    return {"gain": float(transfer.gain), "poles": [float(p) for p in transfer.poles],
+            "zeros": [float(z) for z in transfer.zeros]}
+
+
+if __name__ == "__main__":
+    sys.exit(main())
