@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl unit test waves crossed
+.PHONY: all cosim soa layout ctrl unit test waves crossed model-records
 
 all: cosim soa layout
 
@@ -85,3 +85,13 @@ crossed: all
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	  -j $(JOBS) --out $(BUILD)/crossed
 	@echo tables in $(BUILD)/crossed/spec/table.md and values.csv
+
+# Long records of the model (delay against overdrive, peak-time RMS against
+# amplitude, charge estimator from 0.5 to 60 pe) from the model bench's own
+# characterisation at CORNER
+CORNER       ?= tt
+MODEL_PARAMS := $(BUILD)/signoff/dfo.sim.model/spec/model/$(CORNER)/params.json
+
+model-records: all
+	signoff sim signoff/dfo.toml model --corner $(CORNER)
+	$(PYTHON) -m model.records $(MODEL_PARAMS) doc/model_records_$(CORNER).md
