@@ -12,7 +12,7 @@ import time
 import numpy as np
 
 from . import characterise, decks, pulse, simulate
-from .measure import MeasureError, read_table, worst
+from .measure import MeasureError, crossing, read_table, worst
 
 SEED       = 20261219
 PULSES     = 1000
@@ -20,29 +20,45 @@ COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe 
 CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
 
 
+TIMEOUT    = 1500               # s for one deck
+
+
 class SimulationError(Exception):
     pass
 
 
-def run(directory, name, text):
-    """Write and run one deck; its log must end with model_done."""
-    deck = os.path.join(directory, f"{name}.sp")
-    log = os.path.join(directory, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    start = time.time()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
-                              stderr=subprocess.STDOUT, timeout=1800)
-    with open(log) as handle:
-        output = handle.read()
-    bad = [line for line in output.splitlines()
-           if line.lower().lstrip().startswith("error") or "timestep too small" in line
-           or "can't evaluate" in line]
-    if done.returncode != 0 or bad or "model_done" not in output:
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}); {bad[:3]}; see {log}")
-    print(f"# {name}: {time.time() - start:.0f} s", file=sys.stderr)
-    return output
+def run(directory, decks_to_run):
+    """Write and run decks side by side, one ngspice each; every log must end
+    with model_done.  Returns the logs by name."""
+    started = {}
+    for name, text in decks_to_run:
+        deck = os.path.join(directory, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        log = open(os.path.join(directory, f"{name}.log"), "w")
+        started[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=directory, stdout=log,
+                                          stderr=subprocess.STDOUT), log, time.time())
+    logs, failures = {}, []
+    for name, (process, log, start) in started.items():
+        try:
+            code = process.wait(timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            code = "timed out"
+        log.close()
+        with open(log.name) as handle:
+            output = handle.read()
+        bad = [line for line in output.splitlines()
+               if line.lower().lstrip().startswith("error") or "timestep too small" in line
+               or "can't evaluate" in line]
+        if code != 0 or bad or "model_done" not in output:
+            failures.append(f"{name}: ngspice failed ({code}); {bad[:3]}; see {log.name}")
+        print(f"# {name}: {time.time() - start:.0f} s", file=sys.stderr)
+        logs[name] = output
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return logs
 
 
 def main():
@@ -56,7 +72,7 @@ def main():
         return 2
     try:
         figures, params = bench(root, directory, header, netlist)
-    except (SimulationError, MeasureError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (SimulationError, MeasureError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(directory, "params.json"), "w") as handle:
@@ -69,9 +85,14 @@ def main():
 def bench(root, directory, header, netlist):
     noise_channels = list(range(decks.CHANNELS))
 
-    # characterisation: the five-way circuit at the 1 pe trip point
-    log = run(directory, "analog", decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels))
-    op = characterise.operating_point(log)
+    # characterisation of the five-way circuit at the 1 pe trip point, and the
+    # transistors on a 3 pe pulse with 1 pe thresholds on the compared channels
+    thresholds = simulate.levels()
+    for k in COMPARED:
+        thresholds[k] = CHAR_LEVEL
+    logs = run(directory, [("analog", decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels)),
+                           ("compare", decks.compare(root, header, netlist, thresholds))])
+    op = characterise.operating_point(logs["analog"])
     ac = read_table(os.path.join(directory, "ac.txt"),
                     [(f"{kind}{k}", True) for k in range(decks.CHANNELS) for kind in ("in", "g")])
     noises = {}
@@ -80,21 +101,16 @@ def bench(root, directory, header, netlist):
         noises[k] = (table["scale"], table["onoise_spectrum"])
 
     # the chain at the pair's output level of route 0
-    run(directory, "chain", decks.chain(root, header, netlist, op[0][1]))
+    run(directory, [("chain", decks.chain(root, header, netlist, op[0][1]))])
     chain = characterise.trips(read_table(os.path.join(directory, "chain.txt"), ["g", "h", "out", "half"]))
     discs, fit_errors = characterise.discriminators(ac, op, chain, noises, CHAR_LEVEL)
 
-    # transistors on a 3 pe pulse, 1 pe thresholds on the compared channels
-    thresholds = simulate.levels()
-    for k in COMPARED:
-        thresholds[k] = CHAR_LEVEL
-    run(directory, "compare", decks.compare(root, header, netlist, thresholds))
+    # widths over the 1 pe threshold, transistors against the model
     wave = read_table(os.path.join(directory, "compare.txt"),
                       ["emf", "half"] + [f"o{k}" for k in range(decks.CHANNELS)])
     t = wave["scale"]
     level = float(np.median(wave["half"]))
     t0, stop = decks.PULSE_T0, decks.COMPARE_STOP
-    from .measure import crossing
     errors, figures = [], []
     for k in COMPARED:
         rise = crossing(t, wave[f"o{k}"], level, +1, (t0, t0 + 6e-9))
