@@ -37,6 +37,8 @@ vthr   thr   0 {threshold:.6f}"""]
     lines += [f"rt{k}    thr   t{k}  1k" for k in range(CHANNELS)]
     lines.append(f"xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin={threshold:.6f}")
     lines.append("""
+* gear and reltol=1e-4 against the SG13G2 MOS models' 'timestep too small';
+* shunts and gmin as in the noise bench, which solves the same operating point
 .options method=gear reltol=1e-4 rshunt=1e10 gmin=1e-10
 
 .control
@@ -120,6 +122,7 @@ xbuf   oe    oen  vddl  0  sg13g2_buf_1
 xff    q     0    out   vddl  vddl  0  sg13g2_dfrbpq_1
 cw     out   0    20f
 
+* gear and reltol=1e-4 against the SG13G2 MOS models' 'timestep too small'
 .options method=gear reltol=1e-4
 .save v(out) v(vddl) v(xdisc.g2p) v(xdisc.g2n) v(xdisc.hp) v(xdisc.hn)
 
@@ -151,12 +154,10 @@ def compare(root, header, netlist, thresholds):
     """The five-way circuit on a 3 pe pulse, thresholds as given (V of EMF)."""
     lines = [head("model: transistors on a 3 pe pulse, five-way", header, netlist),
              fixture(root),
+             f".include {os.path.join(root, 'benches', 'pulse.inc')}",
              """
 vdda   vdda  0 {vdd}
-vddl   vddl  0 {vddl}
-.param ape={0.04/(16e-18*exp(-2))}
-* max() keeps the exponent from overflowing before t0
-.func pmt(x) {ape*max(x,0)*max(x,0)*exp(-max(x,0)/2n)}"""
+vddl   vddl  0 {vddl}"""
              f"\nbemf   emf   0 v = 1.8 - {PULSE_PE}*pmt(time-{PULSE_T0:.3e})",
              "rsrc   emf   pad 50"]
     for k, level in enumerate(thresholds):
@@ -164,6 +165,7 @@ vddl   vddl  0 {vddl}
         lines.append(f"rt{k}    t{k}    thr{k} 1k")
     lines.append("xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1")
     lines.append(f"""
+* options of disp and recovery, which run the same circuit on steps and pulses
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .save v(emf) v(vddl) v(o0) v(o1) v(o2) v(o3) v(o4)
 
