@@ -75,7 +75,8 @@ op""")
 
 
 # trip levels and delays of the chain: a1p - a1n in V against time in s
-SPAN     = 0.020            # V either side of the trip
+SPAN     = 0.020            # V either side of the trip, slow triangle
+SWING    = 0.300            # V, fast steps: the input pair's full output swing
 TRIANGLE = 100e-9           # s, each slope of the slow triangle
 EDGE     = 200e-12          # s, fast steps
 HOLD     = 15e-9            # s
@@ -96,8 +97,9 @@ def chain(root, header, netlist, common):
     times = chain_times()
     s = SPAN
     points = [(0, -s), (times["slow_up"][0], -s), (times["slow_up"][1], s), (times["slow_down"][1], -s),
-              (times["step_up"], -s), (times["step_up"] + EDGE, s),
-              (times["step_down"], s), (times["step_down"] + EDGE, -s)]
+              (times["slow_down"][1] + EDGE, -SWING), (times["step_up"], -SWING), (times["step_up"] + EDGE, SWING),
+              (times["step_down"], SWING), (times["step_down"] + EDGE, -SWING)]
+
     def pwl(sign):
         return " ".join(f"{t:.6e} {common + sign * v / 2:.6f}" for t, v in points)
     dfo_disc = open(os.path.join(root, "ip/dfo_disc.sp")).read()

@@ -98,9 +98,10 @@ def chain_table(trip_on=0.05, trip_off=-0.04, delay=(400e-12, 450e-12), invert=F
     t = np.arange(0, times["stop"], dt)
     s = decks.SPAN
     points = [(0, -s), (times["slow_up"][0], -s), (times["slow_up"][1], s), (times["slow_down"][1], -s),
-              (times["step_up"], -s), (times["step_up"] + decks.EDGE, s),
-              (times["step_down"], s), (times["step_down"] + decks.EDGE, -s)]
-    drive = np.interp(t, [p[0] for p in points] + [times["stop"]], [p[1] for p in points] + [-s])
+              (times["slow_down"][1] + decks.EDGE, -decks.SWING), (times["step_up"], -decks.SWING),
+              (times["step_up"] + decks.EDGE, decks.SWING),
+              (times["step_down"], decks.SWING), (times["step_down"] + decks.EDGE, -decks.SWING)]
+    drive = np.interp(t, [p[0] for p in points] + [times["stop"]], [p[1] for p in points] + [-decks.SWING])
     g = 10 * drive
     h = np.empty_like(g)
     state = False
