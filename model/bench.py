@@ -11,15 +11,13 @@ import time
 
 import numpy as np
 
-from . import characterise, decks, pulse, simulate
+from . import characterise, decks, noise, pulse, simulate
 from .measure import MeasureError, crossing, read_table, worst
 
 SEED       = 20261219
 PULSES     = 1000
 COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe threshold
 CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
-
-
 TIMEOUT    = 1500               # s for one deck
 
 
@@ -131,7 +129,8 @@ def bench(root, directory, header, netlist):
         figures.append((f"peak_rms_ch{k}_ps", rms[-1] * 1e12))
 
     d0 = discs[0]
-    figures += [("offset_mv", d0.source_offset() * 1e3), ("hyst_mv", d0.source_hysteresis() * 1e3),
+    band_noise = noise.rms(d0.noise_freq, d0.noise_asd, 1e3, 1e9) / abs(d0.gain)
+    figures += [("noise_uv", band_noise * 1e6),("offset_mv", d0.source_offset() * 1e3), ("hyst_mv", d0.source_hysteresis() * 1e3),
                 ("delay_rise_ps", d0.delay_rise * 1e12), ("delay_fall_ps", d0.delay_fall * 1e12),
                 ("fit_route_error", max(e[0] for e in fit_errors)),
                 ("fit_preamp_error", max(e[1] for e in fit_errors)),
