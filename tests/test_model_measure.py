@@ -129,3 +129,30 @@ def test_trips_known_levels_and_delays():
 def test_trips_refuse_an_inverted_chain():
     with pytest.raises(MeasureError):
         characterise.trips(chain_table(invert=True))
+
+
+def test_discriminators_offset_sign_and_gain():
+    # route 0.98 with one pole, pre-amplifier -300 with two; g is zero 2 mV
+    # above the threshold, so the source sits 2.5 mV below that point
+    from model.lti import Transfer
+    freq = np.geomspace(1e6, 20e9, 141)
+    route = Transfer(0.98, [1.5e9])
+    preamp = Transfer(-300.0, [400e6, 2e9])
+    ac = {"scale": freq}
+    for k in range(decks.CHANNELS):
+        ac[f"in{k}"] = route.response(freq)
+        ac[f"g{k}"] = route.response(freq) * preamp.response(freq)
+    threshold = 1.76
+    gain = 0.98 * -300.0
+    g_dc = gain * ((threshold - 0.5e-3) - (threshold + 2e-3))
+    op = {k: (g_dc, 2.9) for k in range(decks.CHANNELS)}
+    noises = {k: (np.geomspace(1e3, 1e10, 8), np.full(8, 1e-6)) for k in range(decks.CHANNELS)}
+    discs, errors = characterise.discriminators(ac, op, (0.05, -0.04, 4e-10, 5e-10), noises, threshold)
+    disc = discs[0]
+    assert disc.offset == pytest.approx(2e-3, abs=1e-6)
+    assert disc.gain == pytest.approx(gain, rel=1e-3)
+    assert sorted(disc.preamp.poles) == pytest.approx([400e6, 2e9], rel=1e-2)
+    # trips at g of +50 and -40 mV: 0.31 mV apart at the source, centre 0.017 mV lower
+    assert disc.source_hysteresis() == pytest.approx(0.09 / 294, rel=1e-3)
+    assert disc.source_offset() == pytest.approx(2e-3 + 0.005 / gain, abs=1e-7)
+    assert max(max(e) for e in errors) < 0.01
