@@ -19,6 +19,7 @@ PULSES     = 1000
 COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe threshold
 CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
 TIMEOUT    = 1500               # s for one deck
+NOISE_RUNS = (0, 1, 2, 3, 4)    # channels with their own .noise run
 
 
 class SimulationError(Exception):
@@ -81,7 +82,7 @@ def main():
 
 
 def bench(root, directory, header, netlist):
-    noise_channels = list(range(decks.CHANNELS))
+    noise_channels = list(NOISE_RUNS)
 
     # characterisation of the five-way circuit at the 1 pe trip point, and the
     # transistors on a 3 pe pulse with 1 pe thresholds on the compared channels
@@ -97,6 +98,10 @@ def bench(root, directory, header, netlist):
     for k in noise_channels:
         table = read_table(os.path.join(directory, f"noise{k}.txt"), ["onoise_spectrum"])
         noises[k] = (table["scale"], table["onoise_spectrum"])
+    # a channel without its own run takes the last T-switch route's spectrum
+    for k in range(decks.CHANNELS):
+        if k not in noises:
+            noises[k] = noises[max(noise_channels)]
 
     # the chain at the pair's output level of route 0
     run(directory, [("chain", decks.chain(root, header, netlist, op[0][1]))])

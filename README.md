@@ -161,8 +161,10 @@ Two commands do everything, from a clone on a machine with the tools below.
 
 `make test` is what CI runs (`.ci/run`). Outside CI, `make crossed` runs each
 block's shortest bench at the crossed corners of `corners/crossed.toml`
-(results in `doc/crossed_corners.md`), and `make doc/dfo_core_layout.png`
-redraws the picture of the core. The project needs:
+(results in `doc/crossed_corners.md`), `make model-records CORNER=tt` runs
+the model bench at that corner and then the model's long records
+(`doc/model_records_tt.md`), and `make doc/dfo_core_layout.png` redraws the
+picture of the core. The project needs:
 
 - `signoff`, the sign-off command installed on the machine. It runs the benches at
   every corner and with mismatch and holds each figure to the specification. Only a
@@ -184,5 +186,6 @@ redraws the picture of the core. The project needs:
 | `benches/blocks/` | block-level decks used while designing |
 | `corners/` | the crossed corners, outside CI |
 | `signoff/` | `dfo.toml`, `dfo_core.toml` (the drawn core), the locked limits `dfo.limits.toml`, and the open items in `pending` |
-| `tests/` | tests of the measures and scripts, the sequencer's bench, cases and planted faults |
+| `model/` | the Python model of routes and discriminators, its estimators and its command bench |
+| `tests/` | tests of the measures, scripts and model, the sequencer's bench, cases and planted faults |
 | `doc/` | the design review, design failures, attempts at unmet rows, crossed corners and plots |
