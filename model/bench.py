@@ -19,7 +19,9 @@ PULSES     = 1000
 COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe threshold
 CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
 TIMEOUT    = 1500               # s for one deck
-NOISE_RUNS = (0, 1, 2, 3, 4)    # channels with their own .noise run
+# Channels 1 to 3 are T-switch routes like channel 4, and gave its noise to
+# 0.1 % at tt (a run with all five), so only routes 0 and 4 get a .noise run.
+NOISE_RUNS = (0, 4)
 
 
 class SimulationError(Exception):
