@@ -136,6 +136,43 @@ an 11 pe pulse with the five thresholds, and the five outputs: four toggle,
 and out4, whose threshold lies 2 mV beyond the peak, stays low.
 `doc/dfo_core_layout.png` (from `layout/plot_layout.py`) shows the drawn core.
 
+### 2.1 Model
+
+`model/` is a behavioural model of each route and discriminator, for the
+records that are too long for transistors. A channel is the route from the
+source EMF to in_k (real poles fitted to its .ac response), a linear
+pre-amplifier from in_k to the second gain stage's output (gain and poles
+fitted to the .ac response of the input pair and both gain stages), an
+offset (from the operating point at the trip), two trip levels on the
+pre-amplifier's output, a fixed delay to each output edge, and Gaussian
+noise shaped by the .noise spectrum of the pre-amplifier's output. Edges
+come from the crossings of the pre-amplifier's output, so delay against
+overdrive follows for ramps as well as steps. The peak time comes from the
+time over the highest threshold that the noiseless pulse passes by 5 mV
+(*Multi-time-over-threshold technique for photomultiplier signal
+processing: description and characterization of the SCOTT ASIC*, section
+4.3, equation 3), and the charge from the Q+ and Q- sums (equations 5 to
+7).
+
+The command bench `model` characterises the model at its corner in its
+own decks, written in its run folder: dfo_analog in the five-way range
+with every threshold at 1 pe and the source 0.5 mV beyond it (operating
+point, .ac of every route and pre-amplifier, .noise of routes 0 and 4),
+and one discriminator chain with the bias generator, driven at the input
+pair's outputs (a slow triangle for the trip levels, steps of the pair's
+full swing for the delays). In the same run it simulates dfo_analog on a
+3 pe pulse with the 1 pe threshold on channels 0 and 4, and prints the
+largest difference between the model's and the transistors' width over
+that threshold (`tot_error_ps`). It then runs 1000 seeded 1 pe pulses
+through each channel and prints the largest RMS of the peak-time estimate
+(`peak_rms_ps`). The figures below come from one `signoff sim
+signoff/dfo.toml model` run at each corner (extracted core, other blocks
+schematic).
+
+The figures of the model bench at each corner are listed below.
+
+MODEL_TABLE
+
 ## 3. Ports
 
 The IP's ports, on `dfo_top`, are listed below.

@@ -679,3 +679,14 @@ failed where its operating point did).
 **iin at tt: no operating point from +200 mV with the chains held.** Fix:
 every threshold starts 0.5 mV above the input, without held nodes, and
 reaches +200 mV at 2 ns, 58 ns before the first state's average.
+
+## Model
+
+**Chain deck without an operating point at tt.** The model's chain deck
+(one discriminator chain and the bias generator, driven at the input
+pair's outputs from the pair's level in the whole circuit, 3.14 V at tt)
+found no operating point at tt: gmin and source stepping failed, and
+ngspice's default transient method stopped with 'timestep too small'. At
+ss_hot (2.90 V) it had converged. Fix: the deck starts from ngspice's
+transient method with the sources ramped over 50 ns in 200 ns of 1 ns
+steps, as the whole-circuit decks do; it then converged at tt in 44 s.
