@@ -686,7 +686,7 @@ reaches +200 mV at 2 ns, 58 ns before the first state's average.
 (one discriminator chain and the bias generator, driven at the input
 pair's outputs from the pair's level in the whole circuit, 3.14 V at tt)
 found no operating point at tt: gmin and source stepping failed, and
-ngspice's default transient method stopped with 'timestep too small'. At
-ss_hot (2.90 V) it had converged. Fix: the deck starts from ngspice's
+ngspice's default transient method stopped with 'timestep too small'. A
+scratch run at ss_hot from a 2.90 V level had converged. Fix: the deck starts from ngspice's
 transient method with the sources ramped over 50 ns in 200 ns of 1 ns
 steps, as the whole-circuit decks do; it then converged at tt in 44 s.
