@@ -81,7 +81,8 @@ section 2.
        estimate at 1 pe depends on sub-mV offsets.
      - can block
      - The estimate uses the highest threshold passed by 5 mV or more.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench (peak_rms_ps, every corner); tests/test_model.py
+       (the choice of threshold and the estimate on a noiseless pulse)
    * - DR-9
      - About 59 whole-circuit runs of a 50-cycle wake would not fit CI.
      - degrades (CI)
