@@ -135,10 +135,11 @@ set wr_vecnames
 option numdgt=12
 * step ceiling 20 ps: longer steps that land on the hysteresis stage's snap
 * end in 'timestep too small', as in the chain's own trip deck
-* transient operating point, 50 ns source ramp in 200 ns of 1 ns steps: at tt
-* the chain's operating point fails by gmin and source stepping, and
-* ngspice's default transient method stops with timestep too small
-optran 1 1 1 1n 200n 50n
+* transient operating point, 50 ns source ramp in 200 ns of 100 ps steps: at
+* tt the chain's operating point fails by gmin and source stepping and
+* ngspice's default transient method stops with timestep too small; at
+* ff_cold 1 ns steps stop too
+optran 1 1 1 100p 200n 50n
 tran 2p {times["stop"]:.6e} 0 20p
 let g = v(xdisc.g2p) - v(xdisc.g2n)
 let h = v(xdisc.hp) - v(xdisc.hn)

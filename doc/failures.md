@@ -690,3 +690,5 @@ ngspice's default transient method stopped with 'timestep too small'. A
 scratch run at ss_hot from a 2.90 V level had converged. Fix: the deck starts from ngspice's
 transient method with the sources ramped over 50 ns in 200 ns of 1 ns
 steps, as the whole-circuit decks do; it then converged at tt in 44 s.
+At ff_cold (3.48 V) that start stopped with 'timestep too small' too, and
+100 ps steps found the operating point.
