@@ -72,10 +72,12 @@ stands in `signoff/pending` with its reason.
 | vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
 | recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
+| peak_time_rms, ps | <= 250 | TT_PEAK | 12.7 | 9.5 | 9.1 | model | the model, characterised at each corner in `signoff sim` runs (3) |
+| model_agreement, ps | <= 150 | TT_TOT | 26.9 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
 | core_bw_5way (core alone), MHz | >= 300 | | 753 (1) | | | dfo_core.toml | `signoff run signoff/dfo_core.toml` with the replica keepers; extracted core alone (Magic) |
 
 "CI runs" are the clean-clone runs of commits ee25537 and de0c9a4 (same
-figures). No figure comes from the model, which is not built yet. (1) The
+figures). (1) The
 worst corner (1029 MHz at tt, 901 at ss_cold, 1298 at ff_cold), from one
 `signoff run signoff/dfo_core.toml` of the core with the replica keepers
 (DRC clean, LVS match, Magic's extraction; 774 MHz at ss_hot before them,
@@ -84,7 +86,9 @@ in the CI run of de0c9a4); its planted layout fault is caught. (2) One
 circuit with the replica collectors' 10 uA keepers, and for iin the start
 of each run where its operating point converged; the other rows come from
 the CI runs of the circuit before them, and `doc/attempts/vce_stress.md`
-gives trip, disp and bw with the keepers.
+gives trip, disp and bw with the keepers. (3) One `signoff sim
+signoff/dfo.toml model` run at each corner (section 2.1); these rows have
+not yet been through a CI run.
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. bw runs its
@@ -104,8 +108,7 @@ figure at every corner, and on a copy with the fault it gave 113 to
 The hbm stretch row has no figure at ss_cold and ff_cold ('timestep too
 small' at the pad's first clamp follower, 100 ns into the zap).
 The block benches at eight crossed corners are in `doc/crossed_corners.md`;
-no block failed there. The model's rows and the logic's OpenROAD flow rows
-have no figure yet.
+no block failed there. The logic's OpenROAD flow rows have no figure yet.
 
 CI's time and each bench's run time in the clean-clone run (`CI=true bash
 .ci/run`, empty HOME) of commit de0c9a4, whose benches and circuits are
