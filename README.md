@@ -72,8 +72,8 @@ stands in `signoff/pending` with its reason.
 | vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | `signoff sim` runs with the replica keepers (2); extracted core, other blocks schematic |
 | hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI runs; extracted core, other blocks schematic |
 | recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI runs; extracted core, other blocks schematic |
-| peak_time_rms, ps | <= 250 | TT_PEAK | 12.7 | 9.5 | 9.1 | model | the model, characterised at each corner in `signoff sim` runs (3) |
-| model_agreement, ps | <= 150 | TT_TOT | 26.9 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
+| peak_time_rms, ps | <= 250 | 10.5 | 12.7 | 9.5 | 9.1 | model | the model, characterised at each corner in `signoff sim` runs (3) |
+| model_agreement, ps | <= 150 | 9.4 | 26.9 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
 | core_bw_5way (core alone), MHz | >= 300 | | 753 (1) | | | dfo_core.toml | `signoff run signoff/dfo_core.toml` with the replica keepers; extracted core alone (Magic) |
 
 "CI runs" are the clean-clone runs of commits ee25537 and de0c9a4 (same
@@ -174,7 +174,36 @@ schematic).
 
 The figures of the model bench at each corner are listed below.
 
-MODEL_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| peak_rms_ps, worst of five channels (limit 250) | 10.5 | 12.7 | 9.5 | 9.1 |
+| tot_error_ps, worst of channels 0 and 4 (limit 150) | 9.4 | 26.9 | 17.0 | 22.8 |
+| width over 1 pe of 3 pe, channel 0, transistors / model, ns | 8.627 / 8.618 | 8.602 / 8.575 | 8.577 / 8.560 | 8.642 / 8.636 |
+| width over 1 pe of 3 pe, channel 4, transistors / model, ns | 8.627 / 8.627 | 8.633 / 8.620 | 8.573 / 8.569 | 8.639 / 8.616 |
+| noise_uv, channel 0, 1 kHz to 1 GHz at the source | 119 | 140 | 106 | 103 |
+| offset_mv, channel 0, at the source | -0.033 | 0.001 | 0.013 | 0.023 |
+| hyst_mv, from the chain's trip levels, at the source | 0.075 | 0.096 | 0.071 | 0.061 |
+| delay_rise_ps / delay_fall_ps, trip to out at vddl/2 | 410 / 367 | 533 / 433 | 585 / 475 | 352 / 330 |
+| run time, minutes | 4.4 | about 4.5 | about 4.5 | 4.0 |
+
+The tt and ff_cold runs are of the present bench; the ss_hot and ss_cold
+runs are of the bench before its chain deck took 100 ps steps in its
+transient operating point (commit 0bad2d0), which changes only how that
+deck reaches its operating point. The model's hysteresis counts only the
+hysteresis stage; the trip bench's figure (0.28 mV at tt) also holds the
+output delay on its ramp. `make model-records` writes the long records
+(delay against overdrive, peak-time RMS against amplitude, the charge
+estimator from 0.5 to 60 pe); `doc/model_records_tt.md` is its output at
+tt (from the parameters of the tt run above, 1 minute). Two things stand
+out there. The model's delay from 100 mV to 5 mV of overdrive grows by
+635 ps at tt, against 550 ps for the transistors in the disp bench: the
+linear pre-amplifier does not clip, so it overstates the delay of small
+overdrives. And the charge estimator, with equations 6 and 7 as printed
+and one c_Q, reads 0.64 to 1.56 times the true charge of this noiseless
+pulse shape across 0.5 to 60 pe; the paper's 15 to 20 % is for measured
+pulses with c_Q fitted to them. A patched copy with the planted fault `disc_wire_load` (the input
+pair's output wire loads entered as 1 pF) gave tot_error_ps = 215 at tt
+in one run of the bench.
 
 ## 3. Ports
 

@@ -1,0 +1,58 @@
+# Model records at tt
+
+Written by `python3 -m model.records` from the model bench's parameters of build/signoff/dfo.sim.model/spec/model/tt/params.json
+(route and pre-amplifier poles, trip levels, delays and noise of each channel,
+characterised by the bench at that corner). Channel k carries threshold k
+(1/3, 2/3, 1, 3 and 8 pe). Seeded; each run gives the same tables.
+
+## Delay against overdrive
+
+Channel 0, steps of the source EMF from 100 mV beyond a 1.6 V threshold to Vod
+across it, to out at vddl/2.
+
+| Vod, mV | rise delay, ps | fall delay, ps |
+|---|---|---|
+| 1 | 1900.1 | 1841.3 |
+| 2 | 1732.3 | 1681.4 |
+| 5 | 1515.3 | 1469.2 |
+| 10 | 1354.0 | 1309.4 |
+| 20 | 1197.3 | 1153.4 |
+| 50 | 1005.5 | 962.2 |
+| 100 | 880.5 | 837.4 |
+
+## Peak time against amplitude
+
+Front end's share of the peak-time RMS (equation 3 on the highest threshold passed
+by 5 mV), 500 noisy pulses an amplitude.
+
+| amplitude, pe | threshold | RMS, ps | missed |
+|---|---|---|---|
+| 0.5 | 1/3 pe | 18.4 | 0 |
+| 1 | 2/3 pe | 10.3 | 0 |
+| 2 | 1 pe | 4.8 | 0 |
+| 3 | 1 pe | 3.2 | 0 |
+| 5 | 3 pe | 2.0 | 0 |
+| 11 | 8 pe | 1.1 | 0 |
+| 20 | 8 pe | 0.5 | 0 |
+| 40 | 8 pe | 0.3 | 0 |
+| 60 | 8 pe | 0.2 | 0 |
+
+## Charge estimator
+
+Q = c_Q (Q+ + Q-), calibrated on the model's noiseless pulses from 0.5 to 60 pe:
+c_Q = 0.4678 while the top threshold's width is under 10 ns, else -1.2806 + 0.1947/ns x dt_top.
+200 noisy pulses an amplitude; estimate over the true charge.
+
+| amplitude, pe | mean | RMS | no estimate |
+|---|---|---|---|
+| 0.5 | 0.643 | 0.006 | 0 |
+| 1 | 0.979 | 0.013 | 0 |
+| 2 | 1.433 | 0.002 | 0 |
+| 3 | 1.161 | 0.001 | 0 |
+| 5 | 1.559 | 0.001 | 0 |
+| 8 | 1.232 | 0.001 | 0 |
+| 11 | 1.340 | 0.000 | 0 |
+| 20 | 0.976 | 0.000 | 0 |
+| 30 | 0.739 | 0.000 | 0 |
+| 40 | 1.003 | 0.000 | 0 |
+| 60 | 0.991 | 0.000 | 0 |
