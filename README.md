@@ -189,9 +189,10 @@ The figures of the model bench at each corner are listed below.
 The tt and ff_cold runs are of the present bench; the ss_hot and ss_cold
 runs are of the bench before its chain deck took 100 ps steps in its
 transient operating point (commit 0bad2d0), which changes only how that
-deck reaches its operating point. The model's hysteresis counts only the
-hysteresis stage; the trip bench's figure (0.28 mV at tt) also holds the
-output delay on its ramp. `make model-records` writes the long records
+deck reaches its operating point. The model's hysteresis comes from the
+chain alone; the trip bench's figure (0.28 mV at tt) also holds about
+0.14 mV from the output delay on its ramp, and any hysteresis at the input
+pair, which the chain deck cannot see. `make model-records` writes the long records
 (delay against overdrive, peak-time RMS against amplitude, the charge
 estimator from 0.5 to 60 pe); `doc/model_records_tt.md` is its output at
 tt (from the parameters of the tt run above, 1 minute). Two things stand
