@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl flow unit test waves crossed curves offset
+.PHONY: all cosim soa layout ctrl flow unit test waves crossed curves offset model-records
 
 all: cosim soa layout
 
@@ -122,3 +122,13 @@ curves: all $(BUILD)/curves/bw.sp $(BUILD)/curves/noise.sp
 offset:
 	$(PYTHON) doc/plots/plot_offset.py $(TRIP) doc/offset_histogram.png \
 	  --title "trip at tt, 30 mismatch samples, extracted core"
+
+# Long records of the model (delay against overdrive, peak-time RMS against
+# amplitude, charge estimator from 0.5 to 60 pe) from the model bench's own
+# characterisation at CORNER
+CORNER       ?= tt
+MODEL_PARAMS := $(BUILD)/signoff/dfo.sim.model/spec/model/$(CORNER)/params.json
+
+model-records: all
+	signoff sim signoff/dfo.toml model --corner $(CORNER)
+	$(PYTHON) -m model.records $(MODEL_PARAMS) doc/model_records_$(CORNER).md

@@ -76,6 +76,8 @@ reason.
 | recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI run of a4eaeb0; extracted core, other blocks schematic |
 | hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm | CI run of a4eaeb0; extracted core, other blocks schematic |
 | offset_sigma, mV | <= 2.5 | 1.73 over 25 of 30 samples | | | | trip | CI run of a4eaeb0; extracted core, other blocks schematic |
+| peak_time_rms, ps | <= 250 | 10.5 | 12.7 | 9.5 | 9.1 | model | the model, characterised at each corner in `signoff sim` runs (3) |
+| model_agreement, ps | <= 150 | 9.4 | 26.9 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. The other
@@ -93,8 +95,8 @@ tried (`doc/attempts/offset_sigma.md`). The planted replica_polarity fault
 is caught at every corner. The hbm stretch row runs at every corner and is
 missed by a factor of 5 to 7 (`doc/failures.md`). The block benches at
 eight crossed corners are in `doc/crossed_corners.md`; no block failed
-there. The model's rows and the logic's OpenROAD flow rows have no figure
-yet.
+there. (3) One `signoff sim signoff/dfo.toml model` run at each corner;
+these rows have not yet been through a CI run.
 
 That run failed sign-off at one point: bw's one-to-one run at ff_cold found
 no operating point, and the deck printed the five-way route 0's figure as
@@ -130,6 +132,73 @@ an 11 pe pulse with the five thresholds, and the five outputs: four toggle,
 and out4, whose threshold lies 2 mV beyond the peak, stays low.
 `doc/dfo_core_layout.png` (from `layout/plot_layout.py`) shows the drawn core.
 
+### 2.1 Model
+
+`model/` is a behavioural model of each route and discriminator, for the
+records that are too long for transistors. A channel is the route from the
+source EMF to in_k (real poles fitted to its .ac response), a linear
+pre-amplifier from in_k to the second gain stage's output (gain and poles
+fitted to the .ac response of the input pair and both gain stages), an
+offset (from the operating point at the trip), two trip levels on the
+pre-amplifier's output, a fixed delay to each output edge, and Gaussian
+noise shaped by the .noise spectrum of the pre-amplifier's output. Edges
+come from the crossings of the pre-amplifier's output, so delay against
+overdrive follows for ramps as well as steps. The peak time comes from the
+time over the highest threshold that the noiseless pulse passes by 5 mV
+(*Multi-time-over-threshold technique for photomultiplier signal
+processing: description and characterization of the SCOTT ASIC*, section
+4.3, equation 3), and the charge from the Q+ and Q- sums (equations 5 to
+7).
+
+The command bench `model` characterises the model at its corner in its
+own decks, written in its run folder: dfo_analog in the five-way range
+with every threshold at 1 pe and the source 0.5 mV beyond it (operating
+point, .ac of every route and pre-amplifier, .noise of routes 0 and 4),
+and one discriminator chain with the bias generator, driven at the input
+pair's outputs (a slow triangle for the trip levels, steps of the pair's
+full swing for the delays). In the same run it simulates dfo_analog on a
+3 pe pulse with the 1 pe threshold on channels 0 and 4, and prints the
+largest difference between the model's and the transistors' width over
+that threshold (`tot_error_ps`). It then runs 1000 seeded 1 pe pulses
+through each channel and prints the largest RMS of the peak-time estimate
+(`peak_rms_ps`). The figures below come from one `signoff sim
+signoff/dfo.toml model` run at each corner (extracted core, other blocks
+schematic).
+
+The figures of the model bench at each corner are listed below.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| peak_rms_ps, worst of five channels (limit 250) | 10.5 | 12.7 | 9.5 | 9.1 |
+| tot_error_ps, worst of channels 0 and 4 (limit 150) | 9.4 | 26.9 | 17.0 | 22.8 |
+| width over 1 pe of 3 pe, channel 0, transistors / model, ns | 8.627 / 8.618 | 8.602 / 8.575 | 8.577 / 8.560 | 8.642 / 8.636 |
+| width over 1 pe of 3 pe, channel 4, transistors / model, ns | 8.627 / 8.627 | 8.633 / 8.620 | 8.573 / 8.569 | 8.639 / 8.616 |
+| noise_uv, channel 0, 1 kHz to 1 GHz at the source | 119 | 140 | 106 | 103 |
+| offset_mv, channel 0, at the source | -0.033 | 0.001 | 0.013 | 0.023 |
+| hyst_mv, from the chain's trip levels, at the source | 0.075 | 0.096 | 0.071 | 0.061 |
+| delay_rise_ps / delay_fall_ps, trip to out at vddl/2 | 410 / 367 | 533 / 433 | 585 / 475 | 352 / 330 |
+| run time, minutes | 4.4 | about 4.5 | about 4.5 | 4.0 |
+
+The tt and ff_cold runs are of the present bench; the ss_hot and ss_cold
+runs are of the bench before its chain deck took 100 ps steps in its
+transient operating point (commit 0bad2d0), which changes only how that
+deck reaches its operating point. The model's hysteresis comes from the
+chain alone; the trip bench's figure (0.28 mV at tt) also holds about
+0.14 mV from the output delay on its ramp, and any hysteresis at the input
+pair, which the chain deck cannot see. `make model-records` writes the long records
+(delay against overdrive, peak-time RMS against amplitude, the charge
+estimator from 0.5 to 60 pe); `doc/model_records_tt.md` is its output at
+tt (from the parameters of the tt run above, 1 minute). Two things stand
+out there. The model's delay from 100 mV to 5 mV of overdrive grows by
+635 ps at tt, against 550 ps for the transistors in the disp bench: the
+linear pre-amplifier does not clip, so it overstates the delay of small
+overdrives. And the charge estimator, with equations 6 and 7 as printed
+and one c_Q, reads 0.64 to 1.56 times the true charge of this noiseless
+pulse shape across 0.5 to 60 pe; the paper's 15 to 20 % is for measured
+pulses with c_Q fitted to them. A patched copy with the planted fault `disc_wire_load` (the input
+pair's output wire loads entered as 1 pF) gave tot_error_ps = 215 at tt
+in one run of the bench.
+
 ## 3. Ports
 
 The IP's ports, on `dfo_top`, are listed below.
@@ -156,7 +225,9 @@ Two commands do everything, from a clone on a machine with the tools below.
 `make test` is what CI runs (`.ci/run`). Outside CI, `make crossed` runs each
 block's shortest bench at the crossed corners of `corners/crossed.toml`
 (results in `doc/crossed_corners.md`), `make doc/dfo_core_layout.png`
-redraws the picture of the core, and `make curves` (with
+redraws the picture of the core, `make model-records CORNER=tt` runs the
+model bench at that corner and then the model's long records
+(`doc/model_records_tt.md`), and `make curves` (with
 `CURVE_CORNERS=tt,ss_hot,...`) and `make offset TRIP=folder` redraw the
 datasheet's curves (`doc/datasheet.md`, section 5). The project needs:
 
@@ -181,7 +252,8 @@ datasheet's curves (`doc/datasheet.md`, section 5). The project needs:
 | `benches/blocks/` | block-level decks used while designing |
 | `corners/` | the crossed corners, outside CI |
 | `signoff/` | `dfo.toml`, `dfo_core.toml` (the drawn core), the locked limits `dfo.limits.toml`, and the open items in `pending` |
-| `tests/` | tests of the measures and scripts, the sequencer's bench, cases and planted faults |
+| `model/` | the Python model of routes and discriminators, its estimators and its command bench |
+| `tests/` | tests of the measures, scripts and model, the sequencer's bench, cases and planted faults |
 | `doc/` | the datasheet (`datasheet.md`), the design review, design failures, attempts at unmet rows, crossed corners and plots |
 | `doc/plots/` | the scripts and decks that draw the datasheet's curves (`make curves`, `make offset`) |
 
