@@ -55,7 +55,7 @@ doc/dfo_ctrl_layout.png: $(BUILD)/flow/results/ihp-sg13g2/dfo_ctrl/base/6_final.
 
 # ---------------------------------------------------------------- benches
 
-# Stress measures for every npn13G2 and hv MOS of dfo_top (stress, main5)
+# Stress measures for every npn13G2 and hv MOS of dfo_top (main5)
 soa: $(BUILD)/soa_top.inc
 
 $(BUILD)/soa_top.inc: benches/soa.py benches/top_fixture.inc $(wildcard ip/*.sp) | $(BUILD)

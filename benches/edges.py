@@ -37,11 +37,15 @@ def read(path):
     return [[row[0]] + row[1::2] for row in rows]
 
 
-def after(rows, start):
-    """The rows from start on; the baseline and vddl are read at the first of them."""
-    kept = [row for row in rows if row[0] >= start]
+def after(rows, start, stop=math.inf):
+    """The rows from start to stop; the baseline and vddl are read at the first of them."""
+    if stop <= start:
+        raise SystemExit(f"edges: stop {stop * 1e9:g} ns is not after start {start * 1e9:g} ns")
+    kept = [row for row in rows if start <= row[0] <= stop]
     if not kept:
-        raise SystemExit(f"edges: no row at or after {start * 1e9:g} ns")
+        raise SystemExit(f"edges: no row from {start * 1e9:g} to {stop * 1e9:g} ns")
+    if rows[-1][0] < stop < math.inf:
+        raise SystemExit(f"edges: the run ends at {rows[-1][0] * 1e9:g} ns, before stop {stop * 1e9:g} ns")
     return kept
 
 
@@ -134,11 +138,12 @@ def main(argv=None):
     parser.add_argument("--channels", default="0,1,2,3,4", help="channels whose range is on")
     parser.add_argument("--name", default="edge_errors")
     parser.add_argument("--start", type=float, default=0.0, help="seconds: rows before it (the power-up) are left out")
+    parser.add_argument("--stop", type=float, default=math.inf, help="seconds: rows after it are left out")
     args = parser.parse_args(argv)
     if not os.path.exists(args.file):
         raise SystemExit(f"edges: {args.file} is missing")
     active = {int(word) for word in args.channels.split(",")}
-    errors, report = count(after(read(args.file), args.start), active)
+    errors, report = count(after(read(args.file), args.start, args.stop), active)
     for line in report:
         print(f"* {line}")
     print(f"{args.name} = {errors}")

@@ -80,6 +80,23 @@ def test_start_after_the_last_row_fails(tmp_path):
         edges.after(rows, 1e-6)
 
 
+def test_stop_leaves_out_what_follows(tmp_path):
+    # a stray pulse on out0 at 170 ns counts only while the rows reach it
+    outputs = [[(101e-9, 121e-9), (170e-9, 175e-9)]] + GOOD[1:]
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
+    assert edges.count(edges.after(rows, 30e-9), set(range(5)))[0] == 2
+    assert edges.count(edges.after(rows, 30e-9, 165e-9), set(range(5)))[0] == 0
+    assert edges.count(edges.after(rows, 30e-9, 172e-9), set(range(5)))[0] == 1
+
+
+def test_stop_before_start_or_past_the_run_fails(tmp_path):
+    rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, GOOD)))
+    with pytest.raises(SystemExit):
+        edges.after(rows, 50e-9, 40e-9)
+    with pytest.raises(SystemExit):
+        edges.after(rows, 30e-9, 300e-9)
+
+
 def test_toggle_beyond_reach_is_two_errors(tmp_path):
     outputs = GOOD[:3] + [[(101e-9, 121e-9)], []]
     rows = edges.read(write(tmp_path, pulse_rows(0.060, THRESHOLDS, outputs)))
