@@ -37,7 +37,8 @@ vt4    t4    0 pwl(0 0 {tramp} {1.8-0.32})
 * after power-down stopped the run at tt (pad's first clamp follower)
 * rshunt (0.36 nA at most) and gmin: every in_k floats in reset, and the
 * operating point fails without them
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
+* klu: factor and solve 26 s against Sparse's 37 s of 216 s at tt
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10 klu
 * the step grows to 1 ns between events; truncation error (trtol=1) sets it at edges
 .tran 1n {tstop} 0 1n
 

@@ -26,6 +26,7 @@ xa     pad t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1 vin
 
 * trtol is left at its default: with trtol=1, mismatch sample 6 stopped at
 * a trip ('timestep too small')
+* Sparse 1.3 is kept: with KLU the run at ss_hot stopped at the first trip
 .options method=gear reltol=1e-4 gmin=1e-10
 .save emf thr vddl o0 o1 o2 o3 o4
 
