@@ -46,24 +46,25 @@ section 2.
      - bw (bw_5way_mhz, bw_1to1_mhz); disp
    * - DR-3
      - A 100 pe pulse pulls every in_k to about -0.85 V: reverse Vbe 1.9 V
-       and TG |Vgs| 4.45 V.
+       and 4.45 V of TG gate-source voltage.
      - damages devices
      - Secondary clamp after the rppd holds the fan-out node at 0.3 V or
        more.
-     - stress (vbe_rev_max_v, hv_vgs_max_v, every corner)
+     - main5's stress events (vbe_rev_max_v, hv_vgs_max_v, every corner)
    * - DR-4
      - An open route's in_k leaks to 0 V while thr_k stays high: 1.1 to
        1.5 V of reverse Vbe for as long as the range is held.
      - damages devices
      - A parking switch per channel ties in_k to thr_k while iso_k is high.
-     - stress (one-to-one and power-down phases); main1
+     - main5's stress events (one-to-one and power-down phases); main1
    * - DR-5
      - Closing four routes dumps charge into the fan-out node (110 mV dip);
        biased pairs on floating inputs drift.
      - degrades
      - Every range change blanks all outputs; a route closes before its
        pair is biased.
-     - ctrl bench sequence checks; stress (range change under pulses)
+     - ctrl bench sequence checks; main5's stress events (range change under
+       pulses)
    * - DR-6
      - The RC rail clamp lags a 1 us supply ramp and conducts hundreds of
        mA.
@@ -100,9 +101,10 @@ section 2.
        vce_max row came only from main5's 11 pe pulse.
      - damages devices
      - Every collector follows its own base (PMOS follower and NMOS
-       cascode), so Vce stays near Vbe whatever the input does; stress
-       prints vce_max_v and a project row holds it to 1.5 V.
-     - stress (vce_max_v, every corner); main5 (vce_max_v)
+       cascode), so Vce stays near Vbe whatever the input does; main5,
+       whose run holds the stress events, prints vce_max_v.
+     - main5 (vce_max_v over the function pulses and the stress events,
+       every corner)
    * - R2-2
      - Hysteresis was measured on route 0 alone, whose source resistance is
        the lowest; routes 1-4 add a second gate.
@@ -160,7 +162,7 @@ section 2.
        tail no longer leaves its collector floating high.  The clamp
        cascode's gate is still a tap from vdda (its followers peak at
        1.00 V of Vce).
-     - stress (vce_max_v, every corner)
+     - main5 (vce_max_v, every corner)
    * - DR-17
      - A level shifter's latch node fell to -0.48 V when its input fell:
        3.78 V (tt) and 4.11 V (ff_cold) of PMOS Vgs.
@@ -171,7 +173,7 @@ section 2.
        is still kicked 0.25 V above vdda, the T-switch middle nodes dip
        0.23 V below vss when their gates close, and the bias channels'
        switch sees 3.81 V; listed in signoff/pending.
-     - stress (hv_vgs_max_v, every corner)
+     - main5's stress events (hv_vgs_max_v, every corner)
    * - DR-18
      - One whole-circuit transient took 13 minutes; CI took 55 to 68
        minutes.
@@ -244,7 +246,7 @@ extracted core unless a line says otherwise:
   replica collector: Vce 1.091 V at tt, 1.057 at ss_hot, 1.061 at ss_cold
   and 1.238 at ff_cold (1.522 at ff_cold before); attempts in
   ``doc/attempts/vce_stress.md``.
-- DR-17: stress in the CI run of a4eaeb0: hv |Vgs| 3.653 V at tt, 3.310 at
+- DR-17: stress in the CI run of a4eaeb0: hv gate voltage 3.653 V at tt, 3.310 at
   ss_hot, 3.320 at ss_cold and 3.976 at ff_cold; open.  Attempts in
   ``doc/attempts/hv_vgs.md``.
 - DR-18: whole-circuit decks start unpowered, step up to 1 ns between
