@@ -222,10 +222,11 @@ that the sequencer waits.
 
 ### 4.5 Device stress
 
-The stress bench runs the whole IP (`dfo_top`, logic included) in the five-way
-range through a power-up, 10, 30 and 100 pe pulses, a range change to one-to-one
-with a 30 pe pulse, a 100 pe pulse on the parked routes and a 100 pe pulse after
-power-down. Its worst device voltages are listed below against the kit's ratings.
+The main5 bench runs the whole IP (`dfo_top`, logic included) in the five-way
+range through a power-up and its function pulses, then 10, 30 and 100 pe
+pulses, a range change to one-to-one with a 30 pe pulse, a 100 pe pulse on the
+parked routes and a 100 pe pulse after power-down. Its worst device voltages
+over the whole run are listed below against the kit's ratings.
 
 | parameter | condition | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
