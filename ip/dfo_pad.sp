@@ -1,21 +1,19 @@
 * ============================================================================
-* dfo_pad.sp             PMT input pad with dual and secondary clamps
+* dfo_pad.sp             PMT input pad, ESD diodes and secondary clamp
 * ============================================================================
 
 .subckt dfo_pad pad fan vdda vss
 
 * --------------------------------------------------------------------------
-* Pad and primary clamps (gate-off, drain diodes clamp)
+* Pad and primary clamps: the kit's ESD diodes
 * --------------------------------------------------------------------------
-* The up clamp is two PMOS in series, because one device with its gate at
-* vdda would see up to 4.2 V gate to drain at 100 pe.  With the lower gate
-* at vcp no oxide sees more than 2.69 V (bias_padpulse, four corners), and
-* each device is 400 um wide to pass a positive HBM zap.
+* Two of each 4 kV diode: the pad keeps its capacitance (317 against 298 fF
+* with the gate-off hv MOS clamps, at 1.8 V) and drops about 2 V at the
+* 0.62 A of a 1 kV zap, where the MOS drain junctions dropped 15 to 20 V.
 xbp   pad   bondpad  size=80u  shape=0  padtype=0                                                           $ pad, no capacitance
 xcp   pad   vss   cparasitic  c=100f                                                                        $ 80 um pad metal
-xmn   pad   vss   vss   vss   sg13_hv_nmos  w=100u  l=0.6u  ng=10  as=22p  ad=19p  ps=124.4u  pd=103.8u     $ diode to vss
-xmp   stack vdda  vdda  vdda  sg13_hv_pmos  w=400u  l=0.6u  ng=40  as=79p  ad=76p  ps=435.8u  pd=415.2u     $ off device, gate at vdda; 4 x single width
-xmq   pad   vcp   stack vdda  sg13_hv_pmos  w=400u  l=0.6u  ng=40  as=79p  ad=76p  ps=435.8u  pd=415.2u     $ drain diode into the vdda well; gate at vcp
+xdp   vdda  pad   vss   diodevdd_4kv  m=2                                                                   $ pad to vdda, 2 x 70 um2
+xdn   vdda  pad   vss   diodevss_4kv  m=2                                                                   $ vss to pad, 2 x 70 um2
 
 * --------------------------------------------------------------------------
 * Series resistor
@@ -71,8 +69,6 @@ xd2   vd    vd    vr    vss   npn13G2  Nx=1 selft=0                             
 xrr   vr    vss   vss   rppd   w=1u    l=19u                                                                $ 5 k, adds 0.1 V
 xcb   vb    vss   cap_cmim  w=56u  l=56u                                                                    $ base charge, 4.7 pF
 xcg   vcg   vss   cap_cmim  w=40u  l=40u                                                                    $ holds the cascode gate
-xcs   vcp   vss   cap_cmim  w=26u  l=26u                                                                    $ 1 pF, holds vcp against the pad's swing
-xrk   stack vcp   vss   rhigh  w=0.5u  l=30.9u                                                              $ 100 k keeper, stack at vcp
 
 * --------------------------------------------------------------------------
 * Start-up of vb
