@@ -16,9 +16,20 @@ xdp   vdda  pad   vss   diodevdd_4kv  m=2                                       
 xdn   vdda  pad   vss   diodevss_4kv  m=2                                                                   $ vss to pad, 2 x 70 um2
 
 * --------------------------------------------------------------------------
-* Series resistor
+* Series resistor and second ESD stage
 * --------------------------------------------------------------------------
-xrs   pad   fan   vss   rppd  w=20u  l=3u                                                                   $ 42 ohm, 33 mA pulses
+* In a zap the primary diodes leave the pad 2 to 6 V beyond a rail; this
+* stage holds fan within the gates' 3.6 V and the bases' 1.0 V.  In a
+* powered zap vdda itself rises to 3.9 V (4.2 V at 3.6 V), so the diode to
+* vdda alone leaves fan above 3.6 V: xmk takes fan to vss once xmt sees fan
+* a threshold above vcg (about 3.1 V at 3.3 V; 2.2 V and more in use, while
+* fan stays under 2 V).  Unpowered, vcg is at vss and xmk clamps near 2 V.
+xrs   pad   fan   vss   rppd  w=20u  l=11.2u                                                                $ 150 ohm, 20 mA into this stage
+xsp   vdda  fan   vss   diodevdd_2kv                                                                        $ fan to vdda, 35 um2
+xsn   vdda  fan   vss   diodevss_2kv                                                                        $ vss to fan, 35 um2
+xmt   ng    vcg   fan   vdda  sg13_hv_pmos  w=60u   l=0.45u  ng=6   as=13p   ad=11p   ps=75u    pd=63u      $ trigger, on above vcg + |Vth|
+xrg   ng    vss   vss   rhigh  w=0.5u  l=18.5u                                                              $ 50 k, holds xmk off
+xmk   fan   ng    vss   vss   sg13_hv_nmos  w=100u  l=0.45u  ng=10  as=22p   ad=19p   ps=124.4u pd=103.8u   $ clamp to vss, 100 um
 
 * --------------------------------------------------------------------------
 * Secondary clamp: twelve followers, about 2.5 mA each at 100 pe
