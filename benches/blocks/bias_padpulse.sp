@@ -32,7 +32,19 @@ let mc_gs = abs(v(xpad.vcg) - v(xpad.nc))
 let mc_gd = abs(v(xpad.vcg) - v(vdda))
 let mc_ox = (mc_gs + mc_gd + abs(mc_gs - mc_gd))/2
 meas tran xmc_ox_max max mc_ox
-let hv_ox_max = xmc_ox_max
+let mt_gs = abs(v(xpad.vcg) - v(fan))
+let mt_gd = abs(v(xpad.vcg) - v(xpad.ng))
+let mt_ox = (mt_gs + mt_gd + abs(mt_gs - mt_gd))/2
+let mk_gd = abs(v(xpad.ng) - v(fan))
+let mk_ox = (abs(v(xpad.ng)) + mk_gd + abs(abs(v(xpad.ng)) - mk_gd))/2
+meas tran xmt_ox_max max mt_ox
+meas tran xmk_ox_max max mk_ox
+let hv_a = (xmc_ox_max + xmt_ox_max + abs(xmc_ox_max - xmt_ox_max))/2
+let hv_ox_max = (hv_a + xmk_ox_max + abs(hv_a - xmk_ox_max))/2
+* the second stage's clamp stays off in use
+meas tran ng_max max v(xpad.ng)
+meas tran vcg_min min v(xpad.vcg)
+meas tran fan_max max v(fan)
 echo "hv_ox_max = $&hv_ox_max"
 
 * npn13G2: twelve followers, each on its own ballast, and two bias diodes
