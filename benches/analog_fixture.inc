@@ -54,6 +54,7 @@ xana   pad thr0 thr1 thr2 thr3 thr4 out0 out1 out2 out3 out4
 * operating point.
 .nodeset v(xana.fan)={vin} v(xana.xpad.vb)=1.5
 + v(xana.xpad.vcg)={1.5+0.503*(vdd-1.5)} v(xana.xpad.vcp)={1.5+0.252*(vdd-1.5)}
++ v(xana.xpad.stack)={1.5+0.252*(vdd-1.5)}
 .nodeset v(xana.xpad.e0)={vin} v(xana.xpad.e1)={vin} v(xana.xpad.e2)={vin} v(xana.xpad.e3)={vin}
 + v(xana.xpad.e4)={vin} v(xana.xpad.e5)={vin} v(xana.xpad.e6)={vin} v(xana.xpad.e7)={vin}
 + v(xana.xpad.e8)={vin} v(xana.xpad.e9)={vin} v(xana.xpad.e10)={vin} v(xana.xpad.e11)={vin}

@@ -23,10 +23,5 @@ xn3   gc    i2    vss   vss   sg13_hv_nmos  w=40u   l=0.45u  ng=4  as=10.6p  ad=
 * --------------------------------------------------------------------------
 * Clamp
 * --------------------------------------------------------------------------
-* In an unpowered zap the chain has no supply for its first nanosecond, and
-* vdda charged the rest of the chip to 3.2 to 3.7 V before gc rose; xcc lifts
-* gc with vdda's edge.  In use xn3 holds gc at vss, and a 20 us supply ramp
-* couples 0.3 uA through it.
-xcc   vdda  gc    cap_cmim  w=36.5u  l=36.5u                                                                 $ 2.0 pF gate coupling
-xbig  vdda  gc    vss   vss   sg13_hv_nmos  w=4000u  l=0.45u  ng=200  as=772p  ad=760p  ps=4158u  pd=4076u   $ 0.62 A at 2.4 V
+xbig  vdda  gc    vss   vss   sg13_hv_nmos  w=2000u  l=0.45u  ng=100  as=386p  ad=380p  ps=2079u  pd=2038u   $ 1 A at Vgs 3.3 V
 .ends dfo_clamp

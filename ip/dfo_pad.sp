@@ -1,45 +1,34 @@
 * ============================================================================
-* dfo_pad.sp             PMT input pad, ESD diodes and secondary clamp
+* dfo_pad.sp             PMT input pad with dual and secondary clamps
 * ============================================================================
 
 .subckt dfo_pad pad fan vdda vss
 
 * --------------------------------------------------------------------------
-* Pad and primary clamps: the kit's ESD diodes
+* Pad and primary clamps (gate-off, drain diodes clamp)
 * --------------------------------------------------------------------------
-* Two of each 4 kV diode: 19 fF more at the pad than the gate-off hv MOS
-* clamps (275 against 257 fF at 1.8 V, tt, bias_padcap), and about 2 V at
-* the 0.62 A of a 1 kV zap, where the MOS drain junctions took 11 to 20 V.
+* The up clamp is two PMOS in series, because one device with its gate at
+* vdda would see up to 4.2 V gate to drain at 100 pe.  With the lower gate
+* at vcp no oxide sees more than 2.69 V (bias_padpulse, four corners), and
+* each device is 400 um wide to pass a positive HBM zap.
 xbp   pad   bondpad  size=80u  shape=0  padtype=0                                                           $ pad, no capacitance
 xcp   pad   vss   cparasitic  c=100f                                                                        $ 80 um pad metal
-xdp   vdda  pad   vss   diodevdd_4kv  m=2                                                                   $ pad to vdda, 2 x 70 um2
-xdn   vdda  pad   vss   diodevss_4kv  m=2                                                                   $ vss to pad, 2 x 70 um2
+xmn   pad   vss   vss   vss   sg13_hv_nmos  w=100u  l=0.6u  ng=10  as=22p  ad=19p  ps=124.4u  pd=103.8u     $ diode to vss
+xmp   stack vdda  vdda  vdda  sg13_hv_pmos  w=400u  l=0.6u  ng=40  as=79p  ad=76p  ps=435.8u  pd=415.2u     $ off device, gate at vdda; 4 x single width
+xmq   pad   vcp   stack vdda  sg13_hv_pmos  w=400u  l=0.6u  ng=40  as=79p  ad=76p  ps=435.8u  pd=415.2u     $ drain diode into the vdda well; gate at vcp
 
 * --------------------------------------------------------------------------
-* Series resistor and second ESD stage
+* Series resistor
 * --------------------------------------------------------------------------
-* In a zap the primary diodes leave the pad 2 to 6 V beyond a rail; this
-* stage holds fan within the gates' 3.6 V and the bases' 1.0 V.  In a
-* powered zap vdda itself rises to 3.9 V (4.2 V at 3.6 V), so the diode to
-* vdda alone leaves fan above 3.6 V: xmk takes fan to vss once xmt sees fan
-* a threshold above vcg (2.1 V at ss_hot, 2.4 V at tt), which fan never
-* nears in use (1.8 V at most, bias_padpulse).  Unpowered, vcg is at vss and
-* xmk holds fan near 2 V.
-xrs   pad   fan   vss   rppd  w=20u  l=11.2u                                                                $ 150 ohm: less current, slower edge at fan
-xsp   vdda  fan   vss   diodevdd_2kv                                                                        $ fan to vdda, 35 um2
-xsn   vdda  fan   vss   diodevss_2kv                                                                        $ vss to fan, 35 um2
-xmt   ng    vcg   fan   vdda  sg13_hv_pmos  w=60u   l=0.45u  ng=6   as=13p   ad=11p   ps=75u    pd=63u      $ trigger, on above vcg + |Vth|
-xrg   ng    vss   vss   rhigh  w=0.5u  l=18.5u                                                              $ 50 k, holds xmk off
-xmk   fan   ng    vss   vss   sg13_hv_nmos  w=100u  l=0.45u  ng=10  as=22p   ad=19p   ps=124.4u pd=103.8u   $ clamp to vss, 100 um
+xrs   pad   fan   vss   rppd  w=20u  l=3u                                                                   $ 42 ohm, 33 mA pulses
 
 * --------------------------------------------------------------------------
-* Secondary clamp: twelve followers for large pulses
+* Secondary clamp: twelve followers, about 2.5 mA each at 100 pe
 * --------------------------------------------------------------------------
 * The followers start to conduct near 25 pe.  At 100 pe they hold fan above
-* 0.5 V while the pad falls to -0.83 V (ss_hot, bias_padpulse), and the
-* cascode keeps their Vce under 1.3 V.  Each emitter has its own ballast,
-* which shares the current and keeps the twelve off devices from sharing
-* three nodes (ngspice lost convergence there).
+* 0.3 V while the cascode keeps their Vce under 1.3 V.  Each emitter has its
+* own ballast, which shares the current and keeps the twelve off devices from
+* sharing three nodes (ngspice lost convergence there).
 xq0   nc    vb    e0   vss   npn13G2  Nx=1 selft=0                                                          $ follower 1
 xre0  e0   fan   vss   rppd   w=4u    l=0.5u                                                                $ 40 ohm ballast
 xq1   nc    vb    e1   vss   npn13G2  Nx=1 selft=0                                                          $ follower 2
@@ -82,6 +71,8 @@ xd2   vd    vd    vr    vss   npn13G2  Nx=1 selft=0                             
 xrr   vr    vss   vss   rppd   w=1u    l=19u                                                                $ 5 k, adds 0.1 V
 xcb   vb    vss   cap_cmim  w=56u  l=56u                                                                    $ base charge, 4.7 pF
 xcg   vcg   vss   cap_cmim  w=40u  l=40u                                                                    $ holds the cascode gate
+xcs   vcp   vss   cap_cmim  w=26u  l=26u                                                                    $ 1 pF, holds vcp against the pad's swing
+xrk   stack vcp   vss   rhigh  w=0.5u  l=30.9u                                                              $ 100 k keeper, stack at vcp
 
 * --------------------------------------------------------------------------
 * Start-up of vb

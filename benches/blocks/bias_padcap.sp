@@ -32,7 +32,11 @@ let leak1 = -(i(vp1) + i(vf1))*1e9
 let leak2 = -(i(vp2) + i(vf2))*1e9
 echo "leak_1v8_na = $&leak1"
 echo "leak_1v3_na = $&leak2"
+let stack1 = v(xpad1.stack)
+let stack2 = v(xpad2.stack)
 let vcp = v(xpad1.vcp)
+echo "stack_1v8_v = $&stack1"
+echo "stack_1v3_v = $&stack2"
 echo "vcp_v = $&vcp"
 ac lin 1 100meg 100meg
 * C = Im(Y)/(2 pi f)

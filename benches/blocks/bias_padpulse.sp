@@ -28,24 +28,24 @@ meas tran fan_min_100pe min v(fan) from=220n to=300n
 meas tran pad_min_100pe min v(pad) from=220n to=300n
 
 * hv MOS oxide, max(|Vgs|, |Vgd|) as (a + b + |a - b|)/2
+let mn_ox = abs(v(pad))
+let mp_ox = abs(v(vdda) - v(xpad.stack))
+let mq_gs = abs(v(xpad.vcp) - v(xpad.stack))
+let mq_gd = abs(v(xpad.vcp) - v(pad))
+let mq_ox = (mq_gs + mq_gd + abs(mq_gs - mq_gd))/2
 let mc_gs = abs(v(xpad.vcg) - v(xpad.nc))
 let mc_gd = abs(v(xpad.vcg) - v(vdda))
 let mc_ox = (mc_gs + mc_gd + abs(mc_gs - mc_gd))/2
+meas tran xmn_ox_max max mn_ox
+meas tran xmp_ox_max max mp_ox
+meas tran xmq_ox_max max mq_ox
 meas tran xmc_ox_max max mc_ox
-let mt_gs = abs(v(xpad.vcg) - v(fan))
-let mt_gd = abs(v(xpad.vcg) - v(xpad.ng))
-let mt_ox = (mt_gs + mt_gd + abs(mt_gs - mt_gd))/2
-let mk_gd = abs(v(xpad.ng) - v(fan))
-let mk_ox = (abs(v(xpad.ng)) + mk_gd + abs(abs(v(xpad.ng)) - mk_gd))/2
-meas tran xmt_ox_max max mt_ox
-meas tran xmk_ox_max max mk_ox
-let hv_a = (xmc_ox_max + xmt_ox_max + abs(xmc_ox_max - xmt_ox_max))/2
-let hv_ox_max = (hv_a + xmk_ox_max + abs(hv_a - xmk_ox_max))/2
-* the second stage's clamp stays off in use
-meas tran ng_max max v(xpad.ng)
-meas tran vcg_min min v(xpad.vcg)
-meas tran fan_max max v(fan)
+let hv_a = (xmn_ox_max + xmp_ox_max + abs(xmn_ox_max - xmp_ox_max))/2
+let hv_b = (xmq_ox_max + xmc_ox_max + abs(xmq_ox_max - xmc_ox_max))/2
+let hv_ox_max = (hv_a + hv_b + abs(hv_a - hv_b))/2
 echo "hv_ox_max = $&hv_ox_max"
+let mq_gb = v(vdda) - v(xpad.vcp)
+meas tran xmq_gate_bulk_max max mq_gb
 
 * npn13G2: twelve followers, each on its own ballast, and two bias diodes
 * Only the followers can see reverse Vbe, because the diodes have base on collector.
@@ -75,5 +75,6 @@ meas tran vb_min min v(xpad.vb) from=220n to=300n
 meas tran nc_min min v(xpad.nc) from=220n to=300n
 meas tran vcp_min min v(xpad.vcp)
 meas tran vcp_max max v(xpad.vcp)
+meas tran stack_min min v(xpad.stack)
 .endc
 .end

@@ -93,7 +93,9 @@ at a VBIC device of a gain stage, the hysteresis stage or the pad's first
 clamp follower); which samples stop changes with every integration option
 tried (`doc/attempts/offset_sigma.md`). The planted replica_polarity fault
 is caught at every corner. The hbm stretch row runs at every corner and is
-missed by a factor of 5 to 7 (`doc/failures.md`). The block benches at
+missed by a factor of 5 to 7 (`doc/failures.md`); three attempts at it, the
+best 1.117 at ff_cold and not kept because bw then found no operating point
+at ss_hot, are in `doc/attempts/hbm.md`. The block benches at
 eight crossed corners are in `doc/crossed_corners.md`; no block failed
 there. (3) One `signoff sim signoff/dfo.toml model` run at each corner;
 these rows have not yet been through a CI run.

@@ -104,22 +104,32 @@ current, and the fan node fell to 0.23 V (bias_padpulse, ss_hot). Fix: twelve
 followers, 4.7 pF, 5 kohm of rppd under the two-Vbe stack (+0.1 V) and a
 2000 um cascode. The fan node now falls no lower than 0.40 V at ss_hot.
 
-### HBM stress above the ratings (open)
+### HBM stress far above the ratings (open)
 In the kit's PSP models, the drain junctions of the gate-off hv clamps
-behaved like tens of ohms per 100 um at ampere currents. A 1 kV zap drove
-the pad to +16 to +24 V and -11 to -13 V, and fan followed through the
-42 ohm: stress_ratio 5.4 to 7.0 (hbm, CI run of a4eaeb0). Three attempts
-(`doc/attempts/hbm.md`) brought it to 1.044 at tt, 0.964 at ss_hot, 0.994
-at ss_cold and 1.117 at ff_cold (hbm, `signoff sim` at each corner): the
-kit's 4 kV ESD diodes at the pad, 150 ohm and a second stage at fan
-(2 kV diodes, an NMOS to vss triggered above vcg), and a 4000 um rail clamp
-with 2 pF of gate coupling. Left: in the powered positive zap vdda rises to
-3.9 V (4.2 V at ff_cold) through the bench's 1 ohm supply, and fan
-overshoots to 3.8 to 4.0 V for about 0.2 ns before the trigger turns the
-NMOS on. With this pad bw found no operating point at ss_hot (next note).
+behave like tens of ohms per 100 um at ampere currents. A 1 kV zap drives
+the pad to +16 to +24 V and -11 to -13 V, and fan follows through the
+42 ohm. stress_ratio is 5.4 to 7.0 (hbm, `signoff sim` at each corner; stretch
+row): fan reaches +18 to +25 V against the routes' hv gates in the powered
+positive zap, and -5.4 V against the pairs' bases at ff_cold. Three
+attempts (`doc/attempts/hbm.md`) brought it to 1.044 at tt, 0.964 at
+ss_hot, 0.994 at ss_cold and 1.117 at ff_cold: the kit's 4 kV ESD diodes
+at the pad, 150 ohm and a second stage at fan (2 kV diodes, an NMOS to vss
+triggered above vcg), and a 4000 um rail clamp with 2 pF of gate coupling.
+That pad is not kept (next note). Left with it: in the powered positive zap
+vdda rises to 3.9 V (4.2 V at ff_cold) through the bench's 1 ohm supply,
+and fan overshoots to 3.8 to 4.0 V for about 0.2 ns before the trigger
+turns the NMOS on.
 
-### bw without an operating point at ss_hot with the ESD pad
-PENDING
+### bw without an operating point with the ESD pad (open)
+With the kit's ESD diodes in place of the pad's hv MOS clamps, bw at ss_hot
+found no operating point in the one-to-one range; with the second ESD stage
+and the larger rail clamp as well, in neither range (`signoff sim` runs of
+the attempts in `doc/attempts/hbm.md`). Gmin and source stepping failed,
+and the transient operating point stopped with 'timestep too small' at
+xq0, a follower of the secondary clamp, every node at NaN. Starting the
+new trigger node ng at 0 V let the one-to-one range through (1199 MHz) and
+not the five-way one. Cause not found; the pad and rail clamp stay as they
+were until bw and the other fixture benches find their points with it.
 
 ### hbm stopped at -40 C
 With the tester's relay drawn as a 0.1 ns step, hbm stopped at ss_cold and

@@ -118,6 +118,6 @@ come next. Best figure: 1.117 at ff_cold (attempt 3).
 Attempt 3 is not kept, because bw found no operating point at ss_hot with
 it (section 4), and neither did attempt 1 for the one-to-one range: the
 pad, the rail clamp and their benches are back as before these attempts.
-Attempt 3's pad and clamp, with their comments, the fixture's start
-levels and the block benches for them, are commit "Pad comments and block
-benches for the second ESD stage", the commit before that return.
+Attempt 3's pad and clamp, with their comments, and the fixture and block
+benches edited for their nodes, are commit f31d3a8, the commit before that
+return. The ng start level above is not in it.
