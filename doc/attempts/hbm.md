@@ -19,14 +19,15 @@ pad-to-vdda zap (vss floating); attempt 3 ran to its end at every corner.
 
 ## 1. Kit ESD diodes at the pad
 
-In the kit's PSP models the drain junctions of the gate-off hv MOS drop 15
-to 20 V at 0.62 A, and fan followed the pad through 42 ohm. The kit's
+In the kit's PSP models the drain junctions of the gate-off hv MOS let the
+pad reach +16 to +24 V and -11 to -13 V at 0.62 A, and fan followed it
+through 42 ohm. The kit's
 diodes (`sg13g2_esd.lib`, which every corner's `cornerDIO.lib` section
 already includes, so `signoff/dfo.toml` needs no `[spice] include`) drop
 about 2 V there. One of each 4 kV diode gave 2.09 at tt, two 1.73, four
 1.54 (ngspice runs of the hbm deck's run.sp at tt with the pad edited). Two
-of each were kept: the pad stays at its capacitance (table in section 4),
-while four would add 190 fF. The pad then peaks at +4.6 to +4.9 V and
+of each were taken: 19 fF more at the pad (table in section 4), where
+four would add about 190 fF. The pad then peaks at +4.6 to +4.9 V and
 -1.9 to -2.0 V (pad_peak_pos_v, pad_peak_neg_v). What is left is fan following the pad, in the powered
 zap above vdda (3.9 V from the bench's 1 ohm supply at 0.62 A, 4.2 V at
 ff_cold), and in the unpowered zaps above the rail clamp's 3.3 to 3.7 V.
@@ -37,7 +38,7 @@ A 2 kV diode to each rail at fan alone gave 1.41 at tt with 42 ohm and
 1.37 with 100 ohm: in the powered zap fan cannot fall below vdda's 3.9 V
 through a diode to vdda. The NMOS xmk takes fan to vss when the PMOS xmt
 sees fan a threshold above vcg, the cascode-gate bias (2.44 V at tt and
-2.67 V at ff_cold before the zap), while fan stays under 2 V in use. The
+2.67 V at ff_cold before the zap, hbm deck), while fan stays under 2 V in use. The
 variants below were ngspice runs of the hbm deck's run.sp with the pad
 edited, on 100 or 150 ohm and the rail clamp of attempt 3. A PMOS from fan
 to vss with its gate at vcg (200 um) left fan at 4.5 V at tt (1.25): it
@@ -73,7 +74,7 @@ V at tt before), bw_5way 300 MHz, bw_1to1 600 MHz, noise 500 uV.
 
 | attempt | vbe_rev_max, V | vce_max_stress, V | hv_vgs_max, V | bw at ss_hot | noise, uV |
 |---|---|---|---|---|---|
-| before (CI run of a4eaeb0) | 0.562 | 1.091 | 3.653 | 713 / 1639 MHz | 132.4 |
+| before (CI run of a4eaeb0) | 0.562 | 1.091 | 3.653 | 713 / 1639 MHz, printed by a run that signoff voided | 132.4 |
 | 1 | 0.566 | 1.0914 | 3.6534 | no figure: the one-to-one run found no operating point | 132.44 |
 | 3 | 0.4456 | 1.0896 | 3.6532 | no figure: neither range found an operating point | 134.34 |
 
