@@ -84,7 +84,15 @@ transient operating point ('timestep too small' at xq0, a follower of the
 secondary clamp, with every node at NaN), after gmin and source stepping
 had failed. The same run.sp of attempt 3 with ng started at 0 V
 (`.nodeset`, ngspice by hand) found the one-to-one point by gmin stepping,
-bw_1to1 1199 MHz, and not the five-way one.
+bw_1to1 1199 MHz, and not the five-way one. Without the trigger xmt
+(ngspice by hand on the same run.sp) the five-way point came by gmin
+stepping and the one-to-one one failed, as with attempt 1. At tt (the same
+run.sp on the tt models, 3.3 V, 27 C; ngspice by hand) both ranges found
+their points by gmin stepping: bw_5way 587 MHz and bw_1to1 1548 MHz,
+against 982 and 2480 MHz (printed by the CI run of a4eaeb0, which signoff
+voided). The 150 ohm and the 100 fF that the second stage adds at fan cost
+the five-way range about 40 % of its bandwidth at tt; at ss_hot, 713 MHz
+before, the same share would leave about 430 MHz against 300.
 
 Pad and fan capacitance (`benches/blocks/bias_padcap.sp`, ngspice on the
 signoff headers; pad at 1.8 V with fan at ac ground, and the reverse):
