@@ -128,7 +128,9 @@ the attempts in `doc/attempts/hbm.md`). Gmin and source stepping failed,
 and the transient operating point stopped with 'timestep too small' at
 xq0, a follower of the secondary clamp, every node at NaN. Starting the
 new trigger node ng at 0 V let the one-to-one range through (1199 MHz) and
-not the five-way one. Cause not found; the pad and rail clamp stay as they
+not the five-way one; without the trigger xmt, the five-way range only. At
+tt both ranges found their points (bw_5way 587 MHz, bw_1to1 1548 MHz).
+Cause not found; the pad and rail clamp stay as they
 were until bw and the other fixture benches find their points with it.
 
 ### hbm stopped at -40 C
