@@ -32,7 +32,8 @@ class Transfer:
         return Transfer(self.gain * other.gain, self.poles + other.poles, self.zeros + other.zeros)
 
     def filter(self, x, dt):
-        """Response to samples x (piecewise linear), from rest at x[0]."""
+        """Response to samples x (piecewise linear), from rest at x[0]; each
+        row of a two-dimensional x is a record of its own."""
         if len(self.zeros) > len(self.poles):
             raise ValueError("transfer: more zeros than poles")
         y = np.asarray(x, dtype=float) * self.gain
@@ -54,7 +55,7 @@ def _section(x, dt, pole, zero):
         k = pole / zero
         num = k * np.array([1.0, -a]) + (1 - k) * low
     den = np.array([1.0, -a])
-    zi = lfilter_zi(num, den) * x[0]
+    zi = lfilter_zi(num, den) * x[..., :1]
     y, _ = lfilter(num, den, x, zi=zi)
     return y
 

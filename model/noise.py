@@ -33,17 +33,36 @@ def record(freq, asd, dt, count, rng, static=True):
 
     Frequencies below one over the record's length cannot be drawn as a
     waveform; with static, their power is drawn as one constant per record."""
-    bins = np.fft.rfftfreq(count, dt)
-    sigma = density(freq, asd, bins) * np.sqrt(count / (4 * dt))
-    sigma[0] = 0.0
-    if count % 2 == 0:
-        sigma[-1] = 0.0
-    spectrum = sigma * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins)))
-    samples = np.fft.irfft(spectrum, count)
-    if static:
-        slow = power(freq, asd, freq[0], 1 / (count * dt))
-        samples += np.sqrt(slow) * rng.standard_normal()
-    return samples
+    shaper = Shaper(freq, asd, dt, count, static)
+    return shaper.samples(*shaper.draw(rng))
+
+
+class Shaper:
+    """Records of one spectrum and length: draw() takes one record's random
+    numbers, in record()'s order; samples() turns any number of draws,
+    stacked, into records."""
+
+    def __init__(self, freq, asd, dt, count, static=True):
+        bins = np.fft.rfftfreq(count, dt)
+        sigma = density(freq, asd, bins) * np.sqrt(count / (4 * dt))
+        sigma[0] = 0.0
+        if count % 2 == 0:
+            sigma[-1] = 0.0
+        self.count = count
+        self.sigma = sigma
+        self.static = np.sqrt(power(freq, asd, freq[0], 1 / (count * dt))) if static else None
+
+    def draw(self, rng):
+        real = rng.standard_normal(len(self.sigma))
+        imag = rng.standard_normal(len(self.sigma))
+        slow = rng.standard_normal() if self.static is not None else 0.0
+        return real, imag, slow
+
+    def samples(self, real, imag, slow):
+        samples = np.fft.irfft(self.sigma * (np.asarray(real) + 1j * np.asarray(imag)), self.count)
+        if self.static is not None:
+            samples += self.static * np.asarray(slow)[..., None]
+        return samples
 
 
 def rms(freq, asd, low, high):
