@@ -33,9 +33,12 @@ def highest(levels, peak, margin=5e-3):
 def sums(levels, widths):
     """Equations 6 and 7: Q- and Q+ from the levels (rising) and their widths.
 
-    Index 0 is the lowest threshold and N the highest one reached (width
+    The thresholds are indexed from 0, the lowest, as in equation 6, whose
+    a_0 dt_0 is the lowest threshold times its own width: the rectangle
+    between the baseline and a_0.  N is the highest threshold reached (width
     above zero).  Below the top threshold the last term of Q+ takes the next
-    level, a_(N+1) dt_N; past the top it is a_top dt_top."""
+    level, a_(N+1) dt_N; when the top one is reached (the printed N = N_k) it
+    is a_top dt_top."""
     levels = list(levels)
     widths = [w if w is not None and np.isfinite(w) and w > 0 else 0.0 for w in widths]
     if len(levels) != len(widths) or any(b <= a for a, b in zip(levels, levels[1:])):
@@ -54,7 +57,11 @@ def sums(levels, widths):
 
 class ChargeEstimator:
     """Equation 5: Q = c_Q (Q+ + Q-), c_Q constant while the time over the
-    top threshold is under 10 ns and a line in that time beyond."""
+    top threshold is under 10 ns and a line in that time beyond.
+
+    Both are fitted by least squares in the relative error, Q / Q_true - 1,
+    which is what the paper's Fig. 13 gives; a fit in Q itself would let the
+    largest pulses of a set set c_Q."""
 
     def __init__(self, levels):
         self.levels = list(levels)
@@ -64,6 +71,8 @@ class ChargeEstimator:
     def calibrate(self, widths_list, charges):
         short, long_ = [], []
         for widths, q in zip(widths_list, charges):
+            if not q > 0:
+                raise ValueError("calibrate: a true charge must be positive")
             minus, plus = sums(self.levels, widths)
             if minus + plus <= 0:
                 continue
@@ -71,16 +80,15 @@ class ChargeEstimator:
             (long_ if top >= TOP_WIDTH else short).append((minus + plus, q, top))
         if not short:
             raise ValueError("calibrate: no pulse under the top threshold's 10 ns")
-        s = np.array([x[0] for x in short])
-        q = np.array([x[1] for x in short])
-        self.constant = float(np.sum(s * q) / np.sum(s * s))
+        # c s / q = 1 for each pulse, least squares
+        r = np.array([s / q for s, q, _ in short])
+        self.constant = float(np.sum(r) / np.sum(r * r))
         if len(long_) >= 2:
-            s = np.array([x[0] for x in long_])
-            q = np.array([x[1] for x in long_])
+            r = np.array([s / q for s, q, _ in long_])
             top = np.array([x[2] for x in long_])
-            # q = (c1 + c2 top) s, least squares in c1, c2
-            design = np.column_stack([s, s * top])
-            self.line = tuple(np.linalg.lstsq(design, q, rcond=None)[0])
+            # (c1 + c2 top) s / q = 1, least squares in c1, c2
+            design = np.column_stack([r, r * top])
+            self.line = tuple(float(c) for c in np.linalg.lstsq(design, np.ones(len(r)), rcond=None)[0])
         return self
 
     def __call__(self, widths):
@@ -88,6 +96,8 @@ class ChargeEstimator:
             raise ValueError("charge estimator used before calibration")
         minus, plus = sums(self.levels, widths)
         top = widths[-1] or 0.0
-        if top >= TOP_WIDTH and self.line is not None:
+        if top >= TOP_WIDTH:
+            if self.line is None:
+                raise ValueError("charge estimator: top width past 10 ns, but no line was calibrated")
             return (self.line[0] + self.line[1] * top) * (minus + plus)
         return self.constant * (minus + plus)

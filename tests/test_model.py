@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from model import noise, pulse
+from model import noise, pulse, simulate
 from model.discriminator import Discriminator, comparator, width
 from model.estimators import ChargeEstimator, highest, peak_time, sums
 from model.lti import Transfer, band, fit_best
@@ -137,6 +137,51 @@ def test_peak_time_through_a_wide_front_end():
     assert peak_time(rise, fall) - (9e-9 + 2 * 3.2e-12) == pytest.approx(0, abs=2e-12)
 
 
+def noisy_disc():
+    """A two-pole front end with a noise that moves the crossings by tens of ps."""
+    return Discriminator(Transfer(1.0, [1e9]), Transfer(-50.0, [2e9, 3e9]), 2e-4, 2e-3, -1e-3,
+                         300e-12, 250e-12, [1e3, 1e6, 1e9, 3e9], [4e-7, 2e-7, 2e-7, 1e-8])
+
+
+def one_by_one(disc, pe, count, seed):
+    """The peak set pulse by pulse: start, noise, edges, equation 3."""
+    level = pulse.BASELINE - [n * pulse.PE for n in pulse.THRESHOLDS_PE][1]
+    rng = np.random.default_rng(seed)
+    samples = int(round(simulate.RECORD / simulate.STEP))
+    t = np.arange(samples) * simulate.STEP
+    errors, misses = [], 0
+    for _ in range(count):
+        t0 = simulate.START + rng.uniform(0, 1e-9)
+        edges = disc.edges(pulse.emf(t, t0, pe), simulate.STEP, level, disc.noise(samples, simulate.STEP, rng))
+        rises = [e for e, s in edges if s > 0 and e > t0]
+        falls = [e for e, s in edges if s < 0 and rises and e > rises[0]]
+        if not rises or not falls:
+            misses += 1
+            continue
+        errors.append(peak_time(rises[0], falls[0]) - (t0 + pulse.RISE))
+    return np.array(errors), misses
+
+
+def test_peak_set_in_batches_equals_pulse_by_pulse():
+    disc = noisy_disc()
+    errors, misses, index = simulate.peak_set(disc, 1.0, 7, 11, batch=3)
+    reference, reference_misses = one_by_one(disc, 1.0, 7, 11)
+    assert index == 1 and misses == reference_misses == 0
+    assert errors == pytest.approx(reference, abs=1e-16)
+    # the noise moves each pulse differently, and another seed gives other pulses
+    assert np.std(errors) > 1e-12
+    other, _, _ = simulate.peak_set(disc, 1.0, 7, 12, batch=3)
+    assert np.all(np.abs(other - errors) > 1e-15)
+
+
+def test_filter_of_rows_equals_filter_of_each():
+    x = np.vstack([np.linspace(0, 1, 300), np.r_[0.5, np.ones(299)]])
+    transfer = Transfer(-3.0, [1e9, 2e9], [-5e9])
+    rows = transfer.filter(x, 1e-11)
+    for row, each in zip(rows, x):
+        assert row == pytest.approx(transfer.filter(each, 1e-11), abs=1e-15)
+
+
 def test_peak_time_refuses_reversed_crossings():
     with pytest.raises(ValueError):
         peak_time(5e-9, 4e-9)
@@ -158,6 +203,68 @@ def test_sums_known_rectangles():
     minus, plus = sums([1, 2, 3], [10, 6, 0])
     assert (minus, plus) == (16, 2 * 10 + 3 * 6)
     assert sums([1, 2, 3], [0, 0, 0]) == (0.0, 0.0)
+
+
+# three thresholds 10, 30, 80 mV and two pulses given by their crossings (ns)
+HAND_LEVELS = [0.010, 0.030, 0.080]
+BELOW_TOP = [(1.0, 9.0), (2.0, 5.0), None]              # reaches 30 mV: N = 1
+PAST_TOP = [(0.5, 11.5), (1.0, 8.0), (2.0, 4.0)]         # reaches 80 mV: N = top
+
+
+def hand_widths(crossings):
+    return [0.0 if c is None else (c[1] - c[0]) * 1e-9 for c in crossings]
+
+
+def test_sums_by_hand_below_the_top():
+    # widths 8, 3, 0 ns; Q- = a0 dt0 + (a1 - a0) dt1 = 10 x 8 + 20 x 3 = 140 mV ns,
+    # Q+ = a1 dt0 + a2 dt1 = 30 x 8 + 80 x 3 = 480 mV ns
+    minus, plus = sums(HAND_LEVELS, hand_widths(BELOW_TOP))
+    assert minus == pytest.approx(140e-12, rel=1e-12)
+    assert plus == pytest.approx(480e-12, rel=1e-12)
+
+
+def test_sums_by_hand_past_the_top():
+    # widths 11, 7, 2 ns; Q- = 10 x 11 + 20 x 7 + 50 x 2 = 350 mV ns,
+    # Q+ = a1 dt0 + a2 dt1 + a_top dt_top = 30 x 11 + 80 x 7 + 80 x 2 = 1050 mV ns
+    minus, plus = sums(HAND_LEVELS, hand_widths(PAST_TOP))
+    assert minus == pytest.approx(350e-12, rel=1e-12)
+    assert plus == pytest.approx(1050e-12, rel=1e-12)
+    # the index swaps give other sums: (a_i - a_(i-1)) dt_(i-1) in Q- is 10 x 11 +
+    # 20 x 11 + 50 x 7 = 680, a_(i-1) dt_i in Q+ is 10 x 7 + 30 x 2 + 80 x 2 = 290
+    assert minus != pytest.approx(680e-12, rel=0.1) and plus != pytest.approx(290e-12, rel=0.1)
+
+
+def test_charge_estimator_calibration_by_hand():
+    below, past = hand_widths(BELOW_TOP), hand_widths(PAST_TOP)
+    s_below, s_past = sum(sums(HAND_LEVELS, below)), sum(sums(HAND_LEVELS, past))
+    # two pulses under 10 ns with s / q of 1 and 3: the relative fit gives
+    # c = (1 + 3) / (1 + 9) = 0.4 (a fit in q would give another value)
+    estimator = ChargeEstimator(HAND_LEVELS).calibrate([below, past], [s_below, s_past / 3])
+    assert estimator.constant == pytest.approx(0.4, rel=1e-12)
+    assert estimator.line is None
+    assert estimator(below) == pytest.approx(0.4 * s_below, rel=1e-12)
+    # past 10 ns on the top threshold, c_Q = 0.2 + 0.03/ns x dt_top
+    longs = [[30e-9, 20e-9, top] for top in (10e-9, 12e-9, 15e-9)]
+    truth = [(0.2 + 0.03e9 * w[2]) * sum(sums(HAND_LEVELS, w)) for w in longs]
+    estimator = ChargeEstimator(HAND_LEVELS).calibrate([below] + longs, [s_below] + truth)
+    assert estimator.constant == pytest.approx(1.0, rel=1e-12)
+    assert estimator.line[0] == pytest.approx(0.2, rel=1e-9)
+    assert estimator.line[1] == pytest.approx(0.03e9, rel=1e-9)
+    # the 10 ns edge: just under takes the constant, at 10 ns the line
+    under = [30e-9, 20e-9, 9.99e-9]
+    assert estimator(under) == pytest.approx(sum(sums(HAND_LEVELS, under)), rel=1e-12)
+    assert estimator(longs[0]) == pytest.approx(truth[0], rel=1e-9)
+
+
+def test_charge_estimator_refuses_what_it_was_not_calibrated_for():
+    below = hand_widths(BELOW_TOP)
+    estimator = ChargeEstimator(HAND_LEVELS).calibrate([below], [1e-10])
+    with pytest.raises(ValueError):
+        estimator([30e-9, 20e-9, 12e-9])
+    with pytest.raises(ValueError):
+        ChargeEstimator(HAND_LEVELS).calibrate([below], [0.0])
+    with pytest.raises(ValueError):
+        ChargeEstimator(HAND_LEVELS).calibrate([[30e-9, 20e-9, 12e-9]], [1e-10])
 
 
 def test_sums_refuse_inconsistent_widths():
