@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl flow unit test waves crossed curves offset model-records
+.PHONY: all cosim soa layout ctrl flow unit test waves crossed curves offset model-records model-curve
 
 all: cosim soa layout
 
@@ -123,12 +123,21 @@ offset:
 	$(PYTHON) doc/plots/plot_offset.py $(TRIP) doc/offset_histogram.png \
 	  --title "trip at tt, 30 mismatch samples, extracted core"
 
-# Long records of the model (delay against overdrive, peak-time RMS against
-# amplitude, charge estimator from 0.5 to 60 pe) from the model bench's own
-# characterisation at CORNER
+# Long records of the model (delay against overdrive beside the transistors'
+# delay_sweep, peak-time RMS against amplitude, charge estimator from 0.5 to
+# 60 pe) from the model bench's own characterisation at CORNER
 CORNER       ?= tt
 MODEL_PARAMS := $(BUILD)/signoff/dfo.sim.model/spec/model/$(CORNER)/params.json
+SWEEP        := $(BUILD)/curves/delay/spec/delay_sweep/$(CORNER)/delay_sweep.txt
 
 model-records: all
 	signoff sim signoff/dfo.toml model --corner $(CORNER)
-	$(PYTHON) -m model.records $(MODEL_PARAMS) doc/model_records_$(CORNER).md
+	signoff sim doc/plots/curves.toml delay_sweep --corner $(CORNER) --out $(BUILD)/curves/delay
+	$(PYTHON) -m model.records $(MODEL_PARAMS) $(SWEEP) doc/model_records_$(CORNER).md
+
+# The model's time over threshold and charge error against amplitude, from
+# the model bench at CORNER
+model-curve: all
+	signoff sim signoff/dfo.toml model --corner $(CORNER)
+	$(PYTHON) doc/plots/plot_model.py $(MODEL_PARAMS) doc/model_curves.png \
+	  --title "model with the model bench's parameters at $(CORNER)"

@@ -1,12 +1,15 @@
 # ============================================================================
 # records.py             Long records of the model, outside CI
 # ============================================================================
-"""python3 -m model.records PARAMS.json OUT.md
+"""python3 -m model.records PARAMS.json DELAY_SWEEP.txt OUT.md
 
 PARAMS.json is what the model bench leaves in its run folder at a corner
-(build/signoff/dfo.sim.model/spec/model/CORNER/params.json)."""
+(build/signoff/dfo.sim.model/spec/model/CORNER/params.json); DELAY_SWEEP.txt
+is the table of doc/plots/delay_sweep.sp at the same corner, the transistors'
+delay against overdrive."""
 
 import json
+import os
 import sys
 
 import numpy as np
@@ -44,6 +47,28 @@ def delay_overdrive(disc, overdrives, threshold=1.6):
         fall = [e for e, s in disc.edges(up, STEP, threshold) if s < 0]
         rows.append((od, (rise[0] - step_at) if rise else None, (fall[0] - step_at) if fall else None))
     return rows
+
+
+def transistor_delays(path):
+    """Channel 0's delays from delay_sweep.txt: {overdrive mV: (rise ps, fall ps)},
+    out0 rising as the source falls through the threshold."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for folder in (os.path.join(root, "doc", "plots"), os.path.join(root, "benches")):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    import plot_delay
+    from datafiles import read_table
+
+    table = read_table(path, ["emf", "thr", "vddl"] + plot_delay.OUTPUTS)
+    found = plot_delay.delays(table, 10e-9, 20e-9)
+    out = {}
+    for falling, column in ((True, 0), (False, 1)):
+        for overdrive, delay in found.get((0, falling), []):
+            key = round(overdrive)
+            if abs(overdrive - key) > 0.05:
+                raise ValueError(f"{path}: overdrive {overdrive:.3f} mV is not a whole mV")
+            out.setdefault(key, [None, None])[column] = delay
+    return out
 
 
 def widths(disc_list, pe, rng=None):
@@ -101,10 +126,11 @@ def fmt(value, scale=1.0, digits=1):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
     corner, discs = load(argv[1])
+    spice = transistor_delays(argv[2])
     lines = [f"# Model records at {corner}", "",
              f"Written by `python3 -m model.records` from the model bench's parameters of {argv[1]}",
              "(route and pre-amplifier poles, trip levels, delays and noise of each channel,",
@@ -113,10 +139,15 @@ def main(argv):
 
     lines += ["## Delay against overdrive", "",
               "Channel 0, steps of the source EMF from 100 mV beyond a 1.6 V threshold to Vod",
-              "across it, to out at vddl/2.", "",
-              "| Vod, mV | rise delay, ps | fall delay, ps |", "|---|---|---|"]
+              "across it, to out at vddl/2; out rises as the source falls. The transistors'",
+              f"columns are channel 0 of {argv[2]}",
+              "(doc/plots/delay_sweep.sp, the extracted core, 5 to 100 mV only).", "",
+              "| Vod, mV | rise, model, ps | rise, transistors, ps | fall, model, ps | fall, transistors, ps |",
+              "|---|---|---|---|---|"]
     for od, rise, fall in delay_overdrive(discs[0], [0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1]):
-        lines.append(f"| {od * 1e3:g} | {fmt(rise, 1e12)} | {fmt(fall, 1e12)} |")
+        spice_rise, spice_fall = spice.get(round(od * 1e3), (None, None))
+        lines.append(f"| {od * 1e3:g} | {fmt(rise, 1e12)} | {fmt(spice_rise, 1, 1) if spice_rise else 'not run'} "
+                     f"| {fmt(fall, 1e12)} | {fmt(spice_fall, 1, 1) if spice_fall else 'not run'} |")
 
     lines += ["", "## Peak time against amplitude", "",
               "Front end's share of the peak-time RMS (equation 3 on the highest threshold passed",
@@ -135,9 +166,9 @@ def main(argv):
               "| amplitude, pe | mean | RMS | no estimate |", "|---|---|---|---|"]
     for pe, mean, rms, bad in rows:
         lines.append(f"| {pe:g} | {fmt(mean, 1, 3)} | {fmt(rms, 1, 3)} | {bad} |")
-    with open(argv[2], "w") as handle:
+    with open(argv[3], "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"wrote {argv[2]}")
+    print(f"wrote {argv[3]}")
     return 0
 
 

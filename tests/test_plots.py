@@ -1,6 +1,7 @@
 # ============================================================================
 # test_plots.py          Readers and measures of the datasheet's plots
 # ============================================================================
+import json
 import math
 import os
 import sys
@@ -13,8 +14,10 @@ sys.path.insert(0, os.path.join(ROOT, "doc", "plots"))
 import datafiles  # noqa: E402
 import plot_bw  # noqa: E402
 import plot_delay  # noqa: E402
+import plot_model  # noqa: E402
 import plot_noise  # noqa: E402
 import plot_offset  # noqa: E402
+from model import pulse, records  # noqa: E402
 
 # ---------------------------------------------------------------- readers
 
@@ -252,3 +255,80 @@ def test_bw_writes_its_picture_and_fails_without_a_route(tmp_path):
     (folder / "bw_curves.txt").write_text(header.replace("five4", "fiveX") + "\n".join(rows) + "\n")
     with pytest.raises(SystemExit):
         plot_bw.main([str(tmp_path), str(png)])
+
+# ---------------------------------------------------------------- model
+
+
+def ideal_params(tmp_path, channels=5):
+    """A front end far faster than the pulse, with no offset, delay or noise to speak of."""
+    channel = {"route": {"gain": 1.0, "poles": [1e12], "zeros": []},
+               "preamp": {"gain": -100.0, "poles": [1e12], "zeros": []},
+               "offset": 0.0, "trip_on": 1e-6, "trip_off": -1e-6, "delay_rise": 0.0, "delay_fall": 0.0,
+               "noise_freq": [1e3, 1e9], "noise_asd": [1e-15, 1e-15]}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"corner": "tt", "threshold": 1.76, "channels": [channel] * channels}))
+    return str(path)
+
+
+def test_model_width_is_the_pulse_width_through_an_ideal_front_end(tmp_path):
+    _, discs = plot_model.load(ideal_params(tmp_path))
+    table = plot_model.widths(discs, [2.0, 20.0])
+    for row, pe in zip(table, [2.0, 20.0]):
+        for k, level in enumerate(pulse.THRESHOLDS_PE):
+            crossing = pulse.crossings(pe, level * pulse.PE)
+            if crossing is None:
+                assert math.isnan(row[k])
+            else:
+                assert row[k] == pytest.approx(crossing[1] - crossing[0], abs=5e-12)
+    # 2 pe passes 1/3, 2/3 and 1 pe only; 1/3 pe is 11.25 ns wide, as u e^(1 - u) = sqrt(1/6)
+    assert [math.isnan(w) for w in table[0]] == [False, False, False, True, True]
+    assert table[0][0] == pytest.approx((2.992 - 0.180) * 4e-9, abs=0.02e-9)
+
+
+def test_model_charge_error_of_an_ideal_front_end(tmp_path):
+    _, discs = plot_model.load(ideal_params(tmp_path))
+    levels = [n * pulse.PE for n in pulse.THRESHOLDS_PE]
+    mean, rms = plot_model.charge_error(discs, [1.5, 5.0], 4)
+    estimator, _ = records.charge_record(discs, [1.0], 2)
+    for pe, m in zip([1.5, 5.0], mean):
+        ideal = []
+        for level in levels:
+            crossing = pulse.crossings(pe, level)
+            ideal.append(crossing[1] - crossing[0] if crossing else 0.0)
+        assert m == pytest.approx(estimator(ideal) / pulse.charge(pe) - 1, abs=2e-3)
+    assert all(value < 1e-3 for value in rms)
+
+
+def test_model_writes_its_picture(tmp_path):
+    png = tmp_path / "model.png"
+    plot_model.main([ideal_params(tmp_path), str(png), "--points", "4", "--pulses", "2"])
+    assert png.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"channels": [{"route": 1}]}', "not json"])
+def test_model_refuses_garbled_parameters(tmp_path, text):
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        plot_model.load(str(path))
+
+
+def test_model_refuses_missing_parameters_or_channels(tmp_path):
+    with pytest.raises(SystemExit):
+        plot_model.load(str(tmp_path / "none.json"))
+    with pytest.raises(SystemExit):
+        plot_model.load(ideal_params(tmp_path, channels=4))
+
+
+def test_model_records_take_channel_0_of_the_delay_sweep(tmp_path):
+    table = delay_table(STEPS, DELAYS)
+    names = ["time", "emf", "thr", "vddl"] + [f"o{channel}" for channel in range(5)]
+    rows = [" ".join(f"{table[name][index]:.6e}" for name in names) for index in range(len(table["time"]))]
+    path = write(tmp_path / "delay_sweep.txt", " " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+    found = records.transistor_delays(path)
+    # out0 rises 800 ps after the source falls, falls 600 ps after it rises
+    assert sorted(found) == [5, 100]
+    assert found[100][0] == pytest.approx(800, abs=11) and found[100][1] == pytest.approx(600, abs=11)
+    assert found[5][0] == pytest.approx(800, abs=11) and found[5][1] is None
+    with pytest.raises(SystemExit):
+        records.transistor_delays(str(tmp_path / "none.txt"))
