@@ -28,38 +28,44 @@ class SimulationError(Exception):
     pass
 
 
-def run(directory, decks_to_run):
-    """Write and run decks side by side, one ngspice each; every log must end
-    with model_done.  Returns the logs by name."""
-    started = {}
-    for name, text in decks_to_run:
-        deck = os.path.join(directory, f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write(text)
-        log = open(os.path.join(directory, f"{name}.log"), "w")
-        started[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=directory, stdout=log,
-                                          stderr=subprocess.STDOUT), log, time.time())
-    logs, failures = {}, []
-    for name, (process, log, start) in started.items():
-        try:
-            code = process.wait(timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = "timed out"
-        log.close()
-        with open(log.name) as handle:
-            output = handle.read()
-        bad = [line for line in output.splitlines()
-               if line.lower().lstrip().startswith("error") or "timestep too small" in line
-               or "can't evaluate" in line]
-        if code != 0 or bad or "model_done" not in output:
-            failures.append(f"{name}: ngspice failed ({code}); {bad[:3]}; see {log.name}")
-        print(f"# {name}: {time.time() - start:.0f} s", file=sys.stderr)
-        logs[name] = output
-    if failures:
-        raise SimulationError("; ".join(failures))
-    return logs
+def start(directory, name, text):
+    """Write a deck and start ngspice on it in the background."""
+    deck = os.path.join(directory, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = open(os.path.join(directory, f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    return name, process, log, time.time()
+
+
+def finish(started):
+    """Wait for a deck; its log must end with model_done.  Returns the log."""
+    name, process, log, begun = started
+    try:
+        code = process.wait(timeout=max(1.0, TIMEOUT - (time.time() - begun)))
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        code = "timed out"
+    log.close()
+    with open(log.name) as handle:
+        output = handle.read()
+    bad = [line for line in output.splitlines()
+           if line.lower().lstrip().startswith("error") or "timestep too small" in line
+           or "can't evaluate" in line]
+    print(f"# {name}: {time.time() - begun:.0f} s", file=sys.stderr)
+    if code != 0 or bad or "model_done" not in output:
+        raise SimulationError(f"{name}: ngspice failed ({code}); {bad[:3]}; see {log.name}")
+    return output
+
+
+def stop(started):
+    """End a deck still running after another one failed."""
+    name, process, log, _ = started
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    log.close()
 
 
 def main():
@@ -91,8 +97,49 @@ def bench(root, directory, header, netlist):
     thresholds = simulate.levels()
     for k in COMPARED:
         thresholds[k] = CHAR_LEVEL
-    logs = run(directory, [("analog", decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels)),
-                           ("compare", decks.compare(root, header, netlist, thresholds))])
+    # compare runs beside analog, then beside chain and the pulse sets, which
+    # need analog's operating point and no more: two ngspice at a time
+    compare = start(directory, "compare", decks.compare(root, header, netlist, thresholds))
+    try:
+        discs, fit_errors, rms, figures = characterised(root, directory, header, netlist, noise_channels)
+        finish(compare)
+    finally:
+        stop(compare)
+
+    # widths over the 1 pe threshold, transistors against the model
+    wave = read_table(os.path.join(directory, "compare.txt"),
+                      ["emf", "half"] + [f"o{k}" for k in range(decks.CHANNELS)])
+    t = wave["scale"]
+    level = float(np.median(wave["half"]))
+    t0, end = decks.PULSE_T0, decks.COMPARE_STOP
+    errors, widths = [], []
+    for k in COMPARED:
+        rise = crossing(t, wave[f"o{k}"], level, +1, (t0, t0 + 6e-9))
+        fall = crossing(t, wave[f"o{k}"], level, -1, (t0 + 6e-9, end))
+        model = simulate.pulse_width(discs[k], decks.PULSE_PE, CHAR_LEVEL, t0=t0, stop=end)
+        if model is None:
+            raise MeasureError(f"model: channel {k} gives no single pulse at 1 pe on 3 pe")
+        errors.append(model - (fall - rise))
+        widths += [(f"width_spice_ch{k}_ns", (fall - rise) * 1e9), (f"width_model_ch{k}_ns", model * 1e9)]
+    figures = widths + figures
+
+    d0 = discs[0]
+    band_noise = noise.rms(d0.noise_freq, d0.noise_asd, 1e3, 1e9) / abs(d0.gain)
+    figures += [("noise_uv", band_noise * 1e6),("offset_mv", d0.source_offset() * 1e3), ("hyst_mv", d0.source_hysteresis() * 1e3),
+                ("delay_rise_ps", d0.delay_rise * 1e12), ("delay_fall_ps", d0.delay_fall * 1e12),
+                ("fit_route_error", max(e[0] for e in fit_errors)),
+                ("fit_preamp_error", max(e[1] for e in fit_errors)),
+                ("peak_rms_ps", worst(rms) * 1e12), ("tot_error_ps", worst(errors) * 1e12)]
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "threshold": CHAR_LEVEL,
+              "channels": [disc_json(d) for d in discs]}
+    return figures, params
+
+
+def characterised(root, directory, header, netlist, noise_channels):
+    """The analog and chain decks, the model's parameters, and the peak-time
+    RMS at 1 pe of every channel (seeded)."""
+    logs = {"analog": finish(start(directory, "analog",
+                                   decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels)))}
     op = characterise.operating_point(logs["analog"])
     ac = read_table(os.path.join(directory, "ac.txt"),
                     [(f"{kind}{k}", True) for k in range(decks.CHANNELS) for kind in ("in", "g")])
@@ -106,45 +153,20 @@ def bench(root, directory, header, netlist):
             noises[k] = noises[max(noise_channels)]
 
     # the chain at the pair's output level of route 0
-    run(directory, [("chain", decks.chain(root, header, netlist, op[0][1]))])
+    finish(start(directory, "chain", decks.chain(root, header, netlist, op[0][1])))
     chain = characterise.trips(read_table(os.path.join(directory, "chain.txt"), ["g", "h", "out", "half"]))
     discs, fit_errors = characterise.discriminators(ac, op, chain, noises, CHAR_LEVEL)
 
-    # widths over the 1 pe threshold, transistors against the model
-    wave = read_table(os.path.join(directory, "compare.txt"),
-                      ["emf", "half"] + [f"o{k}" for k in range(decks.CHANNELS)])
-    t = wave["scale"]
-    level = float(np.median(wave["half"]))
-    t0, stop = decks.PULSE_T0, decks.COMPARE_STOP
-    errors, figures = [], []
-    for k in COMPARED:
-        rise = crossing(t, wave[f"o{k}"], level, +1, (t0, t0 + 6e-9))
-        fall = crossing(t, wave[f"o{k}"], level, -1, (t0 + 6e-9, stop))
-        model = simulate.pulse_width(discs[k], decks.PULSE_PE, CHAR_LEVEL, t0=t0, stop=stop)
-        if model is None:
-            raise MeasureError(f"model: channel {k} gives no single pulse at 1 pe on 3 pe")
-        errors.append(model - (fall - rise))
-        figures += [(f"width_spice_ch{k}_ns", (fall - rise) * 1e9), (f"width_model_ch{k}_ns", model * 1e9)]
-
-    # peak-time RMS at 1 pe, every channel, seeded
-    rms = []
+    begun = time.time()
+    rms, figures = [], []
     for k, disc in enumerate(discs):
         deviations, misses, index = simulate.peak_set(disc, 1.0, PULSES, SEED + k)
         if misses or len(deviations) < PULSES // 2:
             raise MeasureError(f"peak set: channel {k} missed {misses} of {PULSES} pulses at 1 pe")
         rms.append(float(np.std(deviations)))
         figures.append((f"peak_rms_ch{k}_ps", rms[-1] * 1e12))
-
-    d0 = discs[0]
-    band_noise = noise.rms(d0.noise_freq, d0.noise_asd, 1e3, 1e9) / abs(d0.gain)
-    figures += [("noise_uv", band_noise * 1e6),("offset_mv", d0.source_offset() * 1e3), ("hyst_mv", d0.source_hysteresis() * 1e3),
-                ("delay_rise_ps", d0.delay_rise * 1e12), ("delay_fall_ps", d0.delay_fall * 1e12),
-                ("fit_route_error", max(e[0] for e in fit_errors)),
-                ("fit_preamp_error", max(e[1] for e in fit_errors)),
-                ("peak_rms_ps", worst(rms) * 1e12), ("tot_error_ps", worst(errors) * 1e12)]
-    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "threshold": CHAR_LEVEL,
-              "channels": [disc_json(d) for d in discs]}
-    return figures, params
+    print(f"# peak sets: {time.time() - begun:.0f} s", file=sys.stderr)
+    return discs, fit_errors, rms, figures
 
 
 def disc_json(disc):

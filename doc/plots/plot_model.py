@@ -57,7 +57,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="params.json of a model bench run")
     parser.add_argument("png")
-    parser.add_argument("--points", type=int, default=25, help="amplitudes from 0.3 to 60 pe")
+    parser.add_argument("--points", type=int, default=25, help="amplitudes from 0.5 to 60 pe")
     parser.add_argument("--pulses", type=int, default=100, help="noisy pulses an amplitude")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
@@ -65,7 +65,7 @@ def main(argv=None):
         raise DataError("plot_model: at least 2 amplitudes and 2 pulses")
 
     _, discs = load(args.params)
-    amplitudes = np.geomspace(0.3, 60, args.points)
+    amplitudes = np.geomspace(0.5, 60, args.points)
     tot = widths(discs, amplitudes)
     mean, rms = charge_error(discs, amplitudes, args.pulses)
 
