@@ -8,17 +8,19 @@ characterised by the bench at that corner). Channel k carries threshold k
 ## Delay against overdrive
 
 Channel 0, steps of the source EMF from 100 mV beyond a 1.6 V threshold to Vod
-across it, to out at vddl/2.
+across it, to out at vddl/2; out rises as the source falls. The transistors'
+columns are channel 0 of build/curves/delay/spec/delay_sweep/tt/delay_sweep.txt
+(doc/plots/delay_sweep.sp, the extracted core, 5 to 100 mV only).
 
-| Vod, mV | rise delay, ps | fall delay, ps |
-|---|---|---|
-| 1 | 1900.1 | 1841.3 |
-| 2 | 1732.3 | 1681.4 |
-| 5 | 1515.3 | 1469.2 |
-| 10 | 1354.0 | 1309.4 |
-| 20 | 1197.3 | 1153.4 |
-| 50 | 1005.5 | 962.2 |
-| 100 | 880.5 | 837.4 |
+| Vod, mV | rise, model, ps | rise, transistors, ps | fall, model, ps | fall, transistors, ps |
+|---|---|---|---|---|
+| 1 | 1900.1 | not run | 1841.3 | not run |
+| 2 | 1732.3 | not run | 1681.4 | not run |
+| 5 | 1515.3 | 1289.1 | 1469.2 | 1259.8 |
+| 10 | 1354.0 | 1143.7 | 1309.4 | 1117.1 |
+| 20 | 1197.3 | 1006.4 | 1153.4 | 976.0 |
+| 50 | 1005.5 | 851.4 | 962.2 | 814.1 |
+| 100 | 880.5 | 771.2 | 837.4 | 727.1 |
 
 ## Peak time against amplitude
 
@@ -40,19 +42,19 @@ by 5 mV), 500 noisy pulses an amplitude.
 ## Charge estimator
 
 Q = c_Q (Q+ + Q-), calibrated on the model's noiseless pulses from 0.5 to 60 pe:
-c_Q = 0.4678 while the top threshold's width is under 10 ns, else -1.2806 + 0.1947/ns x dt_top.
+c_Q = 0.3625 while the top threshold's width is under 10 ns, else -1.2298 + 0.1901/ns x dt_top.
 200 noisy pulses an amplitude; estimate over the true charge.
 
 | amplitude, pe | mean | RMS | no estimate |
 |---|---|---|---|
-| 0.5 | 0.643 | 0.006 | 0 |
-| 1 | 0.979 | 0.013 | 0 |
-| 2 | 1.433 | 0.002 | 0 |
-| 3 | 1.161 | 0.001 | 0 |
-| 5 | 1.559 | 0.001 | 0 |
-| 8 | 1.232 | 0.001 | 0 |
-| 11 | 1.340 | 0.000 | 0 |
-| 20 | 0.976 | 0.000 | 0 |
-| 30 | 0.739 | 0.000 | 0 |
-| 40 | 1.003 | 0.000 | 0 |
-| 60 | 0.991 | 0.000 | 0 |
+| 0.5 | 0.499 | 0.005 | 0 |
+| 1 | 0.759 | 0.010 | 0 |
+| 2 | 1.111 | 0.002 | 0 |
+| 3 | 0.900 | 0.001 | 0 |
+| 5 | 1.208 | 0.001 | 0 |
+| 8 | 0.954 | 0.000 | 0 |
+| 11 | 1.039 | 0.000 | 0 |
+| 20 | 0.756 | 0.000 | 0 |
+| 30 | 0.573 | 0.000 | 0 |
+| 40 | 1.006 | 0.000 | 0 |
+| 60 | 0.987 | 0.000 | 0 |
