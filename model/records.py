@@ -160,7 +160,8 @@ def main(argv):
     estimator, rows = charge_record(discs, [0.5, 1, 2, 3, 5, 8, 11, 20, 30, 40, 60], 200)
     line = "none" if estimator.line is None else f"{estimator.line[0]:.4f} + {estimator.line[1] * 1e-9:.4f}/ns x dt_top"
     lines += ["", "## Charge estimator", "",
-              f"Q = c_Q (Q+ + Q-), calibrated on the model's noiseless pulses from 0.5 to 60 pe:",
+              "Q = c_Q (Q+ + Q-), calibrated on the model's noiseless pulses from 0.5 to 60 pe",
+              "(least squares in the relative error):",
               f"c_Q = {estimator.constant:.4f} while the top threshold's width is under 10 ns, else {line}.",
               "200 noisy pulses an amplitude; estimate over the true charge.", "",
               "| amplitude, pe | mean | RMS | no estimate |", "|---|---|---|---|"]

@@ -41,7 +41,8 @@ by 5 mV), 500 noisy pulses an amplitude.
 
 ## Charge estimator
 
-Q = c_Q (Q+ + Q-), calibrated on the model's noiseless pulses from 0.5 to 60 pe:
+Q = c_Q (Q+ + Q-), calibrated on the model's noiseless pulses from 0.5 to 60 pe
+(least squares in the relative error):
 c_Q = 0.3625 while the top threshold's width is under 10 ns, else -1.2298 + 0.1901/ns x dt_top.
 200 noisy pulses an amplitude; estimate over the true charge.
 
