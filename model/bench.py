@@ -19,6 +19,7 @@ PULSES     = 1000
 COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe threshold
 CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
 TIMEOUT    = 1500               # s for one deck
+SLOTS      = 2                  # ngspice runs at a time
 # Channels 1 to 3 are T-switch routes like channel 4, and gave its noise to
 # 0.1 % at tt (a run with all five), so only routes 0 and 4 get a .noise run.
 NOISE_RUNS = (0, 4)
@@ -53,7 +54,7 @@ def finish(started):
     bad = [line for line in output.splitlines()
            if line.lower().lstrip().startswith("error") or "timestep too small" in line
            or "can't evaluate" in line]
-    print(f"# {name}: {time.time() - begun:.0f} s", file=sys.stderr)
+    print(f"# {name}: {os.path.getmtime(log.name) - begun:.0f} s", file=sys.stderr)
     if code != 0 or bad or "model_done" not in output:
         raise SimulationError(f"{name}: ngspice failed ({code}); {bad[:3]}; see {log.name}")
     return output
@@ -89,22 +90,76 @@ def main():
     return 0
 
 
+def run(directory, texts, order, chain_text):
+    """Run the decks, SLOTS at a time, first come in order; the chain deck,
+    whose text needs the analog deck's log, waits for it.  Returns the logs."""
+    running, logs = {}, {}
+    try:
+        while len(logs) < len(order):
+            for name in order:
+                if len(running) >= SLOTS:
+                    break
+                if name in running or name in logs:
+                    continue
+                if name == "chain":
+                    if "analog" not in logs:
+                        continue
+                    texts["chain"] = chain_text(logs["analog"])
+                running[name] = start(directory, name, texts[name])
+            done = [name for name, item in running.items()
+                    if item[1].poll() is not None or time.time() - item[3] > TIMEOUT]
+            if not done:
+                time.sleep(0.2)
+            for name in done:
+                logs[name] = finish(running.pop(name))
+    finally:
+        for item in running.values():
+            stop(item)
+    return logs
+
+
 def bench(root, directory, header, netlist):
     noise_channels = list(NOISE_RUNS)
 
-    # characterisation of the five-way circuit at the 1 pe trip point, and the
-    # transistors on a 3 pe pulse with 1 pe thresholds on the compared channels
+    # characterisation of the five-way circuit at the 1 pe trip point (operating
+    # point, .ac, .noise of some routes), the chain at the pair's output level
+    # of route 0, and the transistors on a 3 pe pulse with 1 pe thresholds on
+    # the compared channels
     thresholds = simulate.levels()
     for k in COMPARED:
         thresholds[k] = CHAR_LEVEL
-    # compare runs beside analog, then beside chain and the pulse sets, which
-    # need analog's operating point and no more: two ngspice at a time
-    compare = start(directory, "compare", decks.compare(root, header, netlist, thresholds))
-    try:
-        discs, fit_errors, rms, figures = characterised(root, directory, header, netlist, noise_channels)
-        finish(compare)
-    finally:
-        stop(compare)
+    texts = {"analog": decks.analog(root, header, netlist, CHAR_LEVEL),
+             "compare": decks.compare(root, header, netlist, thresholds)}
+    for k in noise_channels:
+        texts[f"noise{k}"] = decks.noise(root, header, netlist, CHAR_LEVEL, k)
+    order = ["analog", "compare", "chain"] + [f"noise{k}" for k in noise_channels]
+    logs = run(directory, texts, order,
+               lambda log: decks.chain(root, header, netlist, characterise.operating_point(log)[0][1]))
+
+    op = characterise.operating_point(logs["analog"])
+    ac = read_table(os.path.join(directory, "ac.txt"),
+                    [(f"{kind}{k}", True) for k in range(decks.CHANNELS) for kind in ("in", "g")])
+    noises = {}
+    for k in noise_channels:
+        table = read_table(os.path.join(directory, f"noise{k}.txt"), ["onoise_spectrum"])
+        noises[k] = (table["scale"], table["onoise_spectrum"])
+    # a channel without its own run takes the last T-switch route's spectrum
+    for k in range(decks.CHANNELS):
+        if k not in noises:
+            noises[k] = noises[max(noise_channels)]
+    chain = characterise.trips(read_table(os.path.join(directory, "chain.txt"), ["g", "h", "out", "half"]))
+    discs, fit_errors = characterise.discriminators(ac, op, chain, noises, CHAR_LEVEL)
+
+    # peak-time RMS at 1 pe, every channel, seeded
+    begun = time.time()
+    rms, figures = [], []
+    for k, disc in enumerate(discs):
+        deviations, misses, index = simulate.peak_set(disc, 1.0, PULSES, SEED + k)
+        if misses or len(deviations) < PULSES // 2:
+            raise MeasureError(f"peak set: channel {k} missed {misses} of {PULSES} pulses at 1 pe")
+        rms.append(float(np.std(deviations)))
+        figures.append((f"peak_rms_ch{k}_ps", rms[-1] * 1e12))
+    print(f"# peak sets: {time.time() - begun:.0f} s", file=sys.stderr)
 
     # widths over the 1 pe threshold, transistors against the model
     wave = read_table(os.path.join(directory, "compare.txt"),
@@ -133,40 +188,6 @@ def bench(root, directory, header, netlist):
     params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "threshold": CHAR_LEVEL,
               "channels": [disc_json(d) for d in discs]}
     return figures, params
-
-
-def characterised(root, directory, header, netlist, noise_channels):
-    """The analog and chain decks, the model's parameters, and the peak-time
-    RMS at 1 pe of every channel (seeded)."""
-    logs = {"analog": finish(start(directory, "analog",
-                                   decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels)))}
-    op = characterise.operating_point(logs["analog"])
-    ac = read_table(os.path.join(directory, "ac.txt"),
-                    [(f"{kind}{k}", True) for k in range(decks.CHANNELS) for kind in ("in", "g")])
-    noises = {}
-    for k in noise_channels:
-        table = read_table(os.path.join(directory, f"noise{k}.txt"), ["onoise_spectrum"])
-        noises[k] = (table["scale"], table["onoise_spectrum"])
-    # a channel without its own run takes the last T-switch route's spectrum
-    for k in range(decks.CHANNELS):
-        if k not in noises:
-            noises[k] = noises[max(noise_channels)]
-
-    # the chain at the pair's output level of route 0
-    finish(start(directory, "chain", decks.chain(root, header, netlist, op[0][1])))
-    chain = characterise.trips(read_table(os.path.join(directory, "chain.txt"), ["g", "h", "out", "half"]))
-    discs, fit_errors = characterise.discriminators(ac, op, chain, noises, CHAR_LEVEL)
-
-    begun = time.time()
-    rms, figures = [], []
-    for k, disc in enumerate(discs):
-        deviations, misses, index = simulate.peak_set(disc, 1.0, PULSES, SEED + k)
-        if misses or len(deviations) < PULSES // 2:
-            raise MeasureError(f"peak set: channel {k} missed {misses} of {PULSES} pulses at 1 pe")
-        rms.append(float(np.std(deviations)))
-        figures.append((f"peak_rms_ch{k}_ps", rms[-1] * 1e12))
-    print(f"# peak sets: {time.time() - begun:.0f} s", file=sys.stderr)
-    return discs, fit_errors, rms, figures
 
 
 def disc_json(disc):

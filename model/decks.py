@@ -23,9 +23,9 @@ def head(title, header, netlist):
             f".include {netlist}\n")
 
 
-def analog(root, header, netlist, threshold, noise_channels):
-    """Operating point, .ac and .noise of the five-way circuit at a trip point."""
-    lines = [head("model: routes and pre-amplifiers at a trip point, five-way", header, netlist),
+def _trip_point(root, header, netlist, threshold, title):
+    """The five-way circuit with the source 0.5 mV beyond a common threshold."""
+    lines = [head(title, header, netlist),
              fixture(root),
              f"""
 vdda   vdda  0 {{vdd}}
@@ -48,8 +48,15 @@ set wr_vecnames
 option numdgt=12
 * transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
 * Gmin and source stepping can fail here, and the default optran ran past 30 minutes.
-optran 1 1 1 1n 200n 50n
-op""")
+optran 1 1 1 1n 200n 50n""")
+    return lines
+
+
+def analog(root, header, netlist, threshold):
+    """Operating point and .ac of the five-way circuit at a trip point."""
+    lines = _trip_point(root, header, netlist, threshold,
+                        "model: routes and pre-amplifiers at a trip point, five-way")
+    lines.append("op")
     for k in range(CHANNELS):
         lines.append(f"let op_g{k} = v(xa.xana.xd{k}.g2p) - v(xa.xana.xd{k}.g2n)")
         lines.append(f"let op_a{k} = (v(xa.xana.a1p{k}) + v(xa.xana.a1n{k}))/2")
@@ -61,14 +68,19 @@ op""")
         lines.append(f"let g{k} = v(xa.xana.xd{k}.g2p) - v(xa.xana.xd{k}.g2n)")
         names += [f"in{k}", f"g{k}"]
     lines.append("wrdata ac.txt " + " ".join(names))
-    plot = 1
-    for k in noise_channels:
-        lines.append("reset")
-        lines.append("optran 1 1 1 1n 200n 50n")
-        lines.append(f"noise v(xa.xana.xd{k}.g2p, xa.xana.xd{k}.g2n) vemf dec 20 1k 10g")
-        lines.append(f"setplot noise{plot}")
-        lines.append(f"wrdata noise{k}.txt onoise_spectrum")
-        plot += 2
+    lines.append('echo "model_done"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def noise(root, header, netlist, threshold, k):
+    """.noise of one pre-amplifier's output at the same trip point, a deck of
+    its own so that it can run beside the others."""
+    lines = _trip_point(root, header, netlist, threshold,
+                        f"model: noise of pre-amplifier {k} at a trip point, five-way")
+    lines.append(f"noise v(xa.xana.xd{k}.g2p, xa.xana.xd{k}.g2n) vemf dec 20 1k 10g")
+    lines.append("setplot noise1")
+    lines.append(f"wrdata noise{k}.txt onoise_spectrum")
     lines.append('echo "model_done"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -181,9 +193,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* transient operating point, 50 ns source ramp in 200 ns of 1 ns steps
-* Gmin and source stepping can fail here, and the default optran ran past 30 minutes.
-optran 1 1 1 1n 200n 50n
+* transient operating point, 50 ns source ramp in 200 ns of 100 ps steps:
+* gmin and source stepping fail here, the default optran ran past 30
+* minutes, and at ss_hot 1 ns steps stop with timestep too small
+optran 1 1 1 100p 200n 50n
 tran 10p {COMPARE_STOP:.3e} 0 20p
 let emf = v(emf)
 let half = v(vddl)/2
