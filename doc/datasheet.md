@@ -104,7 +104,8 @@ parking switches and the five compensated pairs) is Magic's extraction of the
 drawn layout, capacitance only, as `layout/reduce.py` leaves it. Every other
 block is its schematic with the kit's wire-load estimates. signoff's own tables
 label these rows "on the schematic", although the netlist it simulates holds the
-extracted core. No figure comes from the model, which is not built yet. The
+extracted core. No figure in these tables comes from the model (README,
+section 2.1), whose rows have run in `signoff sim` runs only. The
 column "typ" is the tt corner, and min and max are taken over the four corners.
 A row that the specification states at tt alone has its figure under typ, and
 a row that lacks a corner's figure says so.
@@ -271,7 +272,8 @@ Each curve below is a small PNG written by a script in `doc/plots/`, and its
 caption names the script and the run that made it. `make curves` runs the
 benches of `doc/plots/curves.toml` through `signoff sim` and redraws the
 first three pictures. `make offset TRIP=folder` redraws the histogram from the
-trip folder of a `signoff run signoff/dfo.toml`.
+trip folder of a `signoff run signoff/dfo.toml`. `make model-curve
+CORNER=tt` runs the model bench and redraws the model's curve (section 5.5).
 
 ### 5.1 Bandwidth
 
@@ -344,9 +346,31 @@ figure. Route 0 spans -2.88 to 3.39 mV over the other 25.*
 
 ### 5.5 Time over threshold and charge
 
-The model's curves of time over threshold and of charge error against pulse
-amplitude will be added with the Python model, which is not built yet
-(`signoff/pending`, model).
+The curves below are the model's, not the transistors': the behavioural
+model of `model/` (README, section 2.1) with the parameters that the model
+bench characterised at tt, on the noiseless pulse shape of
+`model/pulse.py` (peak 4 ns after the start) from 0.5 to 60 pe, channel k
+on threshold k. The upper panel is the time over each threshold. The lower
+one is the error of the Q+ and Q- charge estimate (equations 5 to 7 of
+*Multi-time-over-threshold technique for photomultiplier signal processing:
+description and characterization of the SCOTT ASIC*, section 4.3), mean
+and RMS over 100 noisy pulses an amplitude, with c_Q fitted on the model's
+own noiseless pulses from 0.5 to 60 pe. The error swings from about -50 %
+to +27 % as the peak passes one threshold after another, because the last
+term of Q+, the next threshold times the time over the highest one
+reached, overshoots most just past a threshold; noise adds about 1 % RMS
+or less.
+The paper's 15 % up to 40 pe and 20 % up to 60 pe are for measured pulses
+of many shapes, with c_Q fitted to them, and this single shape does not
+reach them (`doc/model_records_tt.md`).
+
+![Model: time over threshold and charge error](model_curves.png)
+
+*Written by `doc/plots/plot_model.py` (25 amplitudes, 100 noisy pulses
+each) from the `params.json` of the model bench run at tt that `make
+model-curve CORNER=tt` started (`signoff sim signoff/dfo.toml model
+--corner tt` on commit 73dba02, extracted core, other blocks schematic).
+The mean error runs from -50.1 % at 0.5 pe to +26.6 % at 3.7 pe.*
 
 ## 6. Layout
 
@@ -369,7 +393,7 @@ stands in `signoff/pending` with its reason.
 | hv gate voltage | 3.976 V at ff_cold and 3.653 V at tt, limit 3.6 V | `signoff/pending` |
 | bandwidth, both ranges | no figure at ff_cold, the one-to-one operating point stopped | not listed, so sign-off fails |
 | 1 kV HBM (stretch) | stress ratio 7.03, limit 1.0 | `signoff/pending` (hbm) |
-| peak-time RMS, model agreement | no figure, the model is not built yet | `signoff/pending` |
+| peak-time RMS, model agreement | no CI figure yet; met at the four corners in one `signoff sim` run each (README, section 2.1) | met, not listed |
 | logic flow (routing, setup and hold slack) | no figure, the flow script is not written yet | `signoff/pending` |
 
 The bandwidth rows were met at every corner in earlier CI runs (1182 and

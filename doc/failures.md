@@ -713,3 +713,12 @@ transient method with the sources ramped over 50 ns in 200 ns of 1 ns
 steps, as the whole-circuit decks do; it then converged at tt in 44 s.
 At ff_cold (3.48 V) that start stopped with 'timestep too small' too, and
 100 ps steps found the operating point.
+
+**3 pe deck without an operating point at ss_hot.** The model bench's
+compare deck (dfo_analog on a 3 pe pulse) found no operating point at
+ss_hot on the present circuit: gmin and source stepping failed, and
+ngspice's transient method in 1 ns steps stopped with 'timestep too
+small' at an npn13G2 of the extracted core (`signoff sim` run of commit
+972a19f, whose deck is that of commit 730bfd5). Fix: 100 ps steps in its
+transient operating point, as the chain deck takes; the deck alone then
+converged at ss_hot.
