@@ -90,10 +90,16 @@ def main():
     return 0
 
 
-def run(directory, texts, order, chain_text):
+OP_FAILED = "Transient op failed"
+
+
+def run(directory, texts, order, chain_text, retries=None):
     """Run the decks, SLOTS at a time, first come in order; the chain deck,
-    whose text needs the analog deck's log, waits for it.  Returns the logs."""
-    running, logs = {}, {}
+    whose text needs the analog deck's log, waits for it.  A deck whose
+    operating point fails runs again as retries[name] gives it (a list of
+    texts), its failed log kept as NAME.N.log.  Returns the logs."""
+    retries = {name: list(texts_) for name, texts_ in (retries or {}).items()}
+    running, logs, attempts = {}, {}, {}
     try:
         while len(logs) < len(order):
             for name in order:
@@ -111,7 +117,19 @@ def run(directory, texts, order, chain_text):
             if not done:
                 time.sleep(0.2)
             for name in done:
-                logs[name] = finish(running.pop(name))
+                item = running.pop(name)
+                try:
+                    logs[name] = finish(item)
+                except SimulationError:
+                    with open(item[2].name) as handle:
+                        failed_op = OP_FAILED in handle.read()
+                    if not (failed_op and retries.get(name)):
+                        raise
+                    attempts[name] = attempts.get(name, 0) + 1
+                    kept = f"{item[2].name[:-4]}.{attempts[name]}.log"
+                    os.replace(item[2].name, kept)
+                    print(f"# {name}: no operating point (see {kept}); again with the next one", file=sys.stderr)
+                    texts[name] = retries[name].pop(0)
     finally:
         for item in running.values():
             stop(item)
@@ -130,11 +148,12 @@ def bench(root, directory, header, netlist):
         thresholds[k] = CHAR_LEVEL
     texts = {"analog": decks.analog(root, header, netlist, CHAR_LEVEL),
              "compare": decks.compare(root, header, netlist, thresholds)}
+    retries = {"compare": [decks.compare(root, header, netlist, thresholds, step) for step in decks.OP_STEPS[1:]]}
     for k in noise_channels:
         texts[f"noise{k}"] = decks.noise(root, header, netlist, CHAR_LEVEL, k)
     order = ["analog", "compare", "chain"] + [f"noise{k}" for k in noise_channels]
     logs = run(directory, texts, order,
-               lambda log: decks.chain(root, header, netlist, characterise.operating_point(log)[0][1]))
+               lambda log: decks.chain(root, header, netlist, characterise.operating_point(log)[0][1]), retries)
 
     op = characterise.operating_point(logs["analog"])
     ac = read_table(os.path.join(directory, "ac.txt"),

@@ -169,7 +169,13 @@ PULSE_PE = 3.0
 COMPARE_STOP = 30e-9        # s
 
 
-def compare(root, header, netlist, thresholds):
+# steps of the 3 pe deck's transient operating point: 1 ns finds it at tt,
+# ss_cold and ff_cold and stops with timestep too small at ss_hot, where
+# 100 ps finds it; 100 ps stops at ss_cold.  The bench tries them in turn.
+OP_STEPS = ("1n", "100p")
+
+
+def compare(root, header, netlist, thresholds, op_step=OP_STEPS[0]):
     """The five-way circuit on a 3 pe pulse, thresholds as given (V of EMF)."""
     lines = [head("model: transistors on a 3 pe pulse, five-way", header, netlist),
              fixture(root),
@@ -193,10 +199,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* transient operating point, 50 ns source ramp in 200 ns of 100 ps steps:
-* gmin and source stepping fail here, the default optran ran past 30
-* minutes, and at ss_hot 1 ns steps stop with timestep too small
-optran 1 1 1 100p 200n 50n
+* transient operating point, 50 ns source ramp in 200 ns of {op_step} steps
+* (model/decks.py, OP_STEPS): gmin and source stepping fail here, and the
+* default optran ran past 30 minutes
+optran 1 1 1 {op_step} 200n 50n
 tran 10p {COMPARE_STOP:.3e} 0 20p
 let emf = v(emf)
 let half = v(vddl)/2

@@ -16,6 +16,7 @@ name=$(basename "$deck" .sp)
 echo "start $name" >> "$EVENTS"
 sleep $(sed -n 's/^SLEEP //p' "$deck")
 echo "end $name" >> "$EVENTS"
+if grep -q OPFAIL "$deck"; then echo "Error: Transient op failed, timestep too small"; exit 1; fi
 if grep -q FAIL "$deck"; then echo "Error: failed"; exit 1; fi
 echo model_done
 """
@@ -77,3 +78,24 @@ def test_runner_refuses_a_log_without_model_done(fake_ngspice, tmp_path):
     program.write_text(FAKE.replace("echo model_done\n", ""))
     with pytest.raises(bench.SimulationError):
         bench.run(directory, texts(), ORDER, lambda log: "SLEEP 0.1")
+
+
+def test_runner_tries_the_next_operating_point_and_keeps_the_failed_log(fake_ngspice):
+    directory, events = fake_ngspice
+    logs = bench.run(directory, texts(compare="SLEEP 0.1\nOPFAIL"), ORDER, lambda log: "SLEEP 0.1",
+                     {"compare": ["SLEEP 0.1\nOPFAIL", "SLEEP 0.1"]})
+    assert "model_done" in logs["compare"]
+    lines = events.read_text().split("\n")[:-1]
+    assert lines.count("start compare") == 3
+    kept = sorted(name for name in os.listdir(directory) if name.startswith("compare.") and name.endswith(".log"))
+    assert kept == ["compare.1.log", "compare.2.log", "compare.log"]
+
+
+def test_runner_retries_only_a_failed_operating_point_and_only_as_often_as_given(fake_ngspice):
+    directory, _ = fake_ngspice
+    with pytest.raises(bench.SimulationError, match="compare"):
+        bench.run(directory, texts(compare="SLEEP 0.1\nFAIL"), ORDER, lambda log: "SLEEP 0.1",
+                  {"compare": ["SLEEP 0.1"]})
+    with pytest.raises(bench.SimulationError, match="compare"):
+        bench.run(directory, texts(compare="SLEEP 0.1\nOPFAIL"), ORDER, lambda log: "SLEEP 0.1",
+                  {"compare": ["SLEEP 0.1\nOPFAIL"]})
