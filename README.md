@@ -77,7 +77,7 @@ reason.
 | hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm | CI run of a4eaeb0; extracted core, other blocks schematic |
 | offset_sigma, mV | <= 2.5 | 1.73 over 25 of 30 samples | | | | trip | CI run of a4eaeb0; extracted core, other blocks schematic |
 | peak_time_rms, ps | <= 250 | 10.5 | 12.7 | 9.5 | 9.1 | model | the model, characterised at each corner in `signoff sim` runs (3) |
-| model_agreement, ps | <= 150 | 9.4 | 26.9 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
+| model_agreement, ps | <= 150 | 13.7 | 20.8 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
 
 The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
 supplies, source and thresholds rise in 20 ns under reset. The other
@@ -95,8 +95,9 @@ tried (`doc/attempts/offset_sigma.md`). The planted replica_polarity fault
 is caught at every corner. The hbm stretch row runs at every corner and is
 missed by a factor of 5 to 7 (`doc/failures.md`). The block benches at
 eight crossed corners are in `doc/crossed_corners.md`; no block failed
-there. (3) One `signoff sim signoff/dfo.toml model` run at each corner;
-these rows have not yet been through a CI run.
+there. (3) One `signoff sim signoff/dfo.toml model` run at each corner
+(tt of commit 73dba02, the others of commit 4d16f19; section 2.1); these
+rows have not yet been through a CI run.
 
 That run failed sign-off at one point: bw's one-to-one run at ff_cold found
 no operating point, and the deck printed the five-way route 0's figure as
@@ -153,51 +154,123 @@ processing: description and characterization of the SCOTT ASIC*, section
 The command bench `model` characterises the model at its corner in its
 own decks, written in its run folder: dfo_analog in the five-way range
 with every threshold at 1 pe and the source 0.5 mV beyond it (operating
-point, .ac of every route and pre-amplifier, .noise of routes 0 and 4),
-and one discriminator chain with the bias generator, driven at the input
-pair's outputs (a slow triangle for the trip levels, steps of the pair's
-full swing for the delays). In the same run it simulates dfo_analog on a
-3 pe pulse with the 1 pe threshold on channels 0 and 4, and prints the
+point and .ac of every route and pre-amplifier in one deck, .noise of
+routes 0 and 4 in a deck each), and one discriminator chain with the
+bias generator, driven at the input pair's outputs (a slow triangle for
+the trip levels, steps of the pair's full swing for the delays). In the
+same run it simulates dfo_analog on a 3 pe pulse with the 1 pe threshold
+on channels 0 and 4, and prints the
 largest difference between the model's and the transistors' width over
 that threshold (`tot_error_ps`). It then runs 1000 seeded 1 pe pulses
 through each channel and prints the largest RMS of the peak-time estimate
-(`peak_rms_ps`). The figures below come from one `signoff sim
+(`peak_rms_ps`). Its decks run two at a time, each as soon as a slot is
+free and what it needs is there (the chain deck waits for the operating
+point); where the 3 pe deck finds no operating point in 1 ns steps, it
+runs again in 100 ps steps. The figures below come from one `signoff sim
 signoff/dfo.toml model` run at each corner (extracted core, other blocks
-schematic).
+schematic): tt of commit 73dba02, the others of commit 4d16f19. The two
+differ only in the 3 pe deck's operating-point steps: 100 ps at once in
+73dba02; 1 ns, then 100 ps where those fail, in 4d16f19. At tt the 1 ns
+deck (the `make model-records` run of commit 972a19f) gave every figure
+of the 73dba02 run to the last digit printed.
 
 The figures of the model bench at each corner are listed below.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | peak_rms_ps, worst of five channels (limit 250) | 10.5 | 12.7 | 9.5 | 9.1 |
-| tot_error_ps, worst of channels 0 and 4 (limit 150) | 9.4 | 26.9 | 17.0 | 22.8 |
-| width over 1 pe of 3 pe, channel 0, transistors / model, ns | 8.627 / 8.618 | 8.602 / 8.575 | 8.577 / 8.560 | 8.642 / 8.636 |
-| width over 1 pe of 3 pe, channel 4, transistors / model, ns | 8.627 / 8.627 | 8.633 / 8.620 | 8.573 / 8.569 | 8.639 / 8.616 |
+| tot_error_ps, worst of channels 0 and 4 (limit 150) | 13.7 | 20.8 | 17.0 | 22.8 |
+| width over 1 pe of 3 pe, channel 0, transistors / model, ns | 8.631 / 8.618 | 8.596 / 8.575 | 8.577 / 8.560 | 8.642 / 8.636 |
+| width over 1 pe of 3 pe, channel 4, transistors / model, ns | 8.632 / 8.627 | 8.623 / 8.620 | 8.573 / 8.569 | 8.639 / 8.616 |
 | noise_uv, channel 0, 1 kHz to 1 GHz at the source | 119 | 140 | 106 | 103 |
 | offset_mv, channel 0, at the source | -0.033 | 0.001 | 0.013 | 0.023 |
 | hyst_mv, from the chain's trip levels, at the source | 0.075 | 0.096 | 0.071 | 0.061 |
 | delay_rise_ps / delay_fall_ps, trip to out at vddl/2 | 410 / 367 | 533 / 433 | 585 / 475 | 352 / 330 |
-| run time, minutes | 4.4 | about 4.5 | about 4.5 | 4.0 |
+| run time of `signoff sim`, minutes | about 3.3 | 6.9 | 3.6 | 3.4 |
 
-The tt and ff_cold runs are of the present bench; the ss_hot and ss_cold
-runs are of the bench before its chain deck took 100 ps steps in its
-transient operating point (commit 0bad2d0), which changes only how that
-deck reaches its operating point. The model's hysteresis comes from the
+The tt run is the one `make model-curve CORNER=tt` started (4.2 minutes
+with the plot); the other three ran in a copy of commit 4d16f19. At ss_hot
+the 3 pe deck finds no operating point in 1 ns steps and runs again in
+100 ps steps (`doc/failures.md`); commit 73dba02, which took 100 ps steps
+at once, gave the same figures there. The model's hysteresis comes from the
 chain alone; the trip bench's figure (0.28 mV at tt) also holds about
 0.14 mV from the output delay on its ramp, and any hysteresis at the input
-pair, which the chain deck cannot see. `make model-records` writes the long records
-(delay against overdrive, peak-time RMS against amplitude, the charge
-estimator from 0.5 to 60 pe); `doc/model_records_tt.md` is its output at
-tt (from the parameters of the tt run above, 1 minute). Two things stand
-out there. The model's delay from 100 mV to 5 mV of overdrive grows by
-635 ps at tt, against 550 ps for the transistors in the disp bench: the
-linear pre-amplifier does not clip, so it overstates the delay of small
-overdrives. And the charge estimator, with equations 6 and 7 as printed
-and one c_Q, reads 0.64 to 1.56 times the true charge of this noiseless
-pulse shape across 0.5 to 60 pe; the paper's 15 to 20 % is for measured
-pulses with c_Q fitted to them. A patched copy with the planted fault `disc_wire_load` (the input
-pair's output wire loads entered as 1 pF) gave tot_error_ps = 215 at tt
-in one run of the bench.
+pair, which the chain deck cannot see.
+
+`make model-records CORNER=tt` runs the bench and `doc/plots/delay_sweep.sp`
+at tt and writes the long records (the model's delay against overdrive
+beside the transistors', peak-time RMS against amplitude, the charge
+estimator from 0.5 to 60 pe) in `doc/model_records_tt.md` (run of commit
+972a19f). Two things stand out there.
+
+The model's delay is longer than the transistors' at every overdrive of
+the sweep: channel 0's rising output takes 880 ps against 771 ps at 100 mV
+and 1515 ps against 1289 ps at 5 mV, so the model's spread from 100 to
+5 mV is 635 ps against the transistors' 518 ps (falling output: 632 against
+533 ps). The model's pre-amplifier is linear from in_k to the second
+gain stage, so it keeps the whole memory of the 100 mV on the other side
+of the threshold, where the input pair and both gain stages of the
+transistors limit, one after another. One tanh limit in front of the
+model's pre-amplifier, tried in a scratch script on the tt parameters,
+shortens the 5 mV delay by only 40 to 130 ps and the 100 mV delay by 30 to
+55 ps for limits of 52 to 10 mV at the source: a faithful model limits
+each stage at its own swing after its own poles, which needs the .ac
+response of each stage (a1, g1) and each stage's swing, which the bench
+does not characterise yet. The gap is left standing. It moves both edges
+of a pulse by about the same time, so it shows little in the widths that
+model_agreement compares, and not in the peak-time RMS.
+
+The charge estimator follows equations 5 to 7 as printed, with the
+thresholds indexed from 0: a_0 dt_0 is the lowest threshold times its own
+width, the rectangle between the baseline and a_0, and the printed N = N_k
+case is the top threshold reached, whose last Q+ term is a_top dt_top
+(tests/test_model.py computes both cases by hand from written-down
+crossings). c_Q is one constant while the time over the 8 pe threshold is
+under 10 ns and a line in that time above, both fitted in the relative
+error on the model's noiseless pulses from 0.5 to 60 pe. On this one
+pulse shape it reads 0.50 to 1.21 times the true charge at the records'
+eleven amplitudes (0.50 to 1.27 on the finer sweep of the datasheet's
+section 5.5; 0.64 to 1.56 with the earlier fit in Q itself), far from the
+paper's 15 % up to 40 pe and 20 % up to 60 pe. That is the shape, not the
+fit: with ideal crossings, (Q+ + Q-)/Q alone varies by a factor of 2.6
+from 0.5 to 34 pe (the constant's range), because the last Q+ term, the
+next threshold times the time over the highest one reached, overshoots most
+just past a threshold (thresholds 1/3, 2/3, 1, 3 and 8 pe), so no single
+c_Q errs by less than 44 % there. The paper fitted c_Q over measured
+pulses of many shapes (its t_R spreads by 2 ns RMS). The estimator is not
+tuned to the paper's figure.
+
+The planted fault `disc_wire_load` (the input pair's output wire loads
+entered as 1 pF) is caught at every corner: tot_error_ps = 215 at tt, 203
+at ss_hot, 358 at ss_cold and 210 at ff_cold, one `signoff sim` run of the
+model bench on a patched copy at each corner (tt before, the others of
+commit 730bfd5).
+
+Run time at tt, as the bench logs it (seconds; the machine was shared
+with other simulations both times, at a load of 8 to 11 on 8 cores, so a
+figure moves by a fifth from run to run):
+
+| part | commit 730bfd5 | commit 73dba02 |
+|---|---|---|
+| analog deck | 147: operating point, .ac and both .noise | 76: operating point and .ac |
+| .noise decks, routes 0 and 4 | in the analog deck | 44 and 44, in the first free slots |
+| compare deck (3 pe) | 147, beside analog | 121, beside analog and chain |
+| chain deck | 40, after both | 48, after analog, beside compare |
+| peak sets, five channels of 1000 pulses | 19.5 (timed alone) | 6 |
+| bench, first deck to parameters | about 210 | 177 |
+| `signoff sim` | 221 | about 200 |
+
+The peak sets draw each pulse's start and noise from the same seeded
+stream in the same order as before, and shape, filter and compare 250
+pulses at a time as rows of numpy arrays; every figure of the tt run is
+the same to the last digit printed (tests/test_model.py compares the
+batches with one pulse at a time). The decks hold the same lines as
+before, the .noise runs now in decks of their own, each starting from the
+circuit as loaded, as the `reset` before each .noise did. At ss_hot the
+run is longer: the 3 pe deck's operating point fails in 1 ns steps after
+99 s and the deck runs again in 100 ps steps for 258 s, so `signoff sim`
+took 6.9 minutes there (commit 4d16f19), where the bench of commit 730bfd5
+stopped with no figure.
 
 ## 3. Ports
 

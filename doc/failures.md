@@ -719,6 +719,8 @@ compare deck (dfo_analog on a 3 pe pulse) found no operating point at
 ss_hot on the present circuit: gmin and source stepping failed, and
 ngspice's transient method in 1 ns steps stopped with 'timestep too
 small' at an npn13G2 of the extracted core (`signoff sim` run of commit
-972a19f, whose deck is that of commit 730bfd5). Fix: 100 ps steps in its
-transient operating point, as the chain deck takes; the deck alone then
-converged at ss_hot.
+972a19f, whose deck is that of commit 730bfd5). 100 ps steps, as the
+chain deck takes, found it at ss_hot (the deck alone, and the bench of
+commit 73dba02: tot_error_ps = 20.8) but stopped at ss_cold, where 1 ns
+steps find it. Fix: the bench runs the deck in 1 ns steps and, where its
+operating point fails, again in 100 ps steps, keeping the failed log.
