@@ -241,10 +241,10 @@ pulses of many shapes (its t_R spreads by 2 ns RMS). The estimator is not
 tuned to the paper's figure.
 
 The planted fault `disc_wire_load` (the input pair's output wire loads
-entered as 1 pF) is caught at every corner: tot_error_ps = 215 at tt, 203
+entered as 1 pF) is caught at every corner: tot_error_ps = 208 at tt, 203
 at ss_hot, 358 at ss_cold and 210 at ff_cold, one `signoff sim` run of the
-model bench on a patched copy at each corner (tt before, the others of
-commit 730bfd5).
+bench of commit 4d16f19 on a patched copy at each corner. The bench of
+commit 730bfd5 gave the same figures at ss_hot, ss_cold and ff_cold.
 
 Run time at tt, as the bench logs it (seconds; the machine was shared
 with other simulations both times, at a load of 8 to 11 on 8 cores, so a
