@@ -19,6 +19,7 @@ PULSES     = 1000
 COMPARED   = (0, 4)             # route 0 and one T-switch route carry the 1 pe threshold
 CHAR_LEVEL = pulse.BASELINE - pulse.PE     # the 1 pe threshold
 TIMEOUT    = 1500               # s for one deck
+SLOTS      = 2                  # ngspice runs at a time
 # Channels 1 to 3 are T-switch routes like channel 4, and gave its noise to
 # 0.1 % at tt (a run with all five), so only routes 0 and 4 get a .noise run.
 NOISE_RUNS = (0, 4)
@@ -28,38 +29,44 @@ class SimulationError(Exception):
     pass
 
 
-def run(directory, decks_to_run):
-    """Write and run decks side by side, one ngspice each; every log must end
-    with model_done.  Returns the logs by name."""
-    started = {}
-    for name, text in decks_to_run:
-        deck = os.path.join(directory, f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write(text)
-        log = open(os.path.join(directory, f"{name}.log"), "w")
-        started[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=directory, stdout=log,
-                                          stderr=subprocess.STDOUT), log, time.time())
-    logs, failures = {}, []
-    for name, (process, log, start) in started.items():
-        try:
-            code = process.wait(timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = "timed out"
-        log.close()
-        with open(log.name) as handle:
-            output = handle.read()
-        bad = [line for line in output.splitlines()
-               if line.lower().lstrip().startswith("error") or "timestep too small" in line
-               or "can't evaluate" in line]
-        if code != 0 or bad or "model_done" not in output:
-            failures.append(f"{name}: ngspice failed ({code}); {bad[:3]}; see {log.name}")
-        print(f"# {name}: {time.time() - start:.0f} s", file=sys.stderr)
-        logs[name] = output
-    if failures:
-        raise SimulationError("; ".join(failures))
-    return logs
+def start(directory, name, text):
+    """Write a deck and start ngspice on it in the background."""
+    deck = os.path.join(directory, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = open(os.path.join(directory, f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    return name, process, log, time.time()
+
+
+def finish(started):
+    """Wait for a deck; its log must end with model_done.  Returns the log."""
+    name, process, log, begun = started
+    try:
+        code = process.wait(timeout=max(1.0, TIMEOUT - (time.time() - begun)))
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        code = "timed out"
+    log.close()
+    with open(log.name) as handle:
+        output = handle.read()
+    bad = [line for line in output.splitlines()
+           if line.lower().lstrip().startswith("error") or "timestep too small" in line
+           or "can't evaluate" in line]
+    print(f"# {name}: {os.path.getmtime(log.name) - begun:.0f} s", file=sys.stderr)
+    if code != 0 or bad or "model_done" not in output:
+        raise SimulationError(f"{name}: ngspice failed ({code}); {bad[:3]}; see {log.name}")
+    return output
+
+
+def stop(started):
+    """End a deck still running after another one failed."""
+    name, process, log, _ = started
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    log.close()
 
 
 def main():
@@ -83,16 +90,71 @@ def main():
     return 0
 
 
+OP_FAILED = "Transient op failed"
+
+
+def run(directory, texts, order, chain_text, retries=None):
+    """Run the decks, SLOTS at a time, first come in order; the chain deck,
+    whose text needs the analog deck's log, waits for it.  A deck whose
+    operating point fails runs again as retries[name] gives it (a list of
+    texts), its failed log kept as NAME.N.log.  Returns the logs."""
+    retries = {name: list(texts_) for name, texts_ in (retries or {}).items()}
+    running, logs, attempts = {}, {}, {}
+    try:
+        while len(logs) < len(order):
+            for name in order:
+                if len(running) >= SLOTS:
+                    break
+                if name in running or name in logs:
+                    continue
+                if name == "chain":
+                    if "analog" not in logs:
+                        continue
+                    texts["chain"] = chain_text(logs["analog"])
+                running[name] = start(directory, name, texts[name])
+            done = [name for name, item in running.items()
+                    if item[1].poll() is not None or time.time() - item[3] > TIMEOUT]
+            if not done:
+                time.sleep(0.2)
+            for name in done:
+                item = running.pop(name)
+                try:
+                    logs[name] = finish(item)
+                except SimulationError:
+                    with open(item[2].name) as handle:
+                        failed_op = OP_FAILED in handle.read()
+                    if not (failed_op and retries.get(name)):
+                        raise
+                    attempts[name] = attempts.get(name, 0) + 1
+                    kept = f"{item[2].name[:-4]}.{attempts[name]}.log"
+                    os.replace(item[2].name, kept)
+                    print(f"# {name}: no operating point (see {kept}); again with the next one", file=sys.stderr)
+                    texts[name] = retries[name].pop(0)
+    finally:
+        for item in running.values():
+            stop(item)
+    return logs
+
+
 def bench(root, directory, header, netlist):
     noise_channels = list(NOISE_RUNS)
 
-    # characterisation of the five-way circuit at the 1 pe trip point, and the
-    # transistors on a 3 pe pulse with 1 pe thresholds on the compared channels
+    # characterisation of the five-way circuit at the 1 pe trip point (operating
+    # point, .ac, .noise of some routes), the chain at the pair's output level
+    # of route 0, and the transistors on a 3 pe pulse with 1 pe thresholds on
+    # the compared channels
     thresholds = simulate.levels()
     for k in COMPARED:
         thresholds[k] = CHAR_LEVEL
-    logs = run(directory, [("analog", decks.analog(root, header, netlist, CHAR_LEVEL, noise_channels)),
-                           ("compare", decks.compare(root, header, netlist, thresholds))])
+    texts = {"analog": decks.analog(root, header, netlist, CHAR_LEVEL),
+             "compare": decks.compare(root, header, netlist, thresholds)}
+    retries = {"compare": [decks.compare(root, header, netlist, thresholds, step) for step in decks.OP_STEPS[1:]]}
+    for k in noise_channels:
+        texts[f"noise{k}"] = decks.noise(root, header, netlist, CHAR_LEVEL, k)
+    order = ["analog", "compare", "chain"] + [f"noise{k}" for k in noise_channels]
+    logs = run(directory, texts, order,
+               lambda log: decks.chain(root, header, netlist, characterise.operating_point(log)[0][1]), retries)
+
     op = characterise.operating_point(logs["analog"])
     ac = read_table(os.path.join(directory, "ac.txt"),
                     [(f"{kind}{k}", True) for k in range(decks.CHANNELS) for kind in ("in", "g")])
@@ -104,36 +166,36 @@ def bench(root, directory, header, netlist):
     for k in range(decks.CHANNELS):
         if k not in noises:
             noises[k] = noises[max(noise_channels)]
-
-    # the chain at the pair's output level of route 0
-    run(directory, [("chain", decks.chain(root, header, netlist, op[0][1]))])
     chain = characterise.trips(read_table(os.path.join(directory, "chain.txt"), ["g", "h", "out", "half"]))
     discs, fit_errors = characterise.discriminators(ac, op, chain, noises, CHAR_LEVEL)
 
-    # widths over the 1 pe threshold, transistors against the model
-    wave = read_table(os.path.join(directory, "compare.txt"),
-                      ["emf", "half"] + [f"o{k}" for k in range(decks.CHANNELS)])
-    t = wave["scale"]
-    level = float(np.median(wave["half"]))
-    t0, stop = decks.PULSE_T0, decks.COMPARE_STOP
-    errors, figures = [], []
-    for k in COMPARED:
-        rise = crossing(t, wave[f"o{k}"], level, +1, (t0, t0 + 6e-9))
-        fall = crossing(t, wave[f"o{k}"], level, -1, (t0 + 6e-9, stop))
-        model = simulate.pulse_width(discs[k], decks.PULSE_PE, CHAR_LEVEL, t0=t0, stop=stop)
-        if model is None:
-            raise MeasureError(f"model: channel {k} gives no single pulse at 1 pe on 3 pe")
-        errors.append(model - (fall - rise))
-        figures += [(f"width_spice_ch{k}_ns", (fall - rise) * 1e9), (f"width_model_ch{k}_ns", model * 1e9)]
-
     # peak-time RMS at 1 pe, every channel, seeded
-    rms = []
+    begun = time.time()
+    rms, figures = [], []
     for k, disc in enumerate(discs):
         deviations, misses, index = simulate.peak_set(disc, 1.0, PULSES, SEED + k)
         if misses or len(deviations) < PULSES // 2:
             raise MeasureError(f"peak set: channel {k} missed {misses} of {PULSES} pulses at 1 pe")
         rms.append(float(np.std(deviations)))
         figures.append((f"peak_rms_ch{k}_ps", rms[-1] * 1e12))
+    print(f"# peak sets: {time.time() - begun:.0f} s", file=sys.stderr)
+
+    # widths over the 1 pe threshold, transistors against the model
+    wave = read_table(os.path.join(directory, "compare.txt"),
+                      ["emf", "half"] + [f"o{k}" for k in range(decks.CHANNELS)])
+    t = wave["scale"]
+    level = float(np.median(wave["half"]))
+    t0, end = decks.PULSE_T0, decks.COMPARE_STOP
+    errors, widths = [], []
+    for k in COMPARED:
+        rise = crossing(t, wave[f"o{k}"], level, +1, (t0, t0 + 6e-9))
+        fall = crossing(t, wave[f"o{k}"], level, -1, (t0 + 6e-9, end))
+        model = simulate.pulse_width(discs[k], decks.PULSE_PE, CHAR_LEVEL, t0=t0, stop=end)
+        if model is None:
+            raise MeasureError(f"model: channel {k} gives no single pulse at 1 pe on 3 pe")
+        errors.append(model - (fall - rise))
+        widths += [(f"width_spice_ch{k}_ns", (fall - rise) * 1e9), (f"width_model_ch{k}_ns", model * 1e9)]
+    figures = widths + figures
 
     d0 = discs[0]
     band_noise = noise.rms(d0.noise_freq, d0.noise_asd, 1e3, 1e9) / abs(d0.gain)
