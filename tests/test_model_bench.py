@@ -47,7 +47,8 @@ ORDER = ["analog", "compare", "chain", "noise0", "noise4"]
 def test_runner_keeps_two_at_a_time_and_starts_chain_after_analog(fake_ngspice):
     directory, events = fake_ngspice
     seen = []
-    logs = bench.run(directory, texts(), ORDER, lambda log: seen.append(log) or "SLEEP 0.2")
+    # compare runs ten times as long as analog, so the order holds on a loaded machine
+    logs = bench.run(directory, texts(compare="SLEEP 3"), ORDER, lambda log: seen.append(log) or "SLEEP 0.2")
     assert sorted(logs) == sorted(ORDER) and all("model_done" in log for log in logs.values())
     assert len(seen) == 1 and "model_done" in seen[0]
     lines = events.read_text().split("\n")[:-1]
