@@ -77,7 +77,7 @@ test: all unit
 waves: all
 	signoff sim signoff/dfo.toml main5 --corner tt
 	$(PYTHON) benches/plot_waves.py build/signoff/dfo.sim.main5/spec/main5/tt/edges.txt \
-	  $(BUILD)/main5_tt.png --start 780 --title "main5, tt: 1.5 pe and 11 pe pulses, five-way"
+	  $(BUILD)/main5_tt.png --start 780 --stop 926 --title "main5, tt: 1.5 pe and 11 pe pulses, five-way"
 	@echo wrote $(BUILD)/main5_tt.png
 
 $(BUILD):

@@ -23,8 +23,11 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--title", default="")
     parser.add_argument("--start", type=float, default=0.0, help="ns")
+    parser.add_argument("--stop", type=float, default=float("inf"), help="ns")
     args = parser.parse_args(argv)
-    rows = [row for row in edges.read(args.file) if row[0] * 1e9 >= args.start]
+    rows = [row for row in edges.read(args.file) if args.start <= row[0] * 1e9 <= args.stop]
+    if not rows:
+        raise SystemExit(f"plot_waves: no row from {args.start:g} to {args.stop:g} ns in {args.file}")
     time = [row[0] * 1e9 for row in rows]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=90)
     top.plot(time, [row[1] for row in rows], color="black", label="source EMF")

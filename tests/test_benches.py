@@ -243,3 +243,16 @@ def test_worst_fails_on_missing_or_nan():
     with pytest.raises(SystemExit):
         soa_max.worst("sv_vbe_1 = x1\n", 1)
     assert math.isclose(soa_max.worst("sv_gsx_1 = -0.5\nsv_gsn_1 = -0.7\n", 1)["vgs"][0], 0.7)
+
+
+# ---------------------------------------------------------------- plot_waves
+def test_plot_waves_draws_a_window_and_refuses_an_empty_one(tmp_path):
+    import plot_waves
+    path = write(tmp_path, pulse_rows(0.060, THRESHOLDS, GOOD))
+    png = tmp_path / "w.png"
+    assert plot_waves.main([path, str(png), "--start", "90", "--stop", "130"]) == 0
+    assert png.stat().st_size > 1000
+    with pytest.raises(SystemExit):
+        plot_waves.main([path, str(tmp_path / "x.png"), "--start", "150", "--stop", "140"])
+    with pytest.raises(SystemExit):
+        plot_waves.main([path, str(tmp_path / "y.png"), "--start", "300"])
