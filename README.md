@@ -297,7 +297,8 @@ Two commands do everything, from a clone on a machine with the tools below.
 | `make waves` | runs the whole circuit (`dfo_top`, logic included) at typical in the five-way range and plots its waveforms to `build/main5_tt.png` |
 | `make test` | builds the co-simulated logic, the stress measures and the drawn core, runs the tests, then `signoff run` on every configuration in `signoff/` |
 
-`make test` is what CI runs (`.ci/run`). Outside CI, `make crossed` runs each
+`make test` is what CI runs (`.ci/run`, which then prints `signoff/pending`,
+its own time and, last, each configuration's verdict). Outside CI, `make crossed` runs each
 block's shortest bench at the crossed corners of `corners/crossed.toml`
 (results in `doc/crossed_corners.md`), `make doc/dfo_core_layout.png`
 redraws the picture of the core, `make model-records CORNER=tt` runs the
@@ -311,7 +312,8 @@ datasheet's curves (`doc/datasheet.md`, section 5). The project needs:
   last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and KLayout, and the
-  IHP SG13G2 kit under `$PDK_ROOT`.
+  IHP SG13G2 kit under `$PDK_ROOT`; OpenROAD-flow-scripts under `$FLOW_HOME` for
+  the sequencer's flow (`make flow`).
 - Python 3 with pytest, numpy, scipy and matplotlib (`.ci/run` installs them).
 
 ## 5. Files
