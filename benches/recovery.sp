@@ -22,6 +22,10 @@ rt2    t2    thr2 1k
 rt3    t3    thr3 1k
 rt4    t4    thr4 1k
 xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1
+* the pad's clamp collectors start at their idle level: left free, the
+* operating point at ss_hot failed ('timestep too small' at a hysteresis
+* stage's npn), and with 100 ps transient steps the one at ss_cold did
+.nodeset v(xa.xana.xpad.nc)={0.8+0.503*(vdd-1.5)}
 
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .tran 20p 120n 0 100p
