@@ -745,3 +745,13 @@ chain deck takes, found it at ss_hot (the deck alone, and the bench of
 commit 73dba02: tot_error_ps = 20.8) but stopped at ss_cold, where 1 ns
 steps find it. Fix: the bench runs the deck in 1 ns steps and, where its
 operating point fails, again in 100 ps steps, keeping the failed log.
+
+**recovery at ss_hot: no operating point with the clamp collectors free.**
+With the analog fixture no longer starting the pad's clamp collectors (nc),
+for bw's one-to-one run at ff_cold, recovery at ss_hot gave no figure in the
+clean-clone CI run of ca25d91: gmin and source stepping failed, and the
+transient method in 1 ns steps stopped with 'timestep too small' at an npn
+of a hysteresis stage. 100 ps steps found it at ss_hot (0.820 ns) but
+stopped at ss_cold. Fix: recovery's own deck starts nc at its idle level,
+as the fixture did before; with it recovery gave 0.820 ns at ss_hot and
+0.825 ns at ss_cold (`signoff sim signoff/dfo.toml recovery`).
