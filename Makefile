@@ -66,12 +66,15 @@ $(BUILD)/soa_top.inc: benches/soa.py benches/top_fixture.inc $(wildcard ip/*.sp)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI runs: the tests, then sign-off on every configuration
+# Everything CI runs: the tests, then sign-off on both configurations side by
+# side; the drawn core's log is printed after the whole circuit's
 test: all unit
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+	@status=0; \
+	signoff run signoff/dfo_core.toml > $(BUILD)/signoff_dfo_core.log 2>&1 & core=$$!; \
+	signoff run signoff/dfo.toml || status=1; \
+	wait $$core || status=1; \
+	cat $(BUILD)/signoff_dfo_core.log; \
+	exit $$status
 
 # The whole circuit at typical, five-way, and its waveforms
 waves: all

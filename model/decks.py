@@ -190,6 +190,9 @@ vddl   vddl  0 {vddl}"""
         lines.append(f"rt{k}    t{k}    thr{k} 1k")
     lines.append("xa     pad thr0 thr1 thr2 thr3 thr4 o0 o1 o2 o3 o4 vdda vddl 0 dfo_bench_analog five=1")
     lines.append(f"""
+* the pad's clamp collectors start at their idle level, as in recovery, which
+* runs the same circuit: left free, the operating point at ss_hot failed
+.nodeset v(xa.xana.xpad.nc)={{0.8+0.503*(vdd-1.5)}}
 * options of disp and recovery, which run the same circuit on steps and pulses
 .options method=gear reltol=1e-4 trtol=1 rshunt=1e10 gmin=1e-10
 .save v(emf) v(vddl) v(o0) v(o1) v(o2) v(o3) v(o4)
