@@ -744,7 +744,12 @@ small' at an npn13G2 of the extracted core (`signoff sim` run of commit
 chain deck takes, found it at ss_hot (the deck alone, and the bench of
 commit 73dba02: tot_error_ps = 20.8) but stopped at ss_cold, where 1 ns
 steps find it. Fix: the bench runs the deck in 1 ns steps and, where its
-operating point fails, again in 100 ps steps, keeping the failed log.
+operating point fails, again in 100 ps steps, keeping the failed log. The
+cause was the one of recovery's failure below (the clamp collectors left
+free by the fixture); with nc started at its idle level, as recovery now
+does, the deck found its operating point in 1 ns steps at all four corners
+(tot_error_ps 9.4, 26.9, 17.0 and 22.8 ps, `signoff sim signoff/dfo.toml
+model` at the four corners), and no second try was needed.
 
 **recovery at ss_hot: no operating point with the clamp collectors free.**
 With the analog fixture no longer starting the pad's clamp collectors (nc),
