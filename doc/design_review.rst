@@ -221,43 +221,43 @@ Runs for the review of the first cut (DR-11 to DR-18), each a
 extracted core unless a line says otherwise:
 
 - DR-11: disp 547 ps at tt, 735 at ss_hot, 603 at ss_cold and 439 at
-  ff_cold (clean-clone CI run of commit a4eaeb0, reduced extraction of the
+  ff_cold (clean-clone CI run of commit fea4f16, reduced extraction of the
   drawn core); row 700 ps.  The attempts are in
   ``doc/attempts/dispersion.md``; ss_hot stays in signoff/pending.  The
   check deck ``benches/checks/disp_check.sp`` times a known RC route.
 - DR-12: ``tests/test_measures.py`` runs the check decks of trip, disp and
   recovery with chattering, inverted and reversed channels; no figure comes
-  from a window without exactly one edge.  In the CI run of a4eaeb0 trip
+  from a window without exactly one edge.  In the CI run of fea4f16 trip
   gave its hysteresis at all four corners (0.28, 0.37, 0.32 and 0.22 mV);
-  5 of its 30 mismatch samples gave no figure
+  3 of its 30 mismatch samples gave no figure
   (``doc/attempts/offset_sigma.md``).
-- DR-13: iin in the CI run of a4eaeb0, largest change over +-10, +-50 and
+- DR-13: iin in the CI run of fea4f16, largest change over +-10, +-50 and
   +-200 mV on route 0 (one-to-one) and on route 1 (five-way): 14.0 nA at
   tt, 36.9 at ss_hot, 28.2 at ss_cold and 15.1 at ff_cold; both runs start
   from the five-way operating point, the first taking the one-to-one word at
   2 ns.  In the same run the planted replica_polarity fault was caught at
   every corner.
-- DR-14: tests of edges.py with inverted, late and early outputs, and with a
-  power-up left out before ``--start``; in the CI run of ee25537 main5 and
-  main1 gave 0 edge errors at all four corners and quiet 0 at tt.
+- DR-14: tests of edges.py with inverted, late and early outputs, with a
+  power-up left out before ``--start`` and the rows after ``--stop`` left
+  out; in the CI run of fea4f16 main5 and main1 gave 0 edge errors at all
+  four corners and quiet 0 at tt.
 - DR-15: ``tests/test_measures.py`` and ``tests/test_core_bw.py``, with the
   test that each bench's control section is its measure include.
-- DR-16: stress in the CI run of a4eaeb0, with a 10 uA keeper on each
-  replica collector: Vce 1.091 V at tt, 1.057 at ss_hot, 1.061 at ss_cold
-  and 1.238 at ff_cold (1.522 at ff_cold before); attempts in
-  ``doc/attempts/vce_stress.md``.
-- DR-17: stress in the CI run of a4eaeb0: hv gate voltage 3.653 V at tt, 3.310 at
-  ss_hot, 3.320 at ss_cold and 3.976 at ff_cold; open.  Attempts in
-  ``doc/attempts/hv_vgs.md``.
+- DR-16: main5 (its stress events) in the CI run of fea4f16, with a
+  10 uA keeper on each replica collector: Vce 1.091 V at tt, 1.057 at
+  ss_hot, 1.061 at ss_cold and 1.238 at ff_cold (1.522 at ff_cold before);
+  attempts in ``doc/attempts/vce_stress.md``.
+- DR-17: main5 (its stress events) in the CI run of fea4f16: hv gate
+  voltage 3.653 V at tt, 3.310 at ss_hot, 3.320 at ss_cold and 3.976 at
+  ff_cold; open.  Three attempts in ``doc/attempts/hv_vgs.md``.
 - DR-18: whole-circuit decks start unpowered, step up to 1 ns between
   events, and run with Gear's method; the core is simulated as Magic's
   extraction reduced by ``layout/reduce.py`` (1046 to 331 devices).  The
-  clean-clone CI run of a4eaeb0 took 67.5 minutes with other simulations
-  sharing the machine, and failed sign-off on bw at ff_cold (see
-  ``doc/failures.md``); the CI run of de0c9a4 took 47.3 minutes.  signoff
-  starts the stress runs last, and they take 10 to 16 minutes.  The 45
-  minutes aimed at are not met (open).
+  stress bench's runs, which signoff started last, are now main5's second
+  half, so the wake is simulated once.  The clean-clone CI run of fea4f16
+  took 51.2 minutes.  The 45 minutes aimed at
+  are not met (open); the attempts are in ``doc/attempts/ci_time.md``.
 - Found in these runs: the pad clamp's followers saw 1.6 to 1.7 V of
   reverse Vbe during power-up before their base bias settled.  A start-up
   follower on vb fixed it: vbe_rev_max 0.562 V at tt, 0.795 at ss_hot,
-  0.830 at ss_cold and 0.365 at ff_cold in the CI run of a4eaeb0.
+  0.830 at ss_cold and 0.365 at ff_cold in the CI run of fea4f16.

@@ -47,87 +47,95 @@ removed (the latter exactly, by the Schur complement of the capacitance
 matrix), every capacitor between nets kept. The other blocks run as
 schematics with the kit's wire-load estimates. signoff's own tables label
 these rows "on the schematic", although its netlist folder holds the
-extracted core. No figure comes from the model, which is not built yet.
-The figures below come from the clean-clone CI run (`CI=true bash .ci/run`,
-empty HOME) of commit a4eaeb0, whose verdict was SIGNOFF FAIL. A figure marked
-(v) was printed by a run that signoff voided; an empty cell is a corner the
-row does not name. Every unmet row stands in `signoff/pending` with its
-reason.
+extracted core. The model's rows come from the model bench (section 2.1),
+which fits the model to its own decks of the same netlist at each corner
+and compares it with the transistors in the same run; the flow's rows come
+from the sequencer's run through the kit's stock OpenROAD flow (`make
+flow`, section 5). The figures below come from the clean-clone CI run
+(`CI=true bash .ci/run`, empty HOME) of commit fea4f16, whose verdicts
+were SIGNOFF OPEN for dfo and SIGNOFF PASS for dfo_core. An empty cell is
+a corner the row does not name. Every unmet row stands in
+`signoff/pending` with its reason and its recorded attempts.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|
-| quiet_fifth, edge errors | 0 | 0 |  |  |  | quiet | CI run of a4eaeb0; extracted core, other blocks schematic |
-| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 | CI run of a4eaeb0; extracted core, other blocks schematic |
-| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 | CI run of a4eaeb0; extracted core, other blocks schematic |
-| power_5way, mW | <= 25 | 17.5 |  |  |  | main5 | CI run of a4eaeb0; extracted core, other blocks schematic |
-| power_1to1, mW | <= 6 | 4.15 |  |  |  | main1 | CI run of a4eaeb0; extracted core, other blocks schematic |
-| vce_max (five-way run), V | <= 1.5 | 1.086 | 1.054 | 1.059 | 1.224 | main5 | CI run of a4eaeb0; extracted core, other blocks schematic |
-| bw_5way, MHz | >= 300 | 982 (v) | 713 (v) | 874 (v) | 1219 (v) | bw | CI run of a4eaeb0; extracted core, other blocks schematic |
-| bw_1to1, MHz | >= 600 | 2480 (v) | 1639 (v) | 2197 (v) | 1307 (v) | bw | CI run of a4eaeb0; extracted core, other blocks schematic |
-| dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp | CI run of a4eaeb0; extracted core, other blocks schematic |
-| iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin | CI run of a4eaeb0; extracted core, other blocks schematic |
-| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of a4eaeb0; extracted core, other blocks schematic |
-| noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 112.3 | noise | CI run of a4eaeb0; extracted core, other blocks schematic |
-| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup | CI run of a4eaeb0; extracted core, other blocks schematic |
-| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop | CI run of a4eaeb0; extracted core, other blocks schematic |
-| vbe_rev_max, V | <= 1.0 | 0.562 | 0.795 | 0.830 | 0.365 | stress | CI run of a4eaeb0; extracted core, other blocks schematic |
-| vce_max_stress, V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | stress | CI run of a4eaeb0; extracted core, other blocks schematic |
-| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | stress | CI run of a4eaeb0; extracted core, other blocks schematic |
-| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI run of a4eaeb0; extracted core, other blocks schematic |
-| hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm | CI run of a4eaeb0; extracted core, other blocks schematic |
-| offset_sigma, mV | <= 2.5 | 1.73 over 25 of 30 samples | | | | trip | CI run of a4eaeb0; extracted core, other blocks schematic |
-| peak_time_rms, ps | <= 250 | 10.5 | 12.7 | 9.5 | 9.1 | model | the model, characterised at each corner in `signoff sim` runs (3) |
-| model_agreement, ps | <= 150 | 13.7 | 20.8 | 17.0 | 22.8 | model | the model against transistors in `signoff sim` runs (3); extracted core, other blocks schematic |
+| quiet_fifth, edge errors | 0 | 0 |  |  |  | quiet | CI run of fea4f16; extracted core, other blocks schematic |
+| function_5way, edge errors | 0 | 0 | 0 | 0 | 0 | main5 | CI run of fea4f16; extracted core, other blocks schematic |
+| function_1to1, edge errors | 0 | 0 | 0 | 0 | 0 | main1 | CI run of fea4f16; extracted core, other blocks schematic |
+| power_5way, mW | <= 25 | 17.5 |  |  |  | main5 | CI run of fea4f16; extracted core, other blocks schematic |
+| power_1to1, mW | <= 6 | 4.15 |  |  |  | main1 | CI run of fea4f16; extracted core, other blocks schematic |
+| vce_max (whole main5 run, stress events included), V | <= 1.5 | 1.091 | 1.057 | 1.061 | 1.238 | main5 | CI run of fea4f16; extracted core, other blocks schematic |
+| bw_5way, MHz | >= 300 | 982 | 718 | 839 | 1219 | bw | CI run of fea4f16; extracted core, other blocks schematic |
+| bw_1to1, MHz | >= 600 | 2439 | 1720 | 2197 | 3214 | bw | CI run of fea4f16; extracted core, other blocks schematic |
+| dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp | CI run of fea4f16; extracted core, other blocks schematic |
+| iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin | CI run of fea4f16; extracted core, other blocks schematic |
+| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of fea4f16; extracted core, other blocks schematic |
+| noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 122.7 | noise | CI run of fea4f16; extracted core, other blocks schematic |
+| bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup | CI run of fea4f16; schematic (bias generator, rail clamp) |
+| bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop | CI run of fea4f16; schematic (bias generator, rail clamp) |
+| vbe_rev_max, V | <= 1.0 | 0.562 | 0.795 | 0.830 | 0.365 | main5 | CI run of fea4f16; extracted core, other blocks schematic |
+| hv_vgs_max, V | <= 3.6 | 3.653 | 3.310 | 3.320 | 3.976 | main5 | CI run of fea4f16; extracted core, other blocks schematic |
+| recovery (stretch), ns | <= 2 | 0.68 | 0.82 | 0.82 | 0.59 | recovery | CI run of fea4f16; extracted core, other blocks schematic |
+| hbm (stretch), stress ratio | <= 1 | 5.53 | 7.03 | 6.64 | 5.36 | hbm | CI run of fea4f16; schematic (pad, rail clamp) |
+| peak_time_rms, ps | <= 250 | 10.5 | 12.7 | 9.5 | 9.1 | model | CI run of fea4f16; the model against the extracted core, other blocks schematic |
+| model_agreement, ps | <= 150 | 9.4 | 26.9 | 17.0 | 22.8 | model | CI run of fea4f16; the model against the extracted core, other blocks schematic |
+| flow_routed, violations | 0 | 0 | | | | flow | CI run of fea4f16; slow and fast Liberty corners |
+| flow_setup, ns | >= 0 | 14.965 | | | | flow | CI run of fea4f16; slow and fast Liberty corners |
+| flow_hold, ns | >= 0 | 0.1164 | | | | flow | CI run of fea4f16; slow and fast Liberty corners |
+| offset_sigma, mV | <= 2.5 | 1.65 over 27 of 30 samples | | | | trip | CI run of fea4f16; extracted core, other blocks schematic |
 
-The whole-circuit decks (main1, main5, quiet, stress) start unpowered:
-supplies, source and thresholds rise in 20 ns under reset. The other
-benches start from ngspice's operating point with the pad's nodes started
-near their own levels (benches/analog_fixture.inc). Where gmin and source
-stepping fail, bw, trip, disp, noise and recovery fall back on ngspice's
-transient method, which signoff notes; bw and trip ramp the sources over
-500 ns and settle 500 ns more. iin starts both of its runs from the
-five-way operating point and takes the one-to-one control word at 2 ns.
-Samples 6, 11, 17, 21 and 28 of the 30 mismatch samples gave no figure:
-their operating point failed, or the run stopped at a trip ('timestep too small'
-at a VBIC device of a gain stage, the hysteresis stage or the pad's first
-clamp follower); which samples stop changes with every integration option
-tried (`doc/attempts/offset_sigma.md`). The planted replica_polarity fault
-is caught at every corner. The hbm stretch row runs at every corner and is
-missed by a factor of 5 to 7 (`doc/failures.md`); three attempts at it, the
-best 1.117 at ff_cold and not kept because bw then found no operating point
-at ss_hot, are in `doc/attempts/hbm.md`. The block benches at
-eight crossed corners are in `doc/crossed_corners.md`; no block failed
-there. (3) One `signoff sim signoff/dfo.toml model` run at each corner
-(tt of commit 73dba02, the others of commit 4d16f19; section 2.1); these
-rows have not yet been through a CI run.
+main5 runs the whole IP through its function pulses, whose edges are judged
+up to 926 ns, and then through the stress events: 10, 30 and 100 pe pulses,
+a range change to one-to-one with a 30 pe pulse, a 100 pe pulse on the
+parked routes and one after power-down (1.65 us in all). vce_max,
+vbe_rev_max and hv_vgs_max are the worst over the whole run. These events
+were a stress bench of their own before; they were appended to main5 so
+that the wake is simulated once (`doc/attempts/ci_time.md`), and the
+project row vce_max_stress went with that bench, since the locked vce_max
+now holds the same devices over the same events to the same 1.5 V.
 
-That run failed sign-off at one point: bw's one-to-one run at ff_cold found
-no operating point, and the deck printed the five-way route 0's figure as
-bw_1to1 (1307 MHz), which signoff voided. The deck now prints no figure
-without its own analysis, and the fixture no longer starts the clamp
-collectors at a set level; with both, bw at ff_cold gave 1219 MHz five-way
-and 3214 MHz one-to-one (`signoff sim signoff/dfo.toml bw` on commit
-ca25d91). The CI run took 67.5 minutes with other simulations sharing the
-machine; the 45 minutes aimed at are not met.
+The whole-circuit decks (main1, main5, quiet) start unpowered: supplies,
+source and thresholds rise in 20 ns under reset. The other benches start
+from ngspice's operating point with the pad's nodes started near their own
+levels (benches/analog_fixture.inc). Where gmin and source stepping fail,
+bw, trip, disp, noise and recovery fall back on ngspice's transient method,
+which signoff notes; bw and trip ramp the sources over 500 ns and settle
+500 ns more. recovery and the model bench's 3 pe deck, which run the
+circuit from the 1.8 V baseline, also start the pad's clamp collectors at
+their idle level. iin starts both of its runs from the five-way operating
+point and takes the one-to-one control word at 2 ns. Samples 11, 16, 28 of the 30
+mismatch samples gave no figure: their operating point failed, or the run
+stopped at a trip ('timestep too small' at a VBIC device of a gain stage,
+the hysteresis stage or the pad's first clamp follower); which samples stop
+changes with every integration option tried
+(`doc/attempts/offset_sigma.md`). The hbm stretch row runs at every corner
+and is missed by a factor of 5 to 7; three attempts at it, the best 1.117
+at ff_cold and not kept because bw then found no operating point at
+ss_hot, are in `doc/attempts/hbm.md`. The block benches at eight crossed
+corners are in `doc/crossed_corners.md`; no block failed there.
 
-Each bench's longest run in that CI run (minutes, on 8 cores shared with
-other work, so longer than on an idle machine):
+CI took 51.2 minutes in that run (3070 s), with no other simulation on
+the machine: 42.2 minutes of benches and 8.0 of planted faults after
+them. The 45 minutes aimed at are not met (`doc/attempts/ci_time.md`).
+Each bench's longest run in it (minutes, eight runs at once):
 
 | bench | runs | longest |
 |---|---|---|
-| bw | 4 | 11.8 |
-| disp | 4 | 5.4 |
-| hbm | 4 | 1.2 |
-| iin | 4 | 4.9 |
+| bw | 4 | 4.2 |
+| ctrl | 1 | 0.1 |
+| disp | 4 | 4.2 |
+| flow | 1 | 4.8 |
+| hbm | 4 | 1.1 |
+| iin | 4 | 5.8 |
 | loop | 4 | 0.0 |
-| main1 | 4 | 7.4 |
-| main5 | 4 | 7.2 |
-| noise | 4 | 4.0 |
-| quiet | 1 | 5.4 |
-| recovery | 4 | 5.7 |
-| startup | 4 | 1.1 |
-| stress | 4 | 15.8 |
-| trip | 34 | 8.6 |
+| main1 | 4 | 8.7 |
+| main5 | 4 | 15.2 |
+| model | 4 | 4.8 |
+| noise | 4 | 5.4 |
+| quiet | 1 | 4.7 |
+| recovery | 4 | 5.2 |
+| startup | 4 | 1.3 |
+| trip | 34 | 6.7 |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of an earlier CI run, schematic) shows the source EMF of
@@ -168,33 +176,24 @@ through each channel and prints the largest RMS of the peak-time estimate
 (`peak_rms_ps`). Its decks run two at a time, each as soon as a slot is
 free and what it needs is there (the chain deck waits for the operating
 point); where the 3 pe deck finds no operating point in 1 ns steps, it
-runs again in 100 ps steps. The figures below come from one `signoff sim
-signoff/dfo.toml model` run at each corner (extracted core, other blocks
-schematic): tt of commit 73dba02, the others of commit 4d16f19. The two
-differ only in the 3 pe deck's operating-point steps: 100 ps at once in
-73dba02; 1 ns, then 100 ps where those fail, in 4d16f19. At tt the 1 ns
-deck (the `make model-records` run of commit 972a19f) gave every figure
-of the 73dba02 run to the last digit printed.
-
-The figures of the model bench at each corner are listed below.
+runs again in 100 ps steps. The figures below come from the clean-clone CI
+run of commit fea4f16 (extracted core, other blocks schematic).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | peak_rms_ps, worst of five channels (limit 250) | 10.5 | 12.7 | 9.5 | 9.1 |
-| tot_error_ps, worst of channels 0 and 4 (limit 150) | 13.7 | 20.8 | 17.0 | 22.8 |
-| width over 1 pe of 3 pe, channel 0, transistors / model, ns | 8.631 / 8.618 | 8.596 / 8.575 | 8.577 / 8.560 | 8.642 / 8.636 |
-| width over 1 pe of 3 pe, channel 4, transistors / model, ns | 8.632 / 8.627 | 8.623 / 8.620 | 8.573 / 8.569 | 8.639 / 8.616 |
+| tot_error_ps, worst of channels 0 and 4 (limit 150) | 9.4 | 26.9 | 17.0 | 22.8 |
+| width over 1 pe of 3 pe, channel 0, transistors / model, ns | 8.627 / 8.618 | 8.602 / 8.575 | 8.577 / 8.560 | 8.642 / 8.636 |
+| width over 1 pe of 3 pe, channel 4, transistors / model, ns | 8.627 / 8.627 | 8.633 / 8.620 | 8.573 / 8.569 | 8.639 / 8.616 |
 | noise_uv, channel 0, 1 kHz to 1 GHz at the source | 119 | 140 | 106 | 103 |
 | offset_mv, channel 0, at the source | -0.033 | 0.001 | 0.013 | 0.023 |
 | hyst_mv, from the chain's trip levels, at the source | 0.075 | 0.096 | 0.071 | 0.061 |
 | delay_rise_ps / delay_fall_ps, trip to out at vddl/2 | 410 / 367 | 533 / 433 | 585 / 475 | 352 / 330 |
-| run time of `signoff sim`, minutes | about 3.3 | 6.9 | 3.6 | 3.4 |
+| run time, minutes (eight runs at once) | 4.8 | 4.5 | 4.3 | 3.4 |
 
-The tt run is the one `make model-curve CORNER=tt` started (4.2 minutes
-with the plot); the other three ran in a copy of commit 4d16f19. At ss_hot
-the 3 pe deck finds no operating point in 1 ns steps and runs again in
-100 ps steps (`doc/failures.md`); commit 73dba02, which took 100 ps steps
-at once, gave the same figures there. The model's hysteresis comes from the
+The 3 pe deck starts the pad's clamp collectors at their idle level, as
+recovery does; with them left free it found no operating point at ss_hot
+in 1 ns steps (`doc/failures.md`). The model's hysteresis comes from the
 chain alone; the trip bench's figure (0.28 mV at tt) also holds about
 0.14 mV from the output delay on its ramp, and any hysteresis at the input
 pair, which the chain deck cannot see.
@@ -243,10 +242,8 @@ pulses of many shapes (its t_R spreads by 2 ns RMS). The estimator is not
 tuned to the paper's figure.
 
 The planted fault `disc_wire_load` (the input pair's output wire loads
-entered as 1 pF) is caught at every corner: tot_error_ps = 208 at tt, 203
-at ss_hot, 358 at ss_cold and 210 at ff_cold, one `signoff sim` run of the
-bench of commit 4d16f19 on a patched copy at each corner. The bench of
-commit 730bfd5 gave the same figures at ss_hot, ss_cold and ff_cold.
+entered as 1 pF) is caught at every corner: tot_error_ps = 215 at tt, 190 at ss_hot, 358 at ss_cold and 210 at ff_cold,
+in the faults check of the clean-clone CI run of commit fea4f16.
 
 Run time at tt, as the bench logs it (seconds; the machine was shared
 with other simulations both times, at a load of 8 to 11 on 8 cores, so a
@@ -268,11 +265,7 @@ pulses at a time as rows of numpy arrays; every figure of the tt run is
 the same to the last digit printed (tests/test_model.py compares the
 batches with one pulse at a time). The decks hold the same lines as
 before, the .noise runs now in decks of their own, each starting from the
-circuit as loaded, as the `reset` before each .noise did. At ss_hot the
-run is longer: the 3 pe deck's operating point fails in 1 ns steps after
-99 s and the deck runs again in 100 ps steps for 258 s, so `signoff sim`
-took 6.9 minutes there (commit 4d16f19), where the bench of commit 730bfd5
-stopped with no figure.
+circuit as loaded, as the `reset` before each .noise did.
 
 ## 3. Ports
 
@@ -295,7 +288,7 @@ Two commands do everything, from a clone on a machine with the tools below.
 | command | what it does |
 |---|---|
 | `make waves` | runs the whole circuit (`dfo_top`, logic included) at typical in the five-way range and plots its waveforms to `build/main5_tt.png` |
-| `make test` | builds the co-simulated logic, the stress measures and the drawn core, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the co-simulated logic, the stress measures and the drawn core, runs the tests, then `signoff run` on both configurations in `signoff/`, side by side |
 
 `make test` is what CI runs (`.ci/run`, which then prints `signoff/pending`,
 its own time and, last, each configuration's verdict). Outside CI, `make crossed` runs each
@@ -340,8 +333,8 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % early and
 late derates on cells and nets. `flow/flow_figures.py` prints route_violations,
 setup_slack_ns and hold_slack_ns (the worse corner of each) from the routing log,
 its DRC report and the per-corner report that `flow/corners.tcl` writes at the
-end of the flow, and prints nothing if any is missing or unreadable. Its
-`signoff sim signoff/dfo.toml flow` run gave 0, 14.965 ns (slow) and 0.1164 ns
-(fast) in 4.7 minutes on 2 threads. The flow's `make lvs` fails as installed and
-is not run, nor is a KLayout DRC of the final GDS. `doc/dfo_ctrl_layout.png`
-(`make doc/dfo_ctrl_layout.png`) shows the routed block of that run.
+end of the flow, and prints nothing if any is missing or unreadable. In the
+clean-clone CI run of commit fea4f16 it gave route_violations 0, setup_slack_ns 14.9650 and hold_slack_ns 0.1164 in 4.8 minutes. The flow's `make lvs` fails
+as installed and is not run, nor is a KLayout DRC of the final GDS.
+`doc/dfo_ctrl_layout.png` (`make doc/dfo_ctrl_layout.png`) shows the routed
+block of a `signoff sim signoff/dfo.toml flow` run of the same flow.

@@ -98,14 +98,14 @@ temperature, are reported in `doc/crossed_corners.md`.
 ## 4. Characteristics
 
 Unless a row says otherwise, every figure below comes from the clean-clone CI run
-of commit a4eaeb0 (`CI=true bash .ci/run` with an empty HOME, which runs
+of commit fea4f16 (`CI=true bash .ci/run` with an empty HOME, which runs
 `signoff run signoff/dfo.toml`). In that run the core (`dfo_core`: routes,
 parking switches and the five compensated pairs) is Magic's extraction of the
 drawn layout, capacitance only, as `layout/reduce.py` leaves it. Every other
 block is its schematic with the kit's wire-load estimates. signoff's own tables
 label these rows "on the schematic", although the netlist it simulates holds the
-extracted core. No figure in these tables comes from the model (README,
-section 2.1), whose rows have run in `signoff sim` runs only. The
+extracted core. No figure in these tables comes from the model; its rows
+and curves are in section 5.5 and the README, section 2.1. The
 column "typ" is the tt corner, and min and max are taken over the four corners.
 A row that the specification states at tt alone has its figure under typ, and
 a row that lacks a corner's figure says so.
@@ -123,7 +123,7 @@ The five-way characteristics are listed below.
 | delay, 100 mV overdrive | source EMF to out0 at vddl/2, out0 rising | 652 | 771 | 979 | ps | | disp | clean-clone CI run of commit a4eaeb0; extracted core |
 | delay dispersion | 100 mV to 5 mV overdrive, both edges, worst channel | 439 | 547 | 735 | ps | at most 700 | disp | clean-clone CI run of commit a4eaeb0; extracted core; unmet at ss_hot |
 | hysteresis | at the source EMF, worst channel | 0.220 | 0.282 | 0.366 | mV | at most 1.0 | trip | clean-clone CI run of commit a4eaeb0; extracted core |
-| offset sigma | route 0, 30 mismatch samples, tt only | | no figure | | mV | at most 2.5 | trip | clean-clone CI run of commit a4eaeb0; extracted core; 5 of 30 samples stopped |
+| offset sigma | route 0, 30 mismatch samples, tt only | | no figure (1.65 over 27) | | mV | at most 2.5 | trip | clean-clone CI run of commit fea4f16; extracted core; 3 of 30 samples stopped |
 | noise, input-referred | 50 ohm source, 1 kHz to 1 GHz, worst of channels 0 and 4 | 112 | 132 | 158 | uV rms | at most 500 | noise | clean-clone CI run of commit a4eaeb0; extracted core (.noise estimate) |
 | input current change | between output states at +-10, +-50 and +-200 mV, route 1 | 12.0 | 14.0 | 36.9 | nA | at most 50 | iin | clean-clone CI run of commit a4eaeb0; extracted core |
 | Vce of any npn13G2 | over the main5 run | 1.054 | 1.086 | 1.224 | V | at most 1.5 | main5 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
@@ -193,7 +193,7 @@ one of these inputs has one clock period of uncertainty. The cycle counts come
 from `rtl/dfo_ctrl.sv` and are checked cycle by cycle by its self-checking
 testbench `tests/ctrl/tb_dfo_ctrl.sv` (cases wake_one_to_one,
 change_one_to_five, change_five_to_one, power_down_five_way and
-wake_five_way_from_reset). In the clean-clone CI run of commit a4eaeb0 that
+wake_five_way_from_reset). In the clean-clone CI run of commit fea4f16 that
 testbench gave 0 failures and 0 unknown outputs after reset (rows logic_bench
 and logic_reset). Times are at 50 MHz and leave out the gates' and level
 shifters' own delays.
@@ -218,7 +218,7 @@ A range change blanks every output first, because closing routes dumps charge on
 the shared fan-out node. Leaving routes are unbiased before they open, and
 joining routes close before their pairs are biased, so no biased input floats.
 The bias generator settles within 129 ns at every corner (startup bench,
-bias_startup row, clean-clone CI run of commit a4eaeb0), well inside the 400 ns
+bias_startup row, clean-clone CI run of commit fea4f16), well inside the 400 ns
 that the sequencer waits.
 
 ### 4.5 Device stress
@@ -340,10 +340,10 @@ row's figure, and the outline counts all five channels.
 
 ![Offset histogram](offset_histogram.png)
 
-*Written by `doc/plots/plot_offset.py` from the logs of the trip bench's 30
-mismatch samples (`trip/tt_sample_N/run.log`) of the clean-clone CI run of
-commit a4eaeb0, on the extracted core. Samples 6, 11, 17, 21 and 28 have no
-figure. Route 0 spans -2.88 to 3.39 mV over the other 25.*
+*Written by `doc/plots/plot_offset.py` (`make offset`) from the logs of the
+trip bench's 30 mismatch samples (`trip/tt_sample_N/run.log`) of the
+clean-clone CI run of commit fea4f16, on the extracted core. Samples 11, 16 and 28
+have no figure. Route 0 spans -2.88 to 3.39 mV over the other 27.*
 
 ### 5.5 Time over threshold and charge
 
@@ -384,22 +384,15 @@ picture below is written by `layout/plot_layout.py` from the GDS of `make layout
 
 ## 7. Open items
 
-The rows below are not met or have no figure. Each of them but the bandwidth
-stands in `signoff/pending` with its reason.
+The rows below are not met. Each stands in `signoff/pending` with its
+reason and its recorded attempts.
 
-| row | figure in the clean-clone CI run of commit a4eaeb0 | listed |
+| row | figure in the clean-clone CI run of commit fea4f16 | attempts |
 |---|---|---|
-| dispersion | 735 ps at ss_hot, limit 700 ps | `signoff/pending` |
-| offset sigma | no figure, 5 of 30 samples stopped | `signoff/pending` |
-| hv gate voltage | 3.976 V at ff_cold and 3.653 V at tt, limit 3.6 V | `signoff/pending` |
-| bandwidth, both ranges | no figure at ff_cold, the one-to-one operating point stopped | not listed, so sign-off fails |
-| 1 kV HBM (stretch) | stress ratio 7.03, limit 1.0 | `signoff/pending` (hbm) |
-| peak-time RMS, model agreement | no CI figure yet; met at the four corners in one `signoff sim` run each (README, section 2.1) | met, not listed |
-| logic flow (routing, setup and hold slack) | no figure, the flow script is not written yet | `signoff/pending` |
+| dispersion | 735 ps at ss_hot, limit 700 ps | four, `doc/attempts/dispersion.md` |
+| offset sigma | no figure: 3 of 30 samples stopped; 1.65 mV over the other 27, limit 2.5 mV | five, `doc/attempts/offset_sigma.md` |
+| hv gate voltage | 3.976 V at ff_cold and 3.653 V at tt, limit 3.6 V | three, `doc/attempts/hv_vgs.md` |
+| 1 kV HBM (stretch) | stress ratio 7.03 at ss_hot, limit 1.0 | three, `doc/attempts/hbm.md` |
 
-The bandwidth rows were met at every corner in earlier CI runs (1182 and
-3229 MHz at ff_cold in the clean-clone CI run of commit ee25537). A row once
-met is not listed as pending, so the missing figure at ff_cold makes that
-sign-off fail. The drawn core's own configuration (`signoff/dfo_core.toml`)
-was not run in that CI run, because `make test` stops at the first failing
-configuration.
+The model's rows (peak-time RMS, model agreement) and the sequencer's flow
+rows (routing, setup and hold slack) are met in the same run.

@@ -38,5 +38,16 @@ the machine idle.
 | 3 | main5 at reltol 1e-3 instead of 1e-4 | 4698 accepted, 1294 rejected timepoints | 3004 and 583; 189 s against 227 s (four runs at once), ready_s and power_mw equal to 5 digits | main5 at tt only; not kept, as it was not run at the other corners |
 | 4 | the stress bench's events appended to main5 (one wake for both, 1.65 us), stress bench removed; KLU in main5's deck | main5 641 to 695 s and stress 727 to 842 s a corner (CI run of ca25d91), stress last | main5 1118 to 1200 s a corner with about ten runs at once; edge errors 0, vce_max, vbe_rev_max and hv_vgs_max equal to the stress bench's in the CI run of a4eaeb0 to 1 mV | `signoff sim signoff/dfo.toml main5` at the four corners; kept |
 
+| 5 | the model bench's 3 pe deck and recovery start the pad's clamp collectors at their idle level | model at ss_hot: the 3 pe deck's operating point failed in 1 ns steps and it ran again in 100 ps steps, 6.9 minutes; recovery at ss_hot gave no figure | the deck finds it in 1 ns steps at all four corners (5.9 to 6.6 minutes a run with eight at once); recovery gives its figure at all four | `signoff sim` of model and recovery at the four corners; kept |
+| 6 | the two configurations signed off side by side (`make test`) | dfo_core's run (about 1.5 minutes) after dfo's | beside dfo's | kept |
+
 Attempt 4 removes 800 ns of whole-circuit wake at each corner and the
-stress bench's tail. The CI time with it is in the README (section 2).
+stress bench's tail. The clean-clone CI run of commit b412a65, with
+attempts 1 to 4 (of 1, KLU in main5's deck only), took 60.3 minutes
+(3616 s), with six recovery runs of `signoff sim` sharing the machine for
+about 16 of them: 49.4 minutes of benches, then 9.4 minutes of planted
+faults, which signoff runs two cores a fault. The clean-clone CI run of
+commit fea4f16, with all six, took 51.2 minutes with nothing else on the
+machine. The 45 minutes aimed at are not met; what remains is the work
+itself (the trip bench's 34 runs are 41 % of it), which no attempt above
+could cut without moving a figure or stopping a run.
