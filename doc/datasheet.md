@@ -116,18 +116,18 @@ The five-way characteristics are listed below.
 
 | parameter | condition | min | typ | max | unit | limit | bench | from |
 |---|---|---|---|---|---|---|---|---|
-| edge errors | 1.5 and 11 pe pulses, thresholds 1/3, 2/3, 1, 3 and 8 pe | 0 | 0 | 0 | | 0 | main5 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| edge errors, quiet fifth channel | 11 pe pulse, thr4 2 mV beyond its peak, tt only | | 0 | | | 0 | quiet | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| bandwidth, slowest route | source EMF to in_k, -3 dB | 713 | 982 | 982 | MHz | at least 300 | bw | clean-clone CI run of commit a4eaeb0; extracted core; ff_cold has no figure |
-| bandwidth, route 0 | source EMF to in0, -3 dB | 921 | 1129 | 1129 | MHz | | bw | clean-clone CI run of commit a4eaeb0; extracted core; ff_cold has no figure |
-| delay, 100 mV overdrive | source EMF to out0 at vddl/2, out0 rising | 652 | 771 | 979 | ps | | disp | clean-clone CI run of commit a4eaeb0; extracted core |
-| delay dispersion | 100 mV to 5 mV overdrive, both edges, worst channel | 439 | 547 | 735 | ps | at most 700 | disp | clean-clone CI run of commit a4eaeb0; extracted core; unmet at ss_hot |
-| hysteresis | at the source EMF, worst channel | 0.220 | 0.282 | 0.366 | mV | at most 1.0 | trip | clean-clone CI run of commit a4eaeb0; extracted core |
+| edge errors | 1.5 and 11 pe pulses, thresholds 1/3, 2/3, 1, 3 and 8 pe | 0 | 0 | 0 |  | 0 | main5 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| edge errors, quiet fifth channel | 11 pe pulse, thr4 2 mV beyond its peak, tt only |  | 0 |  |  | 0 | quiet | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| bandwidth, slowest route | source EMF to in_k, -3 dB | 718 | 982 | 1219 | MHz | at least 300 | bw | clean-clone CI run of commit fea4f16; extracted core |
+| bandwidth, route 0 | source EMF to in0, -3 dB | 938 | 1129 | 1307 | MHz |  | bw | clean-clone CI run of commit fea4f16; extracted core |
+| delay, 100 mV overdrive | source EMF to out0 at vddl/2, out0 rising | 652 | 771 | 979 | ps |  | disp | clean-clone CI run of commit fea4f16; extracted core |
+| delay dispersion | 100 mV to 5 mV overdrive, both edges, worst channel | 439 | 547 | 735 | ps | at most 700 | disp | clean-clone CI run of commit fea4f16; extracted core; unmet at ss_hot |
+| hysteresis | at the source EMF, worst channel | 0.220 | 0.282 | 0.366 | mV | at most 1.0 | trip | clean-clone CI run of commit fea4f16; extracted core |
 | offset sigma | route 0, 30 mismatch samples, tt only | | no figure (1.65 over 27) | | mV | at most 2.5 | trip | clean-clone CI run of commit fea4f16; extracted core; 3 of 30 samples stopped |
-| noise, input-referred | 50 ohm source, 1 kHz to 1 GHz, worst of channels 0 and 4 | 112 | 132 | 158 | uV rms | at most 500 | noise | clean-clone CI run of commit a4eaeb0; extracted core (.noise estimate) |
-| input current change | between output states at +-10, +-50 and +-200 mV, route 1 | 12.0 | 14.0 | 36.9 | nA | at most 50 | iin | clean-clone CI run of commit a4eaeb0; extracted core |
-| Vce of any npn13G2 | over the main5 run | 1.054 | 1.086 | 1.224 | V | at most 1.5 | main5 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| recovery | after a 10 pe overdrive, stretch row | 0.589 | 0.683 | 0.825 | ns | at most 2 | recovery | clean-clone CI run of commit a4eaeb0; extracted core |
+| noise, input-referred | 50 ohm source, 1 kHz to 1 GHz, worst of channels 0 and 4 | 117 | 132 | 158 | uV rms | at most 500 | noise | clean-clone CI run of commit fea4f16; extracted core (.noise estimate) |
+| input current change | between output states at +-10, +-50 and +-200 mV, route 1 | 12.0 | 14.0 | 36.9 | nA | at most 50 | iin | clean-clone CI run of commit fea4f16; extracted core |
+| Vce of any npn13G2 | over the main5 run | 1.057 | 1.091 | 1.238 | V | at most 1.5 | main5 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| recovery | after a 10 pe overdrive, stretch row | 0.589 | 0.683 | 0.825 | ns | at most 2 | recovery | clean-clone CI run of commit fea4f16; extracted core |
 
 The bw bench's run at ff_cold stopped in its one-to-one operating point
 ('Transient op failed, timestep too small'), so signoff voids it and records
@@ -153,10 +153,10 @@ not simulated.
 
 | parameter | condition | min | typ | max | unit | limit | bench | from |
 |---|---|---|---|---|---|---|---|---|
-| edge errors | thr0 stepped through the five levels, 1.5 and 11 pe pulses at each | 0 | 0 | 0 | | 0 | main1 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| bandwidth | source EMF to in0, -3 dB | 1639 | 2480 | 2480 | MHz | at least 600 | bw | clean-clone CI run of commit a4eaeb0; extracted core; ff_cold has no figure |
-| input current change | between output states at +-10, +-50 and +-200 mV, route 0 | 13.7 | 13.7 | 36.5 | nA | at most 50 | iin | clean-clone CI run of commit a4eaeb0; extracted core |
-| input current change, quiescent | route 0, 1/3 pe threshold, baseline against the peak of an 11 pe pulse | 15.1 | 31.1 | 66.2 | nA | | iin | clean-clone CI run of commit a4eaeb0; extracted core |
+| edge errors | thr0 stepped through the five levels, 1.5 and 11 pe pulses at each | 0 | 0 | 0 |  | 0 | main1 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| bandwidth | source EMF to in0, -3 dB | 1720 | 2439 | 3214 | MHz | at least 600 | bw | clean-clone CI run of commit fea4f16; extracted core |
+| input current change | between output states at +-10, +-50 and +-200 mV, route 0 | 13.7 | 13.7 | 36.5 | nA | at most 50 | iin | clean-clone CI run of commit fea4f16; extracted core |
+| input current change, quiescent | route 0, 1/3 pe threshold, baseline against the peak of an 11 pe pulse | 15.1 | 31.1 | 66.2 | nA |  | iin | clean-clone CI run of commit fea4f16; extracted core |
 
 The bandwidth at ff_cold has no figure, for the reason given in section 4.1. The
 input current change row of the specification is the larger of the two
@@ -169,16 +169,16 @@ The supply figures are listed below.
 
 | parameter | condition | min | typ | max | unit | limit | bench | from |
 |---|---|---|---|---|---|---|---|---|
-| power, five-way | both supplies, idle after the wake (760 to 795 ns) | 11.2 | 17.5 | 17.6 | mW | at most 25 at tt | main5 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| power, one-to-one | both supplies, idle after the wake (760 to 795 ns) | 2.71 | 4.15 | 4.15 | mW | at most 6 at tt | main1 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| bias generator current | from vdda, bias_en high | 121 | 170 | 193 | uA | | startup | clean-clone CI run of commit a4eaeb0; schematic |
-| bias generator power | from vdda, bias_en high | 0.363 | 0.563 | 0.579 | mW | | startup | clean-clone CI run of commit a4eaeb0; schematic |
-| unit bias current | one nb unit | 7.04 | 10.04 | 11.30 | uA | | startup | clean-clone CI run of commit a4eaeb0; schematic |
-| bias generator current, off | bias_en low | 2.2 | 2.8 | 4.0 | nA | | startup | clean-clone CI run of commit a4eaeb0; schematic |
-| bias start-up | to within 2 % of the final current, after the 20 us vdda ramp or bias_en | 90 | 107 | 129 | ns | at most 300 | startup | clean-clone CI run of commit a4eaeb0; schematic |
-| bias loop phase margin | | 69.6 | 71.7 | 73.9 | deg | at least 45 | loop | clean-clone CI run of commit a4eaeb0; schematic |
-| bias loop unity-gain frequency | | 5.3 | 6.5 | 7.5 | MHz | | loop | clean-clone CI run of commit a4eaeb0; schematic |
-| rail clamp peak current | during the 20 us vdda ramp | 1.1 | 2.1 | 5.6 | uA | | startup | clean-clone CI run of commit a4eaeb0; schematic |
+| power, five-way | both supplies, idle after the wake (760 to 795 ns) | 11.2 | 17.5 | 17.6 | mW | at most 25 at tt | main5 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| power, one-to-one | both supplies, idle after the wake (760 to 795 ns) | 2.71 | 4.15 | 4.15 | mW | at most 6 at tt | main1 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| bias generator current | from vdda, bias_en high | 121 | 170 | 193 | uA |  | startup | clean-clone CI run of commit fea4f16; schematic |
+| bias generator power | from vdda, bias_en high | 0.363 | 0.563 | 0.579 | mW |  | startup | clean-clone CI run of commit fea4f16; schematic |
+| unit bias current | one nb unit | 7.04 | 10.04 | 11.30 | uA |  | startup | clean-clone CI run of commit fea4f16; schematic |
+| bias generator current, off | bias_en low | 2.2 | 2.8 | 4.0 | nA |  | startup | clean-clone CI run of commit fea4f16; schematic |
+| bias start-up | to within 2 % of the final current, after the 20 us vdda ramp or bias_en | 90 | 107 | 129 | ns | at most 300 | startup | clean-clone CI run of commit fea4f16; schematic |
+| bias loop phase margin |  | 69.6 | 71.7 | 73.9 | deg | at least 45 | loop | clean-clone CI run of commit fea4f16; schematic |
+| bias loop unity-gain frequency |  | 5.3 | 6.5 | 7.5 | MHz |  | loop | clean-clone CI run of commit fea4f16; schematic |
+| rail clamp peak current | during the 20 us vdda ramp | 1.1 | 2.1 | 5.6 | uA |  | startup | clean-clone CI run of commit fea4f16; schematic |
 
 The power rows of the specification hold at tt, where the main benches give
 17.5 mW and 4.15 mW. The other corners' figures come from the same runs'
@@ -231,10 +231,10 @@ over the whole run are listed below against the kit's ratings.
 
 | parameter | condition | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| reverse Vbe of any npn13G2 | over the whole run, power-up included | 0.365 | 0.562 | 0.830 | V | at most 1.0 (BVEBO) | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| Vce of any npn13G2 | over the whole run | 1.057 | 1.091 | 1.238 | V | at most 1.5 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| gate-source or gate-drain voltage of any sg13_hv device | over the whole run | 3.310 | 3.653 | 3.976 | V | at most 3.6 | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
-| fan-out node, lowest | under the 100 pe pulses | 0.313 | 0.472 | 0.606 | V | | clean-clone CI run of commit a4eaeb0; whole IP, extracted core |
+| reverse Vbe of any npn13G2 | over the whole run, power-up included | 0.365 | 0.562 | 0.830 | V | at most 1.0 (BVEBO) | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| Vce of any npn13G2 | over the whole run | 1.057 | 1.091 | 1.238 | V | at most 1.5 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| gate-source or gate-drain voltage of any sg13_hv device | over the whole run | 3.310 | 3.653 | 3.976 | V | at most 3.6 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
+| fan-out node, lowest | under the 100 pe pulses | 0.313 | 0.472 | 0.606 | V |  | clean-clone CI run of commit fea4f16; whole IP, extracted core |
 
 The hv gate voltage exceeds its rating at tt and ff_cold. The devices over it
 are the T-switches during the wake, a level shifter and the bias channels'
@@ -253,12 +253,12 @@ reverse Vbe), which must stay at 1.0 or less.
 
 | parameter | condition | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| stress ratio | worst gate or base voltage over its rating, six zaps | 5.36 | 5.53 | 7.03 | | at most 1.0 (stretch) | clean-clone CI run of commit a4eaeb0; schematic |
-| pad, highest | positive zap to vss, vdda floating | 16.1 | 18.2 | 24.3 | V | | clean-clone CI run of commit a4eaeb0; schematic |
-| pad, lowest | negative zap to vss, vdda floating | -12.9 | -11.8 | -11.3 | V | | clean-clone CI run of commit a4eaeb0; schematic |
-| secondary clamp junction, reverse | positive zaps, vdda or vss floating | 15.4 | 17.7 | 23.5 | V | | clean-clone CI run of commit a4eaeb0; schematic |
-| vdda, highest | positive zap to vss, vdda floating | 3.27 | 3.44 | 3.66 | V | | clean-clone CI run of commit a4eaeb0; schematic |
-| zap current, peak | positive zap to vss, vdda floating | 0.609 | 0.613 | 0.614 | A | | clean-clone CI run of commit a4eaeb0; schematic |
+| stress ratio | worst gate or base voltage over its rating, six zaps | 5.36 | 5.53 | 7.03 |  | at most 1.0 (stretch) | clean-clone CI run of commit fea4f16; schematic |
+| pad, highest | positive zap to vss, vdda floating | 16.1 | 18.2 | 24.3 | V |  | clean-clone CI run of commit fea4f16; schematic |
+| pad, lowest | negative zap to vss, vdda floating | -12.9 | -11.8 | -11.3 | V |  | clean-clone CI run of commit fea4f16; schematic |
+| secondary clamp junction, reverse | positive zaps, vdda or vss floating | 15.4 | 17.7 | 23.5 | V |  | clean-clone CI run of commit fea4f16; schematic |
+| vdda, highest | positive zap to vss, vdda floating | 3.27 | 3.44 | 3.66 | V |  | clean-clone CI run of commit fea4f16; schematic |
+| zap current, peak | positive zap to vss, vdda floating | 0.609 | 0.613 | 0.614 | A |  | clean-clone CI run of commit fea4f16; schematic |
 
 The pad does not meet the 1 kV HBM requirement. The worst ratio, 7.03 at
 ss_hot, is the fan-out node at 25.3 V against the routes' 3.6 V gates, during a
