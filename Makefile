@@ -77,8 +77,10 @@ test: all unit
 	exit $$status
 
 # The whole circuit at typical, five-way, and its waveforms
+# (signoff sim exits non-zero on a missed row, such as hv_vgs_max in
+# signoff/pending; the plot then fails only if the run left no waveforms)
 waves: all
-	signoff sim signoff/dfo.toml main5 --corner tt
+	-signoff sim signoff/dfo.toml main5 --corner tt
 	$(PYTHON) benches/plot_waves.py build/signoff/dfo.sim.main5/spec/main5/tt/edges.txt \
 	  $(BUILD)/main5_tt.png --start 780 --stop 926 --title "main5, tt: 1.5 pe and 11 pe pulses, five-way"
 	@echo wrote $(BUILD)/main5_tt.png
