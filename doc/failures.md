@@ -760,3 +760,9 @@ of a hysteresis stage. 100 ps steps found it at ss_hot (0.820 ns) but
 stopped at ss_cold. Fix: recovery's own deck starts nc at its idle level,
 as the fixture did before; with it recovery gave 0.820 ns at ss_hot and
 0.825 ns at ss_cold (`signoff sim signoff/dfo.toml recovery`).
+
+**make waves stopped before its plot.** With the stress events in main5,
+the main5 run at tt prints hv_vgs_max (3.653 V, listed in signoff/pending),
+and `signoff sim` exits non-zero on that missed row, so make stopped before
+plotting (a fresh clone of 1b38ac3). Fix: the Makefile lets the run's exit
+status pass and the plot fails only where the run left no waveforms.
