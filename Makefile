@@ -66,14 +66,18 @@ $(BUILD)/soa_top.inc: benches/soa.py benches/top_fixture.inc $(wildcard ip/*.sp)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI runs: the tests, then sign-off on both configurations side by
-# side; the drawn core's log is printed after the whole circuit's
+# Everything CI runs: the tests, then sign-off on every configuration; the
+# others run beside the whole circuit's and their logs follow its own
 test: all unit
-	@status=0; \
-	signoff run signoff/dfo_core.toml > $(BUILD)/signoff_dfo_core.log 2>&1 & core=$$!; \
+	@status=0; pids=; logs=; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/dfo.toml) continue;; esac; \
+	  log=$(BUILD)/signoff_$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; logs="$$logs $$log"; \
+	done; \
 	signoff run signoff/dfo.toml || status=1; \
-	wait $$core || status=1; \
-	cat $(BUILD)/signoff_dfo_core.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do cat $$log; done; \
 	exit $$status
 
 # The whole circuit at typical, five-way, and its waveforms
