@@ -288,7 +288,7 @@ Two commands do everything, from a clone on a machine with the tools below.
 | command | what it does |
 |---|---|
 | `make waves` | runs the whole circuit (`dfo_top`, logic included) at typical in the five-way range and plots its waveforms to `build/main5_tt.png` |
-| `make test` | builds the co-simulated logic, the stress measures and the drawn core, runs the tests, then `signoff run` on both configurations in `signoff/`, side by side |
+| `make test` | builds the co-simulated logic, the stress measures and the drawn core, runs the tests, then `signoff run` on every configuration in `signoff/`, the others beside `dfo.toml` |
 
 `make test` is what CI runs (`.ci/run`, which then prints `signoff/pending`,
 its own time and, last, each configuration's verdict). Outside CI, `make crossed` runs each

@@ -39,7 +39,7 @@ the machine idle.
 | 4 | the stress bench's events appended to main5 (one wake for both, 1.65 us), stress bench removed; KLU in main5's deck | main5 641 to 695 s and stress 727 to 842 s a corner (CI run of ca25d91), stress last | main5 1118 to 1200 s a corner with about ten runs at once; edge errors 0, vce_max, vbe_rev_max and hv_vgs_max equal to the stress bench's in the CI run of a4eaeb0 to 1 mV | `signoff sim signoff/dfo.toml main5` at the four corners; kept |
 
 | 5 | the model bench's 3 pe deck and recovery start the pad's clamp collectors at their idle level | model at ss_hot: the 3 pe deck's operating point failed in 1 ns steps and it ran again in 100 ps steps, 6.9 minutes; recovery at ss_hot gave no figure | the deck finds it in 1 ns steps at all four corners (5.9 to 6.6 minutes a run with eight at once); recovery gives its figure at all four | `signoff sim` of model and recovery at the four corners; kept |
-| 6 | the two configurations signed off side by side (`make test`) | dfo_core's run (about 1.5 minutes) after dfo's | beside dfo's | kept |
+| 6 | the configurations signed off side by side (`make test`): every one but dfo.toml runs beside it | dfo_core's run (about 1.5 minutes) after dfo's | beside dfo's | kept |
 
 Attempt 4 removes 800 ns of whole-circuit wake at each corner and the
 stress bench's tail. The clean-clone CI run of commit b412a65, with
