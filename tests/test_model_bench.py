@@ -58,8 +58,9 @@ def test_runner_keeps_two_at_a_time_and_starts_chain_after_analog(fake_ngspice):
         (running.add if kind == "start" else running.discard)(name)
         most = max(most, len(running))
     assert most == 2
-    # analog and compare first; the chain takes analog's slot before any noise deck
-    assert lines[:2] == ["start analog", "start compare"]
+    # analog and compare first (the two processes log their starts in either
+    # order); the chain takes analog's slot before any noise deck
+    assert sorted(lines[:2]) == ["start analog", "start compare"]
     assert lines.index("start chain") == lines.index("end analog") + 1
     assert lines.index("start chain") < lines.index("start noise0") < lines.index("start noise4")
 
