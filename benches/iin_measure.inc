@@ -1,16 +1,20 @@
 * ============================================================================
-* iin_measure.inc        Both iin runs and the figure
+* iin_measure.inc        Both iin sweeps and the figure
 * ============================================================================
-* one-to-one, thr0 moves
+* one-to-one, thr0 swept
+set iin_from = $curplot
 run
 set route = 0
+set swept = t0
 .include iin_run.inc
 
-* five-way, thr1 moves
+* five-way, thr1 swept
+set iin_from = $curplot
 alterparam five=1
 reset
-tran 50p 600n 0 1n
+run
 set route = 1
+set swept = tm
 .include iin_run.inc
 
 * the larger of the two routes
@@ -18,17 +22,14 @@ if ($iin_bad0 = 0) and ($iin_bad1 = 0)
   echo "delta_1to1_na = $iin_delta0"
   echo "delta_5way_na = $iin_delta1"
   if $iin_delta1 gt $iin_delta0
+    echo "delta_swept_na = $iin_delta1"
     echo "delta_na = $iin_delta1"
   else
+    echo "delta_swept_na = $iin_delta0"
     echo "delta_na = $iin_delta0"
   end
   echo "delta_quiescent_na = $iin_quiescent"
   echo "iin_na = $iin_static"
-  if $iin_settle1 gt $iin_settle0
-    echo "settle_na = $iin_settle1"
-  else
-    echo "settle_na = $iin_settle0"
-  end
 else
-  echo "iin: a state off its level, so no figure"
+  echo "iin: a sweep that can't be judged, so no figure"
 end

@@ -112,31 +112,102 @@ def test_trip_inverted_route_zero_gives_nothing():
 
 
 # ---------------------------------------------------------------- iin
-@pytest.mark.parametrize("deck, one, five", [
-    ("benches/checks/iin_check.sp", 29, 50),
-    ("tests/cases/iin_reversed.sp", 64, 30),
+# The stand-in draws nA through straight lines between its points on each
+# side of the threshold (mV from the input), flat beyond 200 mV; the measure
+# judges its states 1 mV apart from +-1 to +-200 mV.  No corner bends the line
+# by 0.5 nA or more from one state to the next, so every state counts as settled.
+BASE = {"a": {"hi": [(0, 110), (26, 100), (200, 106)], "lo": [(-200, 120), (-26, 129), (0, 125)]},
+        "b": {"hi": [(0, 210), (26, 200), (200, 205)], "lo": [(-200, 230), (-26, 250), (0, 245)]}}
+REVERSED = {"a": {"hi": [(0, 112), (26, 100), (200, 106)], "lo": [(-200, 120), (-26, 90), (0, 100)]},
+            "b": {"hi": [(0, 205), (26, 200), (200, 201)], "lo": [(-200, 210), (-26, 215), (0, 212)]}}
+
+
+def drawn(points, mv):
+    """nA on a straight line between the two points about mv, flat beyond the last."""
+    points = sorted(points)
+    mv = min(max(mv, points[0][0]), points[-1][0])
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= mv <= x1:
+            return y0 + (y1 - y0)*(mv - x0)/(x1 - x0)
+
+
+def worst(route):
+    """Largest change between a high and a low state, and where its states lie."""
+    pairs = [(abs(drawn(route["hi"], h) - drawn(route["lo"], -l)), h, -l)
+             for h in range(1, 201) for l in range(1, 201)]
+    return max(pairs)
+
+
+@pytest.mark.parametrize("deck, currents", [
+    ("benches/checks/iin_check.sp", BASE),
+    ("tests/cases/iin_reversed.sp", REVERSED),
 ])
-def test_iin_takes_the_largest_change_across_the_threshold(deck, one, five):
+def test_iin_takes_the_largest_change_across_the_threshold(deck, currents):
     found = run(deck)
-    assert found["delta_1to1_na"] == pytest.approx(one, abs=0.05)
-    assert found["delta_5way_na"] == pytest.approx(five, abs=0.05)
-    assert found["delta_na"] == pytest.approx(max(one, five), abs=0.05)
-    assert found["delta_quiescent_na"] == pytest.approx(11, abs=0.05)
-    assert found["iin_na"] == pytest.approx(100, abs=0.05)
+    one, five = worst(currents["a"]), worst(currents["b"])
+    assert found["delta_1to1_na"] == pytest.approx(one[0], abs=0.01)
+    assert found["delta_5way_na"] == pytest.approx(five[0], abs=0.01)
+    assert found["delta_na"] == pytest.approx(max(one[0], five[0]), abs=0.01)
+    assert found["delta_swept_na"] == found["delta_na"]
+    assert (found["worst_high_mv_route0"], found["worst_low_mv_route0"]) == (one[1], one[2])
+    assert found["unsettled_route0"] == 0 and found["unsettled_route1"] == 0
+    assert (found["worst_high_mv_route1"], found["worst_low_mv_route1"]) == (five[1], five[2])
+    # the passes are the same static states
+    assert found["lag_na_route0"] < 0.01 and found["lag_na_route1"] < 0.01
+
+
+def test_iin_reads_a_level_from_the_pass_that_had_settled():
+    # 20 nA on the up pass at -37 mV only: the down pass gives that level and
+    # its neighbours, and every level is judged
+    found = run("tests/cases/iin_spike.sp")
+    assert found["unsettled_route0"] == 0 and found["unsettled_route1"] == 0
+    assert found["delta_1to1_na"] == pytest.approx(worst(BASE["a"])[0], abs=0.01)
+    assert found["delta_na"] == pytest.approx(worst(BASE["b"])[0], abs=0.01)
+
+
+def test_iin_worst_pairs_differ_between_orders():
+    # base: five-way, the low side's peak against the high side's dip;
+    # reversed: one-to-one, the high side's peak against the low side's dip
+    assert worst(BASE["b"])[0] > worst(BASE["a"])[0]
+    assert worst(REVERSED["a"])[0] > worst(REVERSED["b"])[0]
+    assert worst(BASE["a"])[1:] == (26, -26) and worst(REVERSED["a"])[1:] == (1, -26)
 
 
 def test_iin_breaks_down_each_level():
     found = run("benches/checks/iin_check.sp")
-    assert found["delta_200mv_route0"] == pytest.approx(25, abs=0.05)
-    assert found["delta_50mv_route0"] == pytest.approx(14, abs=0.05)
-    # the sixth state drifts 2 nA over its last 40 ns, and averages 115 nA at its end
-    assert found["delta_10mv_route0"] == pytest.approx(19, abs=0.1)
-    assert found["settle_na"] == pytest.approx(2, abs=0.1)
+    for mv in (10, 50, 200):
+        change = abs(drawn(BASE["a"]["hi"], mv) - drawn(BASE["a"]["lo"], -mv))
+        assert found[f"delta_{mv}mv_route0"] == pytest.approx(change, abs=0.01)
+    # peak: 1/3 pe threshold 426.7 mV above a 1.36 V input; baseline: 13.3 mV below 1.8 V
+    quiescent = abs(drawn(BASE["a"]["hi"], 1000*(1.8 - 0.04/3 - 1.36)) - drawn(BASE["a"]["lo"], -1000*0.04/3))
+    assert found["delta_quiescent_na"] == pytest.approx(quiescent, abs=0.01)
+    assert found["iin_na"] == pytest.approx(106, abs=0.01)
 
 
-@pytest.mark.parametrize("deck", ["iin_stuck.sp", "iin_inverted.sp", "iin_short.sp"])
-def test_iin_gives_no_figure_off_its_states(deck):
-    assert "delta_na" not in run(f"tests/cases/{deck}")
+@pytest.mark.parametrize("deck, reason", [
+    ("iin_stuck.sp", "out1 does not change once"),
+    ("iin_inverted.sp", "out0 does not change once"),
+    ("iin_level.sp", "with out0 off a logic level"),
+    ("iin_short.sp", "before its end"),
+    ("iin_empty.sp", "before its end"),
+    # a zig-zag leaves no state settled
+    ("iin_jumpy.sp", "do not cover +-200 mV in fine steps"),
+    # 2 nA between the passes leaves out every level
+    ("iin_lag.sp", "do not cover +-200 mV in fine steps"),
+    ("iin_coarse.sp", "do not cover +-200 mV in fine steps"),
+])
+def test_iin_gives_no_figure_for_a_run_it_cannot_judge(deck, reason):
+    done = subprocess.run(["ngspice", "-b", f"tests/cases/{deck}"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0
+    assert reason in done.stdout
+    assert not re.search(r"(?m)^delta_(swept_)?na = ", done.stdout)
+
+
+def test_iin_without_a_second_run_gives_no_figure():
+    # ngspice itself reports the circuit that it could not read
+    done = subprocess.run(["ngspice", "-b", "tests/cases/iin_noplot.sp"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert "route 1: the run made no plot" in done.stdout
+    assert not re.search(r"(?m)^delta_(swept_)?na = ", done.stdout)
 
 
 # ---------------------------------------------------------------- recovery

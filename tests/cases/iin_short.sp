@@ -1,7 +1,7 @@
-iin_short: iin_check whose run stops before its last state
+iin_short: iin_check whose runs stop before their end
 * ============================================================================
-* iin_short.sp           iin_check whose run stops before its last state
+* iin_short.sp           iin_check whose runs stop before their end
 * ============================================================================
 .include ../../benches/checks/iin_stand.inc
-.param tstop=400n
+.param tstop=200u
 .end
