@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl flow unit test waves crossed curves offset model-records model-curve
+.PHONY: all cosim soa layout ctrl flow unit test waves crossed crossed-iin curves offset model-records model-curve
 
 all: cosim soa layout
 
@@ -103,6 +103,11 @@ crossed: all
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	  -j $(JOBS) --out $(BUILD)/crossed
 	@echo tables in $(BUILD)/crossed/spec/table.md and values.csv
+
+# The whole circuit's iin bench where slow devices meet the highest supply
+crossed-iin: all
+	signoff sim corners/crossed.toml iin --corner ss_hot_high --out $(BUILD)/crossed-iin
+	@echo tables in $(BUILD)/crossed-iin/spec/table.md and values.csv
 
 # ---------------------------------------------------------------- datasheet curves
 
