@@ -411,6 +411,57 @@ run 1 mV above, where both converged at tt and ff_cold; iin then gave
 14.0 nA at tt, 36.9 at ss_hot (no operating point there before), 27.5 at
 ss_cold and 12.0 at ff_cold.
 
+**Input current change between the sampled states (open).** The iin bench
+sampled the threshold at +-10, +-50 and +-200 mV about the input and gave
+36.9 nA at ss_hot. Swept through every static state, the present circuit
+changes its input current by 65.3 nA at ss_hot (`signoff sim
+signoff/dfo.toml iin` of commit cd4c62c, five-way; one-to-one 65.2)
+between states about 27 mV either side of the threshold, where the samples
+did not look (limit 50): the compensation lags the main pair's split
+through the trip. Not fixed in this circuit; the rows iin_change and
+iin_change_swept miss at ss_hot.
+
+**iin as a DC sweep.** A .dc sweep of the threshold was tried first, with
+the control word in the fixture's pwl sources and the threshold, input and
+word mapped from one swept variable. It was not kept. ngspice solved the
+first points after each operating point afresh (the point after the
+operating point failed Newton even unchanged, at ff_cold), the hysteresis
+stage's fold at the trip sent it back to a fresh operating point (at ss_hot
+in 2 mV steps, at tt even in 0.1 mV steps), and a fresh operating point can
+land in another state of the powered-down channels: at ss_hot the low side
+of a one-to-one sweep came out 12.6 nA above the same sweep without the
+restart (reltol 1e-5 against 1e-6). Changing the word to one-to-one within
+the sweep failed at the level shifters' latches, and the one-to-one
+operating point failed at ff_cold from +200 mV. Tight tolerances
+(reltol=1e-7, vntol=1e-9) failed the five-way operating point at ss_cold.
+Fix: a transient walks the threshold down and back up at 2 mV/us, and each
+static state is read on both passes.
+
+**iin: the trip crossed by a slow ramp.** At 1 mV/us through the trip
+ngspice stopped at the hysteresis stage's fold ('timestep too small', ss_hot
+at 602 us), and a 0.1 mV/ns crossing between +-1 mV did too under a 0.5 us
+step ceiling. Fix: a 2 ns step from 1 mV to 20 mV beyond the threshold, as
+the former bench's steps were, then 6 us to settle and a walk back to 1 mV,
+unjudged; a step to 10 mV stopped at ss_hot_high. With trtol at its default
+the steps stopped at ss_hot and ss_cold, so trtol=1 stays.
+
+**iin: the baseline crossed by an input step.** The quiescent baseline was
+first reached from the pulse peak by a 2 ns step of the input through the
+1/3 pe threshold, and ngspice stopped there at tt and ss_hot. Fix: the
+baseline is reached from the low side between the passes and the peak
+after them, so neither crosses the threshold.
+
+**iin: states that one pass crosses unsettled.** At ss_cold both passes
+show a short disturbance of the input current near +-50 mV of threshold
+(tt: near +-80 mV), up to 19 nA on one state of one pass and a tail of
+under 1 nA over some 5 mV; a change of ramp rate left 1 to 2 nA on the next
+states. Its cause in the circuit was not simulated apart. Fix in the
+measure: a state off the line through its neighbours on its own pass by
+more than 0.5 nA is not read, a threshold is judged from the passes that
+were settled there, both of them must agree within 1 nA, and the judged
+thresholds must still lie 2 mV apart or closer within +-80 mV; the rate
+changes at +-90 mV.
+
 ## Corners and mismatch
 
 **Five-way route short of the dispersion budget.** Timed from the source
