@@ -34,6 +34,7 @@ Each block is run through its shortest bench.
 | dfo_pad, dfo_clamp | `benches/blocks/bias_padpulse.sp` | fan-out node and device stress under 10, 30 and 100 pe |
 | dfo_bias, dfo_clamp | `benches/startup.sp`, `benches/loop.sp` | start-up after a 20 us ramp (bias_startup row), phase margin (bias_loop row) |
 | dfo_core | `benches/core_bw.sp` | worst five-way route of the drawn, extracted core |
+| dfo_analog | `benches/iin.sp`, at ss_hot_high only (`make crossed-iin`) | input current change between output states, both ranges |
 
 ## 3. Results
 
@@ -95,5 +96,17 @@ simulated apart, but the start-up follower conducts whenever vb falls below
 | ss_bcs_cold | 0.54 | 2.55 | 0.81 | 0.12 | 1.66 | 107 |
 | ff_wcs_cold | 0.53 | 2.81 | 1.01 | 0.11 | 1.66 | 142 |
 
-The whole-circuit benches (main5, main1, iin, bw, disp, trip) were not run
-at these corners.
+A fourth run (`make crossed-iin`, commit cd4c62c, the drawn core extracted)
+ran the iin bench at ss_hot_high, where slow devices meet the highest
+supply. The row iin_change misses there, as at ss_hot. Its figures are
+listed below.
+
+| corner | route | change, nA | high state, mV | low state, mV | quiescent change, nA | static current, nA |
+|---|---|---|---|---|---|---|
+| ss_hot_high | 1, five-way | 80.9 | +29 | -29 |  |  |
+| ss_hot_high | 0, one-to-one | 80.9 | +30 | -28 | 67.1 | 648.6 |
+
+The two passes agreed within 0.85 nA at every judged threshold, and six
+thresholds of each route were left out as unsettled. The other
+whole-circuit benches (main5, main1, bw, disp, trip) were not run at these
+corners, nor iin at the seven others.
