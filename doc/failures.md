@@ -419,7 +419,11 @@ signoff/dfo.toml iin` of commit cd4c62c, five-way; one-to-one 65.2)
 between states about 27 mV either side of the threshold, where the samples
 did not look (limit 50): the compensation lags the main pair's split
 through the trip. Not fixed in this circuit; the rows iin_change and
-iin_change_swept miss at ss_hot.
+iin_change_swept miss at ss_hot. Three redesigns of the steering (slices of
+the cascodes driving a Gilbert gain cell, with and without sinks on its
+off side) met the sweep where the bench ran but broke the states far from
+the trip or the bench's operating point, and are recorded in
+`doc/attempts/iin_change.md`.
 
 **iin as a DC sweep.** A .dc sweep of the threshold was tried first, with
 the control word in the fixture's pwl sources and the threshold, input and
