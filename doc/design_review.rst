@@ -136,7 +136,8 @@ section 2.
    * - DR-13
      - iin judged only +-200 mV on channel 0, where the change is smallest.
      - the row is judged at its best point
-     - The largest change over +-10, +-50 and +-200 mV, on route 0
+     - The largest change between any two static states on either side,
+       from +200 to -200 mV in 1 mV steps within +-90 mV, on route 0
        (one-to-one) and on a T-switch route (five-way).
      - iin (delta_na, every corner); fault ``replica_polarity``
    * - DR-14
@@ -185,6 +186,12 @@ section 2.
        removed (``layout/reduce.py``).  CI still takes over the 45 minutes
        aimed at (runs section); open.
      - CI's time, printed by .ci/run; the README's table of bench times
+   * - DR-19
+     - The replica's steering, in triode, lags the main pair within +-30 mV
+       of the threshold: 65 nA at ss_hot between iin's samples.
+     - a binding row fails off the bench's points
+     - Open; three attempts recorded.
+     - iin (every corner); ``make crossed-iin``
 
 2. Runs
 =======

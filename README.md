@@ -69,7 +69,7 @@ a corner the row does not name. Every unmet row stands in
 | bw_1to1, MHz | >= 600 | 2439 | 1720 | 2197 | 3214 | bw | CI run of fea4f16; extracted core, other blocks schematic |
 | dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp | CI run of fea4f16; extracted core, other blocks schematic |
 | iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin | CI run of fea4f16; extracted core, other blocks schematic |
-| hysteresis, mV | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of fea4f16; extracted core, other blocks schematic |
+| hysteresis, mV (read on a 0.1 mV/ns ramp, about 0.14 mV of it the output delay; static, from the model bench's chain, 0.061 to 0.096) | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of fea4f16; extracted core, other blocks schematic |
 | noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 122.7 | noise | CI run of fea4f16; extracted core, other blocks schematic |
 | bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup | CI run of fea4f16; schematic (bias generator, rail clamp) |
 | bias_loop, deg | >= 45 | 71.7 | 73.9 | 73.4 | 69.6 | loop | CI run of fea4f16; schematic (bias generator, rail clamp) |
@@ -102,8 +102,15 @@ bw, trip, disp, noise and recovery fall back on ngspice's transient method,
 which signoff notes; bw and trip ramp the sources over 500 ns and settle
 500 ns more. recovery and the model bench's 3 pe deck, which run the
 circuit from the 1.8 V baseline, also start the pad's clamp collectors at
-their idle level. iin starts both of its runs from the five-way operating
-point and takes the one-to-one control word at 2 ns. Samples 11, 16, 28 of the 30
+their idle level. iin walks one threshold from +200 to -200 mV about the
+1.6 V input and back, at 2 mV/us within +-90 mV and 10 mV/us beyond,
+crossing the trip in a 2 ns step, and judges every threshold that both
+passes read alike (1 mV apart within +-90 mV), on route 0 one-to-one and
+route 1 five-way; both runs start from the five-way operating point and
+one-to-one takes its control word at 2 ns. The input current change misses
+its 50 nA at ss_hot: the replica's steering devices work in triode and lag
+the main pair's split within about 30 mV of the threshold (three attempts
+at the steering in `doc/attempts/iin_change.md`). Samples 11, 16, 28 of the 30
 mismatch samples gave no figure: their operating point failed, or the run
 stopped at a trip ('timestep too small' at a VBIC device of a gain stage,
 the hysteresis stage or the pad's first clamp follower); which samples stop
@@ -112,7 +119,9 @@ changes with every integration option tried
 and is missed by a factor of 5 to 7; three attempts at it, the best 1.117
 at ff_cold and not kept because bw then found no operating point at
 ss_hot, are in `doc/attempts/hbm.md`. The block benches at eight crossed
-corners are in `doc/crossed_corners.md`; no block failed there.
+corners, and iin at ss, 3.6 V and 105 C (`make crossed-iin`), are in
+`doc/crossed_corners.md`; no block failed there, and iin missed its row
+there as at ss_hot.
 
 CI took 51.2 minutes in that run (3070 s), with no other simulation on
 the machine: 42.2 minutes of benches and 8.0 of planted faults after

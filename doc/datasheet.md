@@ -122,7 +122,7 @@ The five-way characteristics are listed below.
 | bandwidth, route 0 | source EMF to in0, -3 dB | 938 | 1129 | 1307 | MHz |  | bw | clean-clone CI run of commit fea4f16; extracted core |
 | delay, 100 mV overdrive | source EMF to out0 at vddl/2, out0 rising | 652 | 771 | 979 | ps |  | disp | clean-clone CI run of commit fea4f16; extracted core |
 | delay dispersion | 100 mV to 5 mV overdrive, both edges, worst channel | 439 | 547 | 735 | ps | at most 700 | disp | clean-clone CI run of commit fea4f16; extracted core; unmet at ss_hot |
-| hysteresis | at the source EMF, worst channel | 0.220 | 0.282 | 0.366 | mV | at most 1.0 | trip | clean-clone CI run of commit fea4f16; extracted core |
+| hysteresis | at the source EMF, worst channel, read on a 0.1 mV/ns ramp (about 0.14 mV of it the output delay; the static hysteresis from the model bench's chain is 0.061 to 0.096 mV) | 0.220 | 0.282 | 0.366 | mV | at most 1.0 | trip | clean-clone CI run of commit fea4f16; extracted core |
 | offset sigma | route 0, 30 mismatch samples, tt only | | no figure (1.65 over 27) | | mV | at most 2.5 | trip | clean-clone CI run of commit fea4f16; extracted core; 3 of 30 samples stopped |
 | noise, input-referred | 50 ohm source, 1 kHz to 1 GHz, worst of channels 0 and 4 | 117 | 132 | 158 | uV rms | at most 500 | noise | clean-clone CI run of commit fea4f16; extracted core (.noise estimate) |
 | input current change | between output states at +-10, +-50 and +-200 mV, route 1 | 12.0 | 14.0 | 36.9 | nA | at most 50 | iin | clean-clone CI run of commit fea4f16; extracted core |

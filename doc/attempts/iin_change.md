@@ -25,6 +25,26 @@ the drawn, extracted core with the iin bench of commit 251a624.
 | 2 | As 1, with slices of one in eight and a second mirror leg into the replica's tail node, so the slices' accuracy cannot unbalance the tails; for a faster turn-off | pair alone: 19.1 nA at ss_hot | pair alone: 31.6 nA at ss_hot (37.2 at a 1.787 V input) | larger static change, although it settled faster: after a 400 mV threshold step within 10 nA in 52 ns (ss_hot) and 65 ns (ss_cold) against 87 and 90 ns, pair alone |
 | 3 | As 1, with a 0.1 uA sink on each diode's gate and a 0.1 uA bleed on each replica emitter | iin: quiescent 65.6 nA at ss_hot | iin: 15.0 nA at ss_hot, quiescent 37.0 | iin found no operating point at tt and ff_cold, and at ss_cold 21 states of each route stayed unsettled, so no figure |
 
+Attempt 1's pair had no drive pair, no followers of a1p and a1n and no
+dead-zone sinks; the devices below (hv MOS unless marked, W and L in um)
+replaced or changed the kept pair's, and the replica, its keepers and the
+base followers stayed as they are.
+
+| device | drain, gate, source | W / L, fingers | role |
+|---|---|---|---|
+| xmt | et, nb, vss | 34 / 1, 17 | main tail, 17 units |
+| xr0 | e, et (rppd) | 2 / 9.2 | 1.2 kohm, 0.2 to 0.28 V below the emitters |
+| xmc1, xmc2 | a1p / a1n, bi / bt, c1 / c2 | 19.5 / 0.45, 15 | main cascodes |
+| xmc1s, xmc2s | p3 / p4, bi / bt, c1 / c2 | 1.3 / 0.45, 1 | slices, 1/16 |
+| xrl1, xrl2 | (rppd) | 2 / 16 | loads, 2.1 kohm |
+| xpd3, xpm3, xpd4, xpm4 | p3 / s3, p3, vdda; p4 / s4, p4, vdda | 8 / 1, 1 | PMOS mirrors |
+| xnd3, xnd4 | s3 / s4, s3 / s4, et | 8 / 0.5, 2 | Gilbert diodes |
+| xms3, xms4 | e3 / e4, s3 / s4, vs | 128 / 0.5, 32 | steering pair |
+| xmst | vs, nb, vss | 32 / 1, 16 | replica tail, 16 units |
+
+Attempt 3 added xmx3 and xmx4 (s3 / s4 to vss, gate nb) and xme3 and xme4
+(e3 / e4 to vss, gate nb), each 0.5 / 25, 1 finger.
+
 Attempt 1 met the swept row where the bench ran, and its other rows held
 at ss_hot (disp 709.9 ps against 735, bw 699 and 1604 MHz, noise 158.4 uV,
 recovery 0.82 ns, model agreement 26.2 ps, main5's function and stress
