@@ -31,9 +31,9 @@ section 2.
        main pair's gain; each half is mirrored into a diode on the steering
        pair's source, so the replica's split follows the main pair's through
        the trip point with no step, and a 1 uA dead zone shuts the off side.
-       No gate level tracks the replica emitters.  The change is measured
-       fully switched (+-200 mV); +-50 mV and quiescent figures are printed
-       too.  A dc sweep of thr through in at four corners (block deck
+       No gate level tracks the replica emitters.  The change is judged
+       over every static state of a threshold walk (DR-13, DR-19), where it
+       misses at ss_hot.  A dc sweep of thr through in at four corners (block deck
        ``benches/blocks/core_iin.sp``) shows the input current varying by at
        most 62 nA over +-20 mV with no step (slope x 1.56 kohm under 0.004).
      - iin (delta_na), trip (hyst_mv), fault ``replica_polarity``
@@ -183,8 +183,8 @@ section 2.
        between events (truncation error sets it at the edges); trip and
        iin save only their measured nodes; the core is simulated as
        Magic's extraction with fingers merged, dummies and floating metal
-       removed (``layout/reduce.py``).  CI still takes over the 45 minutes
-       aimed at (runs section); open.
+       removed (``layout/reduce.py``).  CI took 23.7 minutes in the run
+       of 7226625 (runs section).
      - CI's time, printed by .ci/run; the README's table of bench times
    * - DR-19
      - The replica's steering, in triode, lags the main pair within +-30 mV
@@ -238,12 +238,15 @@ extracted core unless a line says otherwise:
   gave its hysteresis at all four corners (0.28, 0.37, 0.32 and 0.22 mV);
   3 of its 30 mismatch samples gave no figure
   (``doc/attempts/offset_sigma.md``).
-- DR-13: iin in the CI run of fea4f16, largest change over +-10, +-50 and
-  +-200 mV on route 0 (one-to-one) and on route 1 (five-way): 14.0 nA at
-  tt, 36.9 at ss_hot, 28.2 at ss_cold and 15.1 at ff_cold; both runs start
-  from the five-way operating point, the first taking the one-to-one word at
-  2 ns.  In the same run the planted replica_polarity fault was caught at
-  every corner.
+- DR-13 and DR-19: iin in the clean-clone CI run of 7226625, largest change
+  between any two static states from +200 to -200 mV on route 0
+  (one-to-one) and route 1 (five-way): 20.2 nA at tt, 65.3 at ss_hot
+  (states 27 mV either side of the threshold), 24.6 at ss_cold and 6.8 at
+  ff_cold; 80.9 nA at ss, 3.6 V, 105 C (``make crossed-iin`` of cd4c62c).
+  With the planted replica_polarity fault iin gave 401.9 nA at tt, 273.5 at
+  ss_cold, 101.9 at ff_cold and no figure at ss_hot; sign-off counts the
+  fault as catching nothing while the row misses at ss_hot.  The attempts
+  at the steering are in ``doc/attempts/iin_change.md``.
 - DR-14: tests of edges.py with inverted, late and early outputs, with a
   power-up left out before ``--start`` and the rows after ``--stop`` left
   out; in the CI run of fea4f16 main5 and main1 gave 0 edge errors at all
@@ -262,8 +265,9 @@ extracted core unless a line says otherwise:
   extraction reduced by ``layout/reduce.py`` (1046 to 331 devices).  The
   stress bench's runs, which signoff started last, are now main5's second
   half, so the wake is simulated once.  The clean-clone CI run of fea4f16
-  took 51.2 minutes.  The 45 minutes aimed at
-  are not met (open); the attempts are in ``doc/attempts/ci_time.md``.
+  took 51.2 minutes and that of 7226625 23.7 minutes, within the 45
+  aimed at, with the unchanged decks 2.2 to 2.6 times faster
+  (``doc/attempts/ci_time.md``).
 - Found in these runs: the pad clamp's followers saw 1.6 to 1.7 V of
   reverse Vbe during power-up before their base bias settled.  A start-up
   follower on vb fixed it: vbe_rev_max 0.562 V at tt, 0.795 at ss_hot,

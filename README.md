@@ -53,7 +53,9 @@ and compares it with the transistors in the same run; the flow's rows come
 from the sequencer's run through the kit's stock OpenROAD flow (`make
 flow`, section 5). The figures below come from the clean-clone CI run
 (`CI=true bash .ci/run`, empty HOME) of commit fea4f16, whose verdicts
-were SIGNOFF OPEN for dfo and SIGNOFF PASS for dfo_core. An empty cell is
+were SIGNOFF OPEN for dfo and SIGNOFF PASS for dfo_core, except those of
+iin, which come from the clean-clone CI run of commit 7226625; that run
+gave every other row the same figures. An empty cell is
 a corner the row does not name. Every unmet row stands in
 `signoff/pending` with its reason and its recorded attempts.
 
@@ -68,7 +70,8 @@ a corner the row does not name. Every unmet row stands in
 | bw_5way, MHz | >= 300 | 982 | 718 | 839 | 1219 | bw | CI run of fea4f16; extracted core, other blocks schematic |
 | bw_1to1, MHz | >= 600 | 2439 | 1720 | 2197 | 3214 | bw | CI run of fea4f16; extracted core, other blocks schematic |
 | dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp | CI run of fea4f16; extracted core, other blocks schematic |
-| iin_change, nA | <= 50 | 14.0 | 36.9 | 28.2 | 15.1 | iin | CI run of fea4f16; extracted core, other blocks schematic |
+| iin_change (every static state from +200 to -200 mV, both ranges), nA | <= 50 | 20.2 | 65.3 (fails) | 24.6 | 6.8 | iin | CI run of 7226625; extracted core, other blocks schematic |
+| iin_change_swept (project row, the same states), nA | <= 50 | 20.2 | 65.3 (fails) | 24.6 | 6.8 | iin | CI run of 7226625; extracted core, other blocks schematic |
 | hysteresis, mV (read on a 0.1 mV/ns ramp, about 0.14 mV of it the output delay; static, from the model bench's chain, 0.061 to 0.096) | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of fea4f16; extracted core, other blocks schematic |
 | noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 122.7 | noise | CI run of fea4f16; extracted core, other blocks schematic |
 | bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup | CI run of fea4f16; schematic (bias generator, rail clamp) |
@@ -123,28 +126,32 @@ corners, and iin at ss, 3.6 V and 105 C (`make crossed-iin`), are in
 `doc/crossed_corners.md`; no block failed there, and iin missed its row
 there as at ss_hot.
 
-CI took 51.2 minutes in that run (3070 s), with no other simulation on
-the machine: 42.2 minutes of benches and 8.0 of planted faults after
-them. The 45 minutes aimed at are not met (`doc/attempts/ci_time.md`).
-Each bench's longest run in it (minutes, eight runs at once):
+CI took 23.7 minutes (1423 s) in the clean-clone CI run of commit
+7226625, with no other simulation on the machine: 18.4 minutes of benches
+and 4.7 of planted faults after them, within the 45 minutes aimed at. The
+run of fea4f16 had taken 51.2 minutes; the decks that did not change ran
+2.2 to 2.6 times faster in the later run, so the machine, not the decks,
+made most of that difference (`doc/attempts/ci_time.md`). Each bench's
+longest run in the run of 7226625 (minutes, eight runs at once, from the
+times of its run folder's files):
 
 | bench | runs | longest |
 |---|---|---|
-| bw | 4 | 4.2 |
-| ctrl | 1 | 0.1 |
-| disp | 4 | 4.2 |
-| flow | 1 | 4.8 |
-| hbm | 4 | 1.1 |
-| iin | 4 | 5.8 |
+| bw | 4 | 1.7 |
+| ctrl | 1 | 0.0 |
+| disp | 4 | 2.2 |
+| flow | 1 | 1.7 |
+| hbm | 4 | 0.4 |
+| iin | 4 | 3.0 |
 | loop | 4 | 0.0 |
-| main1 | 4 | 8.7 |
-| main5 | 4 | 15.2 |
-| model | 4 | 4.8 |
-| noise | 4 | 5.4 |
-| quiet | 1 | 4.7 |
-| recovery | 4 | 5.2 |
-| startup | 4 | 1.3 |
-| trip | 34 | 6.7 |
+| main1 | 4 | 3.3 |
+| main5 | 4 | 5.8 |
+| model | 4 | 2.4 |
+| noise | 4 | 2.5 |
+| quiet | 1 | 1.9 |
+| recovery | 4 | 2.3 |
+| startup | 4 | 0.5 |
+| trip | 34 | 3.0 |
 
 The figure `doc/quiet_tt.png` (written by `benches/plot_waves.py` from the
 quiet bench at tt of an earlier CI run, schematic) shows the source EMF of

@@ -125,7 +125,7 @@ The five-way characteristics are listed below.
 | hysteresis | at the source EMF, worst channel, read on a 0.1 mV/ns ramp (about 0.14 mV of it the output delay; the static hysteresis from the model bench's chain is 0.061 to 0.096 mV) | 0.220 | 0.282 | 0.366 | mV | at most 1.0 | trip | clean-clone CI run of commit fea4f16; extracted core |
 | offset sigma | route 0, 30 mismatch samples, tt only | | no figure (1.65 over 27) | | mV | at most 2.5 | trip | clean-clone CI run of commit fea4f16; extracted core; 3 of 30 samples stopped |
 | noise, input-referred | 50 ohm source, 1 kHz to 1 GHz, worst of channels 0 and 4 | 117 | 132 | 158 | uV rms | at most 500 | noise | clean-clone CI run of commit fea4f16; extracted core (.noise estimate) |
-| input current change | between output states at +-10, +-50 and +-200 mV, route 1 | 12.0 | 14.0 | 36.9 | nA | at most 50 | iin | clean-clone CI run of commit fea4f16; extracted core |
+| input current change | largest between any two static states on either side, threshold from +200 to -200 mV about a 1.6 V input (1 mV apart within +-90 mV), route 1 | 6.76 | 20.2 | 65.3 | nA | at most 50 | iin | clean-clone CI run of commit 7226625; extracted core; unmet at ss_hot |
 | Vce of any npn13G2 | over the main5 run | 1.057 | 1.091 | 1.238 | V | at most 1.5 | main5 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
 | recovery | after a 10 pe overdrive, stretch row | 0.589 | 0.683 | 0.825 | ns | at most 2 | recovery | clean-clone CI run of commit fea4f16; extracted core |
 
@@ -155,13 +155,18 @@ not simulated.
 |---|---|---|---|---|---|---|---|---|
 | edge errors | thr0 stepped through the five levels, 1.5 and 11 pe pulses at each | 0 | 0 | 0 |  | 0 | main1 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
 | bandwidth | source EMF to in0, -3 dB | 1720 | 2439 | 3214 | MHz | at least 600 | bw | clean-clone CI run of commit fea4f16; extracted core |
-| input current change | between output states at +-10, +-50 and +-200 mV, route 0 | 13.7 | 13.7 | 36.5 | nA | at most 50 | iin | clean-clone CI run of commit fea4f16; extracted core |
-| input current change, quiescent | route 0, 1/3 pe threshold, baseline against the peak of an 11 pe pulse | 15.1 | 31.1 | 66.2 | nA |  | iin | clean-clone CI run of commit fea4f16; extracted core |
+| input current change | as in section 4.1, route 0 | 6.76 | 20.2 | 65.2 | nA | at most 50 | iin | clean-clone CI run of commit 7226625; extracted core; unmet at ss_hot |
+| input current change, quiescent | route 0, 1/3 pe threshold, baseline against the peak of an 11 pe pulse | 12.2 | 26.3 | 59.0 | nA |  | iin | clean-clone CI run of commit 7226625; extracted core |
 
 The bandwidth at ff_cold has no figure, for the reason given in section 4.1. The
 input current change row of the specification is the larger of the two
-ranges' figures, 36.9 nA at ss_hot. The quiescent change is printed beside it
-and has no limit.
+ranges' figures. It fails at ss_hot with 65.3 nA against 50 nA, between
+states 27 mV either side of the threshold: the replica's steering devices
+work in triode and lag the main pair's split near the trip. It is met at tt
+(20.2 nA), ss_cold (24.6 nA) and ff_cold (6.8 nA), and fails again at ss,
+3.6 V and 105 C with 80.9 nA (`doc/crossed_corners.md`). The row stands in
+`signoff/pending` with three attempts at the steering. The quiescent change
+is printed beside it and has no limit.
 
 ### 4.3 Power and bias
 

@@ -51,3 +51,11 @@ commit fea4f16, with all six, took 51.2 minutes with nothing else on the
 machine. The 45 minutes aimed at are not met; what remains is the work
 itself (the trip bench's 34 runs are 41 % of it), which no attempt above
 could cut without moving a figure or stopping a run.
+
+The clean-clone CI run of commit 7226625, whose iin bench walks its
+threshold in a slow transient (3.0 minutes a run at most), took 23.7
+minutes (1423 s) with nothing else on the machine: 18.4 minutes of
+benches and 4.7 of planted faults. Decks unchanged since fea4f16 ran 2.2
+to 2.6 times faster than in that run (main5 5.8 against 15.2 minutes, trip
+3.0 against 6.7, bw 1.7 against 4.2), so most of the gain is the
+machine's; the 45 minutes are met in that run.
