@@ -138,7 +138,8 @@ section 2.
      - the row is judged at its best point
      - The largest change between any two static states on either side,
        from +200 to -200 mV in 1 mV steps within +-90 mV, on route 0
-       (one-to-one) and on a T-switch route (five-way).
+       (one-to-one) and on a T-switch route (five-way), and between the
+       baseline and an 11 pe peak at the 1/3 pe threshold.
      - iin (delta_na, every corner); fault ``replica_polarity``
    * - DR-14
      - edges.py accepted one rise and one fall anywhere in the pulse's

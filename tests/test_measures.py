@@ -184,6 +184,17 @@ def test_iin_breaks_down_each_level():
     assert found["iin_na"] == pytest.approx(106, abs=0.01)
 
 
+def test_iin_takes_the_quiescent_pair_when_it_is_the_largest():
+    # 190 nA at the 11 pe peak against 127 nA at the baseline (13.3 mV below
+    # the 1/3 pe threshold): 63 nA, over the sweeps' 29 and 50
+    found = run("tests/cases/iin_quiescent.sp")
+    quiescent = abs(190 - drawn(BASE["a"]["lo"], -1000*0.04/3))
+    assert quiescent == pytest.approx(63, abs=0.1)
+    assert found["delta_quiescent_na"] == pytest.approx(quiescent, abs=0.01)
+    assert found["delta_na"] == pytest.approx(quiescent, abs=0.01)
+    assert found["delta_swept_na"] == pytest.approx(worst(BASE["b"])[0], abs=0.01)
+
+
 @pytest.mark.parametrize("deck, reason", [
     ("iin_stuck.sp", "out1 does not change once"),
     ("iin_inverted.sp", "out0 does not change once"),

@@ -3,8 +3,9 @@
 * ============================================================================
 
 * nA drawn on each side of the threshold, against its distance from the
-* input in mV: a one-to-one, b five-way
+* input in mV: a one-to-one, b five-way; a_peak from 426 mV on (the 11 pe peak)
 .param a_hi0=110 a_hi26=100 a_hi200=106 a_lo0=125 a_lo26=129 a_lo200=120
+.param a_peak={a_hi200}
 .param b_hi0=210 b_hi26=200 b_hi200=205 b_lo0=245 b_lo26=250 b_lo200=230
 * output levels, the up pass's extra current, a zig-zag, a spike at 200 us
 * (-37 mV on the up pass), the run's end and output step, no five-way run
@@ -20,7 +21,7 @@ bo1    o1    0   v = v(tm) > v(emf) ? hi1 : lo1
 
 * the current the pad draws, nA, flat beyond 200 mV
 bsep   sep   0   v = 1000*(q*v(t0) + five*v(tm) - v(emf))
-bhi    ih    0   v = q*pwl(v(sep), 0,a_hi0, 26,a_hi26, 200,a_hi200, 1000,a_hi200)
+bhi    ih    0   v = q*pwl(v(sep), 0,a_hi0, 26,a_hi26, 200,a_hi200, 400,a_hi200, 426,a_peak, 1000,a_peak)
 +                   + five*pwl(v(sep), 0,b_hi0, 26,b_hi26, 200,b_hi200, 1000,b_hi200)
 blo    il    0   v = q*pwl(v(sep), -1000,a_lo200, -200,a_lo200, -26,a_lo26, 0,a_lo0)
 +                   + five*pwl(v(sep), -1000,b_lo200, -200,b_lo200, -26,b_lo26, 0,b_lo0)

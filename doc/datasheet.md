@@ -156,17 +156,18 @@ not simulated.
 | edge errors | thr0 stepped through the five levels, 1.5 and 11 pe pulses at each | 0 | 0 | 0 |  | 0 | main1 | clean-clone CI run of commit fea4f16; whole IP, extracted core |
 | bandwidth | source EMF to in0, -3 dB | 1720 | 2439 | 3214 | MHz | at least 600 | bw | clean-clone CI run of commit fea4f16; extracted core |
 | input current change | as in section 4.1, route 0 | 6.76 | 20.2 | 65.2 | nA | at most 50 | iin | clean-clone CI run of commit 7226625; extracted core; unmet at ss_hot |
-| input current change, quiescent | route 0, 1/3 pe threshold, baseline against the peak of an 11 pe pulse | 12.2 | 26.3 | 59.0 | nA |  | iin | clean-clone CI run of commit 7226625; extracted core |
+| input current change, quiescent | route 0, 1/3 pe threshold, baseline against the peak of an 11 pe pulse | 12.2 | 26.3 | 59.0 | nA | at most 50 | iin | clean-clone CI run of commit 7226625; extracted core |
 
 The bandwidth at ff_cold has no figure, for the reason given in section 4.1. The
 input current change row of the specification is the larger of the two
-ranges' figures. It fails at ss_hot with 65.3 nA against 50 nA, between
-states 27 mV either side of the threshold: the replica's steering devices
-work in triode and lag the main pair's split near the trip. It is met at tt
-(20.2 nA), ss_cold (24.6 nA) and ff_cold (6.8 nA), and fails again at ss,
+ranges' figures and of the quiescent change below them. It fails at
+ss_hot with 65.3 nA against 50 nA, between states 27 mV either side of the
+threshold: the replica's steering devices work in triode and lag the main
+pair's split near the trip. It is met at tt (26.3 nA, the quiescent pair),
+ss_cold (24.6 nA) and ff_cold (12.2 nA, the quiescent pair), and the swept
+states alone fail again at ss,
 3.6 V and 105 C with 80.9 nA (`doc/crossed_corners.md`). The row stands in
-`signoff/pending` with three attempts at the steering. The quiescent change
-is printed beside it and has no limit.
+`signoff/pending` with three attempts at the steering.
 
 ### 4.3 Power and bias
 
