@@ -239,11 +239,13 @@ extracted core unless a line says otherwise:
   gave its hysteresis at all four corners (0.28, 0.37, 0.32 and 0.22 mV);
   3 of its 30 mismatch samples gave no figure
   (``doc/attempts/offset_sigma.md``).
-- DR-13 and DR-19: iin in the clean-clone CI run of 7226625, largest change
+- DR-13 and DR-19: iin in the clean-clone CI run of fa87ebf, largest change
   between any two static states from +200 to -200 mV on route 0
   (one-to-one) and route 1 (five-way): 20.2 nA at tt, 65.3 at ss_hot
   (states 27 mV either side of the threshold), 24.6 at ss_cold and 6.8 at
-  ff_cold; 80.9 nA at ss, 3.6 V, 105 C (``make crossed-iin`` of cd4c62c).
+  ff_cold; with the quiescent pair (26.3, 59.0, 15.5 and 12.2 nA) the row's
+  figure is 26.3, 65.3, 24.6 and 12.2 nA; 80.9 nA at ss, 3.6 V, 105 C
+  (``make crossed-iin`` of cd4c62c).
   With the planted replica_polarity fault iin gave 401.9 nA at tt, 273.5 at
   ss_cold, 101.9 at ff_cold and no figure at ss_hot; sign-off counts the
   fault as catching nothing while the row misses at ss_hot.  The attempts

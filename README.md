@@ -54,7 +54,7 @@ from the sequencer's run through the kit's stock OpenROAD flow (`make
 flow`, section 5). The figures below come from the clean-clone CI run
 (`CI=true bash .ci/run`, empty HOME) of commit fea4f16, whose verdicts
 were SIGNOFF OPEN for dfo and SIGNOFF PASS for dfo_core, except those of
-iin, which come from the clean-clone CI run of commit 7226625; that run
+iin, which come from the clean-clone CI run of commit fa87ebf; that run
 gave every other row the same figures. An empty cell is
 a corner the row does not name. Every unmet row stands in
 `signoff/pending` with its reason and its recorded attempts.
@@ -70,8 +70,8 @@ a corner the row does not name. Every unmet row stands in
 | bw_5way, MHz | >= 300 | 982 | 718 | 839 | 1219 | bw | CI run of fea4f16; extracted core, other blocks schematic |
 | bw_1to1, MHz | >= 600 | 2439 | 1720 | 2197 | 3214 | bw | CI run of fea4f16; extracted core, other blocks schematic |
 | dispersion, ps | <= 700 | 547 | 735 | 603 | 439 | disp | CI run of fea4f16; extracted core, other blocks schematic |
-| iin_change (every static state from +200 to -200 mV, both ranges), nA | <= 50 | 20.2 | 65.3 (fails) | 24.6 | 6.8 | iin | CI run of 7226625; extracted core, other blocks schematic |
-| iin_change_swept (project row, the same states), nA | <= 50 | 20.2 | 65.3 (fails) | 24.6 | 6.8 | iin | CI run of 7226625; extracted core, other blocks schematic |
+| iin_change (every static state from +200 to -200 mV, both ranges, and the baseline against an 11 pe peak), nA | <= 50 | 26.3 | 65.3 (fails) | 24.6 | 12.2 | iin | CI run of fa87ebf; extracted core, other blocks schematic |
+| iin_change_swept (project row, the swept states alone), nA | <= 50 | 20.2 | 65.3 (fails) | 24.6 | 6.8 | iin | CI run of fa87ebf; extracted core, other blocks schematic |
 | hysteresis, mV (read on a 0.1 mV/ns ramp, about 0.14 mV of it the output delay; static, from the model bench's chain, 0.061 to 0.096) | <= 1.0 | 0.28 | 0.37 | 0.32 | 0.22 | trip | CI run of fea4f16; extracted core, other blocks schematic |
 | noise, uV | <= 500 | 132.4 | 157.6 | 117.4 | 122.7 | noise | CI run of fea4f16; extracted core, other blocks schematic |
 | bias_startup, ns | <= 300 | 107 | 90 | 123 | 129 | startup | CI run of fea4f16; schematic (bias generator, rail clamp) |
@@ -109,7 +109,8 @@ their idle level. iin walks one threshold from +200 to -200 mV about the
 1.6 V input and back, at 2 mV/us within +-90 mV and 10 mV/us beyond,
 crossing the trip in a 2 ns step, and judges every threshold that both
 passes read alike (1 mV apart within +-90 mV), on route 0 one-to-one and
-route 1 five-way; both runs start from the five-way operating point and
+route 1 five-way, and also the one-to-one baseline against the peak of an
+11 pe pulse at the 1/3 pe threshold; both runs start from the five-way operating point and
 one-to-one takes its control word at 2 ns. The input current change misses
 its 50 nA at ss_hot: the replica's steering devices work in triode and lag
 the main pair's split within about 30 mV of the threshold (three attempts
