@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all cosim soa layout ctrl flow unit test waves crossed crossed-iin curves offset model-records model-curve
+.PHONY: all cosim soa layout ctrl flow unit test waves crossed crossed-whole curves offset model-records model-curve
 
 all: cosim soa layout
 
@@ -104,10 +104,13 @@ crossed: all
 	  -j $(JOBS) --out $(BUILD)/crossed
 	@echo tables in $(BUILD)/crossed/spec/table.md and values.csv
 
-# The whole circuit's iin bench where slow devices meet the highest supply
-crossed-iin: all
-	signoff sim corners/crossed.toml iin --corner ss_hot_high --out $(BUILD)/crossed-iin
-	@echo tables in $(BUILD)/crossed-iin/spec/table.md and values.csv
+# The whole circuit's shorter benches at the same corners, one sample each
+WHOLE_BENCHES := iin bw disp trip recovery noise
+
+crossed-whole: all
+	signoff sim corners/crossed.toml $(WHOLE_BENCHES) --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j $(JOBS) --out $(BUILD)/crossed-whole
+	@echo tables in $(BUILD)/crossed-whole/spec/table.md and values.csv
 
 # ---------------------------------------------------------------- datasheet curves
 

@@ -191,8 +191,8 @@ section 2.
      - The replica's steering, in triode, lags the main pair within +-30 mV
        of the threshold: 65 nA at ss_hot between iin's samples.
      - a binding row fails off the bench's points
-     - Open; three attempts recorded.
-     - iin (every corner); ``make crossed-iin``
+     - Open; four attempts recorded.
+     - iin (every corner); ``make crossed-whole``
 
 2. Runs
 =======
@@ -245,7 +245,7 @@ extracted core unless a line says otherwise:
   (states 27 mV either side of the threshold), 24.6 at ss_cold and 6.8 at
   ff_cold; with the quiescent pair (26.3, 59.0, 15.5 and 12.2 nA) the row's
   figure is 26.3, 65.3, 24.6 and 12.2 nA; 80.9 nA at ss, 3.6 V, 105 C
-  (``make crossed-iin`` of cd4c62c).
+  (crossed-corner run of 1463c73, ``doc/crossed_corners.md``).
   With the planted replica_polarity fault iin gave 401.9 nA at tt, 273.5 at
   ss_cold, 101.9 at ff_cold and no figure at ss_hot; sign-off counts the
   fault as catching nothing while the row misses at ss_hot.  The attempts

@@ -113,7 +113,7 @@ route 1 five-way, and also the one-to-one baseline against the peak of an
 11 pe pulse at the 1/3 pe threshold; both runs start from the five-way operating point and
 one-to-one takes its control word at 2 ns. The input current change misses
 its 50 nA at ss_hot: the replica's steering devices work in triode and lag
-the main pair's split within about 30 mV of the threshold (three attempts
+the main pair's split within about 30 mV of the threshold (four attempts
 at the steering in `doc/attempts/iin_change.md`). Samples 11, 16, 28 of the 30
 mismatch samples gave no figure: their operating point failed, or the run
 stopped at a trip ('timestep too small' at a VBIC device of a gain stage,
@@ -122,10 +122,11 @@ changes with every integration option tried
 (`doc/attempts/offset_sigma.md`). The hbm stretch row runs at every corner
 and is missed by a factor of 5 to 7; three attempts at it, the best 1.117
 at ff_cold and not kept because bw then found no operating point at
-ss_hot, are in `doc/attempts/hbm.md`. The block benches at eight crossed
-corners, and iin at ss, 3.6 V and 105 C (`make crossed-iin`), are in
-`doc/crossed_corners.md`; no block failed there, and iin missed its row
-there as at ss_hot.
+ss_hot, are in `doc/attempts/hbm.md`. The block benches and six whole-circuit
+benches at eight crossed corners are in `doc/crossed_corners.md`: no
+block failed there; iin missed its row at ss, 3.6 V and 105 C (80.9 nA)
+as at ss_hot; and 13 of the 48 whole-circuit runs, all at 105 C, found no
+operating point or stopped within 25 ns (listed in `signoff/pending`).
 
 CI took 23.7 minutes (1423 s) in the clean-clone CI run of commit
 7226625, with no other simulation on the machine: 18.4 minutes of benches
@@ -310,6 +311,7 @@ Two commands do everything, from a clone on a machine with the tools below.
 `make test` is what CI runs (`.ci/run`, which then prints `signoff/pending`,
 its own time and, last, each configuration's verdict). Outside CI, `make crossed` runs each
 block's shortest bench at the crossed corners of `corners/crossed.toml`
+and `make crossed-whole` six of the whole circuit's benches there
 (results in `doc/crossed_corners.md`), `make doc/dfo_core_layout.png`
 redraws the picture of the core, `make model-records CORNER=tt` runs the
 model bench at that corner and then the model's long records

@@ -6,7 +6,9 @@ below cross them within the specification's ranges (vdda 3.0 to 3.6 V, vddl
 1.08 to 1.32 V, -40 to 105 C). They are defined in `corners/crossed.toml`,
 which includes `signoff/dfo.toml`, so each bench is judged against the
 specification's rows where it prints their figure. `make crossed` runs each
-block's shortest bench at every one of them; it is not part of CI.
+block's shortest bench at every one of them, and `make crossed-whole` the
+whole circuit's benches other than main1, main5, quiet and model; neither is
+part of CI.
 
 ## 1. Corners
 
@@ -25,7 +27,8 @@ The crossed corners are listed below.
 
 ## 2. Benches
 
-Each block is run through its shortest bench.
+Each block is run through its shortest bench, and the whole circuit
+(dfo_analog with the drawn, extracted core) through six of its benches.
 
 | block | bench | what it shows |
 |---|---|---|
@@ -34,79 +37,78 @@ Each block is run through its shortest bench.
 | dfo_pad, dfo_clamp | `benches/blocks/bias_padpulse.sp` | fan-out node and device stress under 10, 30 and 100 pe |
 | dfo_bias, dfo_clamp | `benches/startup.sp`, `benches/loop.sp` | start-up after a 20 us ramp (bias_startup row), phase margin (bias_loop row) |
 | dfo_core | `benches/core_bw.sp` | worst five-way route of the drawn, extracted core |
-| dfo_analog | `benches/iin.sp`, at ss_hot_high only (`make crossed-iin`) | input current change between output states, both ranges |
+| dfo_analog | `benches/iin.sp`, `bw.sp`, `disp.sp`, `trip.sp`, `recovery.sp`, `noise.sp` (`make crossed-whole`, one sample each) | the rows iin_change, iin_change_swept, bw_5way, bw_1to1, dispersion, hysteresis, offset (one sample), recovery and noise |
 
 ## 3. Results
 
-Two runs of `signoff sim corners/crossed.toml` made the figures below, one
-for disc_trip, startup and loop (commit b8e470f; the pad then had its
-1 Mohm keeper) and one for ls_check, padpulse and core_bw (commit 31f1e24,
-the core as drawn there). Every bench ran to its end at every corner, and
-no block failed, so no project row was added.
+All figures below come from runs of commit 1463c73, the drawn core
+extracted: `make crossed` for the block benches, and `signoff sim
+corners/crossed.toml` of iin, of bw, and of disp, trip, recovery and noise
+with `--samples 0` for the whole circuit (the commands that `make
+crossed-whole` now runs in one). "none" marks a run that gave no figure.
 
-The figures of the first run are listed below.
+### 3.1 Blocks
 
-| corner | chain hysteresis, mV | chain offset, mV | bias start-up, ns | loop phase margin, deg |
-|---|---|---|---|---|
-| ff_hot_low | 0.094 | -0.002 | 94 | 70.2 |
-| ss_hot_high | 0.107 | 0.001 | 92 | 74.0 |
-| sf_cold_low | 0.086 | -0.001 | 118 | 71.6 |
-| fs_cold_low | 0.086 | -0.002 | 117 | 71.6 |
-| sf_hot_high | 0.102 | 0.001 | 102 | 72.2 |
-| fs_hot_high | 0.102 | 0.000 | 101 | 72.2 |
-| ss_bcs_cold | 0.091 | -0.043 | 107 | 71.2 |
-| ff_wcs_cold | 0.081 | 0.003 | 142 | 72.0 |
+Every block bench ran to its end at every corner, and no block missed a
+row. The level shifter must flip at every corner (level errors 0 at all
+eight) with its trip level below vddl; the pad must hold the fan-out node at
+0.3 V or more under 100 pe, with no hv oxide over 3.6 V and no npn over
+1.5 V of Vce or 1.0 V of reverse Vbe. The chain's hysteresis is that of
+the chain alone, referred to its stand-in input pair, ramp included.
 
-The bias rows hold at every crossed corner (start-up 300 ns or less, phase
-margin 45 deg or more). The hysteresis is that of the chain alone, referred
-to its stand-in input pair, ramp included.
-
-The figures of the second run are listed below. The level shifter must flip
-at every corner (level errors 0) with its trip level below vddl. The pad must
-hold the fan-out node at 0.3 V or more under 100 pe, with no hv oxide over
-3.6 V and no npn over 1.5 V of Vce or 1.0 V of reverse Vbe.
-
-| corner | shifter delay, ns | shifter flip margin, V | fan at 100 pe, V | pad hv oxide, V | pad npn Vce, V | pad npn reverse Vbe, V | core bandwidth, MHz |
+| corner | shifter delay, ns | flip margin, V | shifter static current, nA | chain hysteresis, mV | chain offset, mV | bias start-up, ns | loop phase margin, deg |
 |---|---|---|---|---|---|---|---|
-| ff_hot_low | 2.85 | 0.32 | 0.41 | 2.40 | 0.84 | 0.38 | 983 |
-| ss_hot_high | 3.09 | 0.43 | 0.37 | 2.71 | 1.00 | 0.41 | 911 |
-| sf_cold_low | 1.99 | 0.41 | 0.52 | 2.61 | 0.81 | 0.14 | 1067 |
-| fs_cold_low | 2.00 | 0.48 | 0.53 | 2.60 | 0.81 | 0.14 | 1054 |
-| sf_hot_high | 2.80 | 0.35 | 0.41 | 2.64 | 1.01 | 0.37 | 1005 |
-| fs_hot_high | 2.84 | 0.43 | 0.42 | 2.64 | 1.07 | 0.37 | 998 |
-| ss_bcs_cold | 2.25 | 0.46 | 0.53 | 2.55 | 0.81 | 0.12 | 992 |
-| ff_wcs_cold | 1.66 | 0.46 | 0.53 | 2.81 | 1.04 | 0.11 | 1218 |
+| ff_hot_low | 2.85 | 0.32 | 29.5 | 0.094 | -0.002 | 94 | 70.2 |
+| ss_hot_high | 3.09 | 0.43 | 0.7 | 0.107 | 0.001 | 92 | 74.0 |
+| sf_cold_low | 1.99 | 0.41 | 0.1 | 0.086 | -0.001 | 118 | 71.6 |
+| fs_cold_low | 2.00 | 0.48 | 0.1 | 0.086 | -0.002 | 117 | 71.6 |
+| sf_hot_high | 2.80 | 0.35 | 10.2 | 0.102 | 0.001 | 102 | 72.2 |
+| fs_hot_high | 2.84 | 0.43 | 6.4 | 0.102 | 0.000 | 101 | 72.2 |
+| ss_bcs_cold | 2.25 | 0.46 | 0.0 | 0.091 | -0.043 | 107 | 71.2 |
+| ff_wcs_cold | 1.66 | 0.46 | 0.7 | 0.081 | 0.003 | 142 | 72.0 |
 
-A third run (`signoff sim corners/crossed.toml padpulse startup`, on the
-pad of commit 90fb731 with its vb start-up follower and its 50 kohm
-collector bleed) repeated the pad's and the bias generator's benches. Its
-figures are listed below. The pad holds fan higher under 100 pe than in the
-second run (0.46 V against 0.37 V at ss_hot_high); the cause was not
-simulated apart, but the start-up follower conducts whenever vb falls below
-2/3 vdda less its Vth, as it can under a large pulse.
-
-| corner | fan at 100 pe, V | pad hv oxide, V | pad npn Vce, V | pad npn reverse Vbe, V | vb at its lowest, V | bias start-up, ns |
+| corner | fan at 100 pe, V | pad hv oxide, V | pad npn Vce, V | pad npn reverse Vbe, V | vb at its lowest, V | core bandwidth, MHz |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 0.42 | 2.41 | 0.79 | 0.38 | 1.38 | 94 |
-| ss_hot_high | 0.46 | 2.75 | 0.90 | 0.24 | 1.46 | 92 |
-| sf_cold_low | 0.52 | 2.61 | 0.81 | 0.14 | 1.64 | 118 |
-| fs_cold_low | 0.53 | 2.60 | 0.81 | 0.14 | 1.64 | 117 |
-| sf_hot_high | 0.51 | 2.68 | 0.90 | 0.22 | 1.51 | 102 |
-| fs_hot_high | 0.56 | 2.69 | 0.94 | 0.17 | 1.56 | 101 |
-| ss_bcs_cold | 0.54 | 2.55 | 0.81 | 0.12 | 1.66 | 107 |
-| ff_wcs_cold | 0.53 | 2.81 | 1.01 | 0.11 | 1.66 | 142 |
+| ff_hot_low | 0.42 | 2.41 | 0.79 | 0.38 | 1.38 | 964 |
+| ss_hot_high | 0.46 | 2.75 | 0.90 | 0.24 | 1.46 | 881 |
+| sf_cold_low | 0.52 | 2.61 | 0.81 | 0.14 | 1.64 | 1034 |
+| fs_cold_low | 0.53 | 2.60 | 0.81 | 0.14 | 1.64 | 1021 |
+| sf_hot_high | 0.51 | 2.68 | 0.90 | 0.22 | 1.51 | 975 |
+| fs_hot_high | 0.56 | 2.69 | 0.94 | 0.17 | 1.56 | 968 |
+| ss_bcs_cold | 0.54 | 2.55 | 0.81 | 0.12 | 1.66 | 964 |
+| ff_wcs_cold | 0.53 | 2.81 | 1.01 | 0.11 | 1.66 | 1179 |
 
-A fourth run (`make crossed-iin`, commit cd4c62c, the drawn core extracted)
-ran the iin bench at ss_hot_high, where slow devices meet the highest
-supply. The row iin_change misses there, as at ss_hot. Its figures are
-listed below.
+### 3.2 Whole circuit
 
-| corner | route | change, nA | high state, mV | low state, mV | quiescent change, nA | static current, nA |
-|---|---|---|---|---|---|---|
-| ss_hot_high | 1, five-way | 80.9 | +29 | -29 |  |  |
-| ss_hot_high | 0, one-to-one | 80.9 | +30 | -28 | 67.1 | 648.6 |
+| corner | iin change, nA | swept states, nA | quiescent pair, nA | bw five-way, MHz | bw one-to-one, MHz | dispersion, ps | hysteresis, mV | offset, mV | recovery, ns | noise, uV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 30.7 | 29.0 | 30.7 | 803 | 2221 | 546.9 | none | none | none | 157 |
+| ss_hot_high | 80.9 | 80.9 | 67.1 | none | none | 662.8 | 0.335 | -0.079 | none | 151 |
+| sf_cold_low | 14.9 | 14.9 | 12.3 | 982 | 2558 | 528.5 | 0.278 | -0.029 | 0.722 | 118 |
+| fs_cold_low | 14.2 | 14.2 | 13.2 | 986 | 2503 | 528.9 | 0.279 | -0.033 | 0.713 | 116 |
+| sf_hot_high | none | none | none | none | none | none | none | none | none | none |
+| fs_hot_high | none | none | none | 964 | 2304 | 580.3 | none | none | 0.671 | none |
+| ss_bcs_cold | 9.7 | 9.0 | 9.7 | 948 | 2286 | 510.7 | 0.291 | -0.046 | 0.663 | 122 |
+| ff_wcs_cold | 21.6 | 17.8 | 21.6 | 1122 | 3005 | 524.3 | 0.266 | -0.038 | 0.745 | 110 |
 
-The two passes agreed within 0.85 nA at every judged threshold, and six
-thresholds of each route were left out as unsettled. The other
-whole-circuit benches (main5, main1, bw, disp, trip) were not run at these
-corners, nor iin at the seven others.
+Every figure printed meets its row except the input current change at
+ss_hot_high: 80.9 nA against 50 nA, between states 29 mV either side of
+the threshold, as at ss_hot (the replica's steering in triode; listed with
+iin_change_swept in `signoff/pending`).
+
+13 of the 48 whole-circuit runs gave no figure, all at 105 C and none at
+-40 C. At sf_hot_high, fs_hot_high and ss_hot_high (3.6 V) ngspice found no
+operating point: gmin and source stepping failed, and its transient method
+stopped with 'timestep too small'. At ff_hot_low (3.0 V) trip and
+recovery found it and stopped within 25 ns ('timestep too small', at 2.4
+and 21.6 ns). Every such stop names the pad's first clamp follower,
+xpad.xq0, as the device that did not converge; with the followers' collectors
+tied to vdda (a scratch copy of trip's ff_hot_low deck) trip stopped at the
+same 2.40324 ns, and with the followers removed from an operating point
+deck the stop named another npn, so the name marks the first npn13G2 of
+the netlist, not a fault of that device. The circuit itself starts at
+sf_hot_high: a scratch copy of iin's deck with vdda and vddl ramped from 0
+over 1 us settled within 1.5 us to fan 1.6000 V, vb 1.578 V, out0 high
+above the input and 1.572 mA from vdda. The attempts to give the benches
+an operating point there are in `doc/attempts/crossed_op.md`; the missing
+figures stand in `signoff/pending` under crossed_corners.

@@ -92,8 +92,12 @@ combines a process corner of the kit with a supply and a temperature.
 | ss_cold | slow | wcs | 3.0 V | 1.08 V | -40 C |
 | ff_cold | fast | bcs | 3.6 V | 1.32 V | -40 C |
 
-Block benches at eight further corners, which cross process, supply and
-temperature, are reported in `doc/crossed_corners.md`.
+Block benches and six of the whole circuit's benches at eight further
+corners, which cross process, supply and temperature, are reported in
+`doc/crossed_corners.md`. Every figure printed there meets its row but the
+input current change at ss, 3.6 V and 105 C; at 105 C 13 of the 48
+whole-circuit runs gave no figure, as ngspice found no operating point or
+stopped within 25 ns.
 
 ## 4. Characteristics
 
@@ -167,7 +171,7 @@ pair's split near the trip. It is met at tt (26.3 nA, the quiescent pair),
 ss_cold (24.6 nA) and ff_cold (12.2 nA, the quiescent pair), and the swept
 states alone fail again at ss,
 3.6 V and 105 C with 80.9 nA (`doc/crossed_corners.md`). The row stands in
-`signoff/pending` with three attempts at the steering.
+`signoff/pending` with four attempts at the steering.
 
 ### 4.3 Power and bias
 

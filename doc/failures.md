@@ -821,3 +821,16 @@ the main5 run at tt prints hv_vgs_max (3.653 V, listed in signoff/pending),
 and `signoff sim` exits non-zero on that missed row, so make stopped before
 plotting (a fresh clone of 1b38ac3). Fix: the Makefile lets the run's exit
 status pass and the plot fails only where the run left no waveforms.
+
+**Whole-circuit benches without a figure at the hot crossed corners.**
+Run at the eight crossed corners on commit 1463c73, the whole circuit's
+iin, bw, disp, trip, recovery and noise gave no figure in 13 of 48 runs,
+all at 105 C: no operating point at 3.6 V (sf_hot_high for all six;
+fs_hot_high for iin, trip and noise; ss_hot_high for bw and recovery),
+and 'timestep too small' within 25 ns at ff_hot_low (trip, recovery).
+Every stop names the pad's first clamp follower, the netlist's first
+npn13G2; tying its collectors to vdda did not move trip's stop, and
+removing the followers moved the blame to the next npn. The circuit
+powers up there in a transient from unpowered supplies. Not fixed: six
+attempts at the benches' start (`doc/attempts/crossed_op.md`); the
+missing figures are listed in `signoff/pending` (crossed_corners).

@@ -10,7 +10,7 @@ triode (Vds 0.08 V at ss_hot), so the replica's split follows the
 emitters' levels as well as the drive pair's split, and lags the main
 pair's through the trip.
 
-Each attempt below changed `dfo_core_pair`; attempts 1 and 3 were drawn
+Each attempt below changed `dfo_core_pair`; attempts 1, 3 and 4 were drawn
 in the core as well. None was kept. Figures marked "pair alone" come from `dfo_core_pair` with ideal
 PTAT bias units, as in `benches/blocks/core_iin.sp`, swept by a .dc of the
 threshold from -80 to +80 mV about a 1.6 V input in 1 mV steps
@@ -24,6 +24,7 @@ the drawn, extracted core with the iin bench of commit 251a624.
 | 1 | One finger in sixteen of each main cascode as a slice; PMOS mirrors feed two NMOS diodes on the main tail's node et, below a 1.2 kohm rppd from the emitters; a steering pair of 16 times the diodes' size on a 16-unit replica tail repeats the diodes' ratio (a Gilbert gain cell) in saturation | pair alone: 65.7 nA at ss_hot, 83.4 at ss, 3.6 V, 105 C | pair alone: 19.1 and 16.3 nA; iin: 6.9 nA at tt, 20.1 at ss_hot, 5.8 at ss_cold | iin found no operating point at ff_cold; the quiescent change (1/3 pe threshold, baseline against an 11 pe peak) grew from 26.3, 59.0 and 15.5 nA to 60.5, 65.6 and 102.1 nA at tt, ss_hot and ss_cold |
 | 2 | As 1, with slices of one in eight and a second mirror leg into the replica's tail node, so the slices' accuracy cannot unbalance the tails; for a faster turn-off | pair alone: 19.1 nA at ss_hot | pair alone: 31.6 nA at ss_hot (37.2 at a 1.787 V input) | larger static change, although it settled faster: after a 400 mV threshold step within 10 nA in 52 ns (ss_hot) and 65 ns (ss_cold) against 87 and 90 ns, pair alone |
 | 3 | As 1, with a 0.1 uA sink on each diode's gate and a 0.1 uA bleed on each replica emitter | iin: quiescent 65.6 nA at ss_hot | iin: 15.0 nA at ss_hot, quiescent 37.0 | iin found no operating point at tt and ff_cold, and at ss_cold 21 states of each route stayed unsettled, so no figure |
+| 4 | As 1, with a cascode under the main pair holding et at 10 uA through a 56 um rppd (0.21 V at ff_cold, 0.41 V at ss_hot) in place of the 1.2 kohm, steering devices 64 / 0.5 um and diodes 4 / 0.5 um, and a 1 uA bleed on each replica emitter; drawn, DRC and LVS clean | pair alone: 65.7 nA at ss_hot | pair alone (.dc, 1 mV steps over +-200 mV at 1.6, 1.787 and 1.48 V thresholds, and the quiescent pair): 19.4 nA at ss_hot, 17.9 at ss, 3.6 V, 105 C, 8 or less at tt, ss_cold and ff_cold; 20 mismatch seeds at ss_hot, median 27 nA, 2 over 50; iin on the schematic: 13.6 nA at tt, 12.9 at ss_cold, 8.5 at ff_cold | `signoff run` on the extracted core: iin at ff_cold and disp and trip at ss_hot found no operating point ('timestep too small' at the pad's first follower); iin on the schematic stopped at ss_hot at the 68.5 us trip step; its sources did not land |
 
 Attempt 1's pair had no drive pair, no followers of a1p and a1n and no
 dead-zone sinks; the devices below (hv MOS unless marked, W and L in um)
@@ -64,4 +65,5 @@ because each subtracts a fixed current from the diodes' ratio.
 
 Best figure with the circuit as kept: 65.3 nA at ss_hot (iin, commit
 cd4c62c); 20.1 nA at ss_hot with attempt 1, which gave no figure at
-ff_cold.
+ff_cold; 19.4 nA at ss_hot with attempt 4, pair alone, whose whole
+circuit found no operating point at three runs.
